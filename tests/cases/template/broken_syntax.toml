@@ -1,0 +1,2 @@
+[site
+width = 0.48

@@ -1,0 +1,123 @@
+import re
+
+import pytest
+
+from mcml import template
+from mcml.template import TemplateError
+
+
+def variant(tmp_path, pattern, replacement):
+    text = template.DEFAULT.read_text()
+    changed, count = re.subn(pattern, replacement, text, count=1, flags=re.M)
+    assert count == 1, pattern
+    path = tmp_path / "slice.toml"
+    path.write_text(changed)
+    return path
+
+
+def test_project_template_loads():
+    t = template.load()
+    assert t.height == pytest.approx(t.tracks * t.track_pitch)
+    assert t.check_cell_width(t.tap_sites * t.site_width) == t.tap_sites
+
+
+# MISSING AND GARBLED
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(TemplateError, match="missing"):
+        template.load(tmp_path / "none.toml")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(TemplateError, match="not a number"):
+        template.load("tests/cases/template/garbled_height.toml")
+
+
+def test_broken_syntax_fails():
+    with pytest.raises(TemplateError, match="does not parse"):
+        template.load("tests/cases/template/broken_syntax.toml")
+
+
+def test_missing_section_fails(tmp_path):
+    with pytest.raises(TemplateError, match=r"\[bias\]"):
+        template.load(variant(tmp_path, r"^\[bias\]", "[biasing]"))
+
+
+# HEIGHT
+def test_height_off_track_pitch_fails(tmp_path):
+    path = variant(tmp_path, r"^height = 7\.56", "height = 7.565")
+    with pytest.raises(TemplateError, match="multiple of the track pitch"):
+        template.load(path)
+
+
+def test_height_disagreeing_with_tracks_fails(tmp_path):
+    with pytest.raises(TemplateError, match="tracks"):
+        template.load(variant(tmp_path, r"^height = 7\.56", "height = 7.14"))
+
+
+def test_smaller_multiple_of_pitch_loads(tmp_path):
+    path = variant(tmp_path, r"^tracks = 18", "tracks = 17")
+    path.write_text(path.read_text().replace("height = 7.56", "height = 7.14"))
+    assert template.load(path).height == pytest.approx(7.14)
+
+
+# WIDTHS
+def test_width_just_off_site_fails():
+    t = template.load()
+    assert t.check_cell_width(0.96) == 2
+    with pytest.raises(TemplateError, match="multiple of the site width"):
+        t.check_cell_width(0.965)
+    with pytest.raises(TemplateError, match="multiple of the site width"):
+        t.check_cell_width(0.955)
+
+
+def test_slice_just_over_bound_fails():
+    t = template.load()
+    assert t.check_slice_width(39.84) == 39.84
+    with pytest.raises(TemplateError, match="latch-up"):
+        t.check_slice_width(40.32)
+
+
+def test_slice_bound_over_twice_latchup_fails(tmp_path):
+    with pytest.raises(TemplateError, match="twice the latch-up"):
+        template.load(variant(tmp_path, r"^max_slice = 40\.0", "max_slice = 40.005"))
+
+
+def test_sites_round_up_to_multiple():
+    t = template.load()
+    assert t.sites_for(0.96) == 2
+    assert t.sites_for(0.97) == 4
+    assert t.sites_for(1.44) == 4
+
+
+# NWELL AND TRACKS
+def test_nwell_just_under_minimum_fails(tmp_path):
+    with pytest.raises(TemplateError, match="min_height"):
+        template.load(variant(tmp_path, r"^height = 2\.10", "height = 1.695"))
+
+
+def test_nwell_at_minimum_loads(tmp_path):
+    assert template.load(variant(tmp_path, r"^height = 2\.10", "height = 1.70")).nwell_height == pytest.approx(1.70)
+
+
+def test_bias_track_on_rail_fails(tmp_path):
+    with pytest.raises(TemplateError, match="rail"):
+        template.load(variant(tmp_path, r"^vrfn_track = 2", "vrfn_track = 0"))
+
+
+def test_column_on_cell_track_fails(tmp_path):
+    with pytest.raises(TemplateError, match="column track"):
+        template.load(variant(tmp_path, r"^CLK = 2", "CLK = 3"))
+
+
+def test_columns_sharing_a_track_fail(tmp_path):
+    with pytest.raises(TemplateError, match="share"):
+        template.load(variant(tmp_path, r"^CLK_N = 4", "CLK_N = 2"))
+
+
+def test_metal2_tracks_and_parity():
+    t = template.load()
+    assert t.m2_x(0) == pytest.approx(0.24)
+    assert t.m2_index(1.68) == 3
+    assert t.free_track(3) and not t.free_track(2)
+    with pytest.raises(TemplateError, match="off the Metal2 tracks"):
+        t.m2_index(1.70)
