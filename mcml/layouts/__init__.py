@@ -1,0 +1,114 @@
+import importlib
+import pkgutil
+
+import klayout.db as db
+
+from mcml import devices as d
+from mcml import template as slice_template
+
+
+def generators(template=None):
+    """Every cell that a module of this package draws, as name -> function(layout, template)."""
+    t = template or slice_template.load()
+    found = {}
+    for module in pkgutil.iter_modules(__path__):
+        if module.name in ("frame",) or module.name.startswith("_"):
+            continue
+        loaded = importlib.import_module(f"{__name__}.{module.name}")
+        if hasattr(loaded, "cells"):
+            found.update(loaded.cells(t))
+    return dict(sorted(found.items()))
+
+
+def build(name, template=None):
+    """A fresh layout holding one cell drawn by its generator."""
+    from mcml.layouts.frame import new_layout
+    t = template or slice_template.load()
+    table = generators(t)
+    if name not in table:
+        raise KeyError(f"no generator draws {name}")
+    layout = new_layout(t)
+    table[name](layout, t)
+    return layout
+
+
+def access_tracks(t, stub, used=()):
+    """Metal3 tracks that a Metal2 stub crosses with room for a Via2, leaving out the rails and used tracks."""
+    reach = d.snap(d.rule("Vn_a") / 2 + d.rule("Vn_c1"))
+    blocked = {0, t.tracks} | set(used)
+    return [k for k in range(t.tracks + 1) if k not in blocked
+            and stub.bottom <= t.track_y(k) - reach + 1e-9 and t.track_y(k) + reach <= stub.top + 1e-9]
+
+
+def metal3_tracks(layout, cell, t):
+    """Metal3 tracks that the cell's own Metal3 touches."""
+    metal3 = db.Region(cell.begin_shapes_rec(layout.layer(*d.LAYERS["Metal3"])))
+    used = set()
+    for k in range(t.tracks + 1):
+        y = t.track_y(k)
+        band = db.DBox(-1.0, y - t.bias_width / 2, 1e4, y + t.bias_width / 2)
+        if metal3.interacting(db.Region(band.to_itype(layout.dbu))).count():
+            used.add(k)
+    return used
+
+
+def faults(layout, cell, template=None):
+    """Template rules that a drawn row cell breaks, as a list of sentences (empty when clean)."""
+    t = template or slice_template.load()
+    found = []
+    outline = db.Region(cell.shapes(layout.layer(*d.LAYERS["prBoundary"])))
+    if outline.count() != 1:
+        return [f"{cell.name}: no single prBoundary"]
+    box = outline.bbox().to_dtype(layout.dbu)
+    width = round(box.width(), 6)
+    try:
+        sites = t.check_cell_width(width)
+    except slice_template.TemplateError as error:
+        return [f"{cell.name}: {error}"]
+    metal2 = [shape.to_dtype(layout.dbu) for shape in db.Region(cell.begin_shapes_rec(layout.layer(*d.LAYERS["Metal2"]))).merged().each()]
+    if metal2 and sites % t.width_multiple:
+        found.append(f"{cell.name}: {sites} sites with Metal2 is not a multiple of {t.width_multiple}")
+    straps = cell.name == "mcml_tap"
+    for polygon in metal2:
+        shape = polygon.bbox()
+        centre = round(shape.center().x, 6)
+        try:
+            index = t.m2_index(centre)
+        except slice_template.TemplateError:
+            found.append(f"{cell.name}: Metal2 at x = {centre} is off the tracks")
+            continue
+        if abs(shape.width() - t.m2_width) > 1e-6 or not polygon.is_box():
+            found.append(f"{cell.name}: Metal2 at x = {centre} is not one {t.m2_width} wide track wire")
+        if not t.free_track(index):
+            found.append(f"{cell.name}: Metal2 on track {index}, which the tiler keeps for its columns")
+        if not straps and (shape.bottom < t.m2_end_inset - 1e-9 or shape.top > t.height - t.m2_end_inset + 1e-9):
+            found.append(f"{cell.name}: Metal2 on track {index} comes within {t.m2_end_inset} of the top or bottom edge")
+
+    # PAIRS
+    # P and N of a pair sit on neighbouring odd tracks, P on the left, with lengths within one pitch.
+    pins = {}
+    number = d.LAYERS["Metal2"][0]
+    shapes = db.Region(cell.shapes(layout.layer(number, d.PIN_PURPOSE)))
+    for text in cell.shapes(layout.layer(number, d.TEXT_PURPOSE)).each():
+        if text.is_text():
+            point = db.Point(text.text.trans.disp.x, text.text.trans.disp.y)
+            for polygon in shapes.each():
+                if polygon.inside(point):
+                    pins[text.text.string] = polygon.bbox().to_dtype(layout.dbu)
+    used = metal3_tracks(layout, cell, t)
+    least = int(t.data["pins"]["min_access"])
+    for name, stub in pins.items():
+        if len(access_tracks(t, stub, used)) < least:
+            found.append(f"{cell.name}: pin {name} crosses fewer than {least} free Metal3 tracks")
+    gap = int(t.data["pins"]["pair_gap_tracks"])
+    match = float(t.data["pins"]["length_match_pitches"]) * t.track_pitch
+    for name, positive in pins.items():
+        negative = pins.get(f"{name}_N")
+        if negative is None:
+            continue
+        step = t.m2_index(round(negative.center().x, 6)) - t.m2_index(round(positive.center().x, 6))
+        if step != gap:
+            found.append(f"{cell.name}: {name}_N is {step} tracks right of {name}, not {gap}")
+        if abs(positive.height() - negative.height()) > match + 1e-9:
+            found.append(f"{cell.name}: {name} and {name}_N differ in length by more than {match:g}")
+    return found

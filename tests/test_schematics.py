@@ -1,0 +1,149 @@
+import re
+import subprocess
+import sys
+
+import pytest
+
+from mcml import schematics, template, verilog
+from mcml.schematics import SchematicError
+from mcml.template import TemplateError
+
+T = template.load()
+CONTRACT = {
+    "mcml_tap": "VRFP VRFN VDD VSS",
+    "mcml_fill_1": "VRFP VRFN VDD VSS",
+    "mcml_fill_2": "VRFP VRFN VDD VSS",
+    "mcml_fill_4": "VRFP VRFN VDD VSS",
+    "mcml_buf_1": "A A_N X X_N VRFP VRFN VDD VSS",
+    "mcml_buf_2": "A A_N X X_N VRFP VRFN VDD VSS",
+    "mcml_sleepbias": "IREF SLEEP VRFP VRFN VDD VSS",
+}
+MOS = re.compile(r"^(XM\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([\d.]+)u l=([\d.]+)u ng=(\d+) m=1$")
+RES = re.compile(r"^(XR\w+) (\S+) (\S+) (\S+) (rppd|rhigh) w=([\d.]+)u l=([\d.]+)u m=1 b=0$")
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines()[2:-1]:
+        match = MOS.match(line) or RES.match(line)
+        assert match, f"not a kit device line: {line!r}"
+        found[match.group(1)] = match.groups()[1:]
+    return found
+
+
+def mos(text):
+    return {name: dict(zip(("d", "g", "s", "b", "model", "w", "l", "ng"), fields))
+            for name, fields in devices(text).items() if name.startswith("XM")}
+
+
+# PORTS AND FORM
+@pytest.mark.parametrize("cell", list(CONTRACT))
+def test_port_order(cell):
+    lines = schematics.netlist(cell, T).splitlines()
+    assert lines[0].startswith("* written by mcml.schematics")
+    assert lines[1] == f".subckt {cell} {CONTRACT[cell]}"
+    assert lines[-1] == f".ends {cell}"
+    devices(schematics.netlist(cell, T))
+
+
+def test_every_contract_cell_is_written(tmp_path):
+    paths = schematics.write(tmp_path)
+    assert sorted(path.name for path in paths) == sorted(f"{cell}.spice" for cell in CONTRACT)
+
+
+def test_tap_and_fill_have_no_devices():
+    for cell in ("mcml_tap", "mcml_fill_1", "mcml_fill_2", "mcml_fill_4"):
+        assert devices(schematics.netlist(cell, T)) == {}
+
+
+# DRIVE
+def test_x2_doubles_every_width():
+    one, two = mos(schematics.netlist("mcml_buf_1", T)), mos(schematics.netlist("mcml_buf_2", T))
+    assert one.keys() == two.keys() and one
+    for name in one:
+        assert float(two[name]["w"]) == pytest.approx(2 * float(one[name]["w"]))
+        assert (two[name]["l"], two[name]["ng"]) == (one[name]["l"], one[name]["ng"])
+
+
+def test_buffer_sizes_come_from_the_template():
+    found = mos(schematics.netlist("mcml_buf_1", T))
+    assert float(found["XMT"]["w"]) == T.device("tail").w and float(found["XMT"]["l"]) == T.device("tail").l
+    assert found["XMPA"]["d"] == "X_N" and found["XMPA"]["g"] == "A"
+    assert found["XMLX"]["g"] == "VRFP" and found["XMT"]["g"] == "VRFN"
+
+
+# BIAS CELL
+def test_sleepbias_structure():
+    found = mos(schematics.netlist("mcml_sleepbias", T))
+    tail = T.device("tail")
+    diode = found["XMDIODE"]
+    assert diode["d"] == diode["g"] == "IREF" and (float(diode["w"]), float(diode["l"])) == (tail.w, tail.l)
+    passing = found["XMPASS"]
+    assert passing["model"] == "sg13_lv_pmos" and passing["g"] == "SLEEP" and passing["b"] == "VRFN"
+    assert {passing["d"], passing["s"]} == {"IREF", "VRFN"}
+    pulled = {(device["d"], device["s"]) for device in found.values()
+              if device["g"] == "SLEEP" and device["model"] == "sg13_lv_nmos"}
+    assert {("IREF", "VSS"), ("VRFN", "VSS"), ("VRFP", "VSS")} <= pulled
+    assert found["XMRPAIR"]["g"] == "SLEEP_N" and found["XMRLOAD"]["g"] == "VRFP"
+
+
+def test_reference_resistor_legs():
+    text = schematics.netlist("mcml_sleepbias", T)
+    legs = [fields for name, fields in devices(text).items() if name.startswith("XR")]
+    assert len(legs) == T.data["devices"]["ref_res"]["legs"]
+    assert legs[0][0] == "VDD" and legs[-1][1] == "VREF"
+
+
+@pytest.mark.parametrize("legs", [0, "4", 2.5, None])
+def test_garbled_legs_fail(legs):
+    data = {**T.data, "devices": {**T.data["devices"], "ref_res": {**T.data["devices"]["ref_res"], "legs": legs}}}
+    broken = template.Template(**{**T.__dict__, "data": data})
+    with pytest.raises(SchematicError):
+        schematics.netlist("mcml_sleepbias", broken)
+
+
+# FAILURES
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(TemplateError):
+        schematics.write(tmp_path / "out", template_path=tmp_path / "missing.toml")
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_device_role_fails():
+    devices_without_pass = {role: device for role, device in T.devices.items() if role != "pass"}
+    broken = template.Template(**{**T.__dict__, "devices": devices_without_pass})
+    with pytest.raises(SchematicError):
+        schematics.netlist("mcml_sleepbias", broken)
+
+
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(SchematicError):
+        schematics.netlist("mcml_inv_1", T)
+    with pytest.raises(SchematicError):
+        schematics.write(tmp_path, ["mcml_buf_1", "mcml_inv_1"])
+    assert not list(tmp_path.iterdir())
+
+
+def test_command_line_fails_on_unknown_cell(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "mcml.schematics", str(tmp_path), "--cell", "nokit_cell"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "nokit_cell" in result.stderr
+
+
+# VERILOG MODELS
+@pytest.mark.parametrize("cell", list(CONTRACT))
+def test_verilog_ports_follow_the_schematic(cell):
+    text = verilog.model(cell)
+    assert text.startswith("// Written by mcml.verilog")
+    assert f"module {cell} ({', '.join(CONTRACT[cell].split())});" in text
+
+
+def test_verilog_buffer_function():
+    text = verilog.model("mcml_buf_1")
+    assert "assign X = A;" in text and "assign X_N = ~X;" in text
+    assert "assign" not in verilog.model("mcml_sleepbias")
+
+
+def test_verilog_unknown_cell_fails():
+    with pytest.raises(verilog.VerilogError):
+        verilog.model("mcml_inv_1")
