@@ -84,6 +84,13 @@ class Template:
         return index % 2 != self.column_parity
 
     @property
+    def first_row(self):
+        first = self.data.get("rows", {}).get("first")
+        if first not in ("R0", "MX"):
+            raise TemplateError(f"rows.first = {first!r} is neither R0 nor MX")
+        return first
+
+    @property
     def nwell_bottom(self):
         return round(self.height - self.nwell_height, 6)
 

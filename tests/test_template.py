@@ -121,3 +121,9 @@ def test_metal2_tracks_and_parity():
     assert t.free_track(3) and not t.free_track(2)
     with pytest.raises(TemplateError, match="off the Metal2 tracks"):
         t.m2_index(1.70)
+
+
+def test_first_row_orientation(tmp_path):
+    assert template.load().first_row == "R0"
+    with pytest.raises(TemplateError, match="neither R0 nor MX"):
+        template.load(variant(tmp_path, r'^first = "R0"', 'first = "R90"')).first_row
