@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS_BUILT := build/cells build/gds build/lef build/verilog
 
-.PHONY: all views schematics layouts lef verilog update block signoff test clean
+.PHONY: all views schematics layouts lef verilog update block signoff datasheets test clean
 
 all: views block signoff
 
@@ -33,6 +33,10 @@ block: lef
 # SIGN-OFF
 signoff:
 	signoff run signoff/mcml.toml
+
+# Datasheets take their figures from the last full run of signoff.
+datasheets:
+	$(PYTHON) -m mcml.datasheet signoff/mcml.toml doc/cells
 
 test:
 	$(PYTHON) -m pytest -q tests

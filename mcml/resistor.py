@@ -41,16 +41,11 @@ def implant_reach():
     return d.snap(head_length() + d.rule("Rppd_b"))
 
 
-def length(l):
-    """Overall length of a straight resistor along its body, implant included."""
-    return d.snap(l + 2 * implant_reach())
-
-
 def rppd(cell, w, l, at=(0.0, 0.0), along="h"):
     """Straight rppd with its body's lower-left corner at `at`, running along x ("h") or y ("v").
 
-    The body is PolyRes under SalBlock, pSD and EXTBlock. Each end has a GatPoly head with a row of
-    contacts exactly Sal.e past the SalBlock edge (Rppd.c) and Metal1 across the whole head.
+    The body is PolyRes under SalBlock, pSD and EXTBlock, which the kit's decks and Magic both read as
+    rppd. Each end has a GatPoly head with its contacts exactly Sal.e past the SalBlock edge (Rppd.c).
     """
     if w < d.rule("Rppd_a") - 1e-9:
         raise d.DeviceError(f"rppd w = {w} is under the kit minimum {d.rule('Rppd_a')}")

@@ -54,3 +54,15 @@ def test_report_without_figures_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(DatasheetError, match="missing"):
         datasheet.read_report(tmp_path / "report.json")
+
+
+def test_rows_follow_their_cell():
+    config = {"spec": [{"name": "one", "cell": "cell_a", "unit": "V", "about": "first"},
+                       {"name": "two", "cell": "cell_b"}]}
+    assert datasheet.rows_of(config, "cell_a") == {"one": ("first", "V")}
+    assert datasheet.rows_of(config, "cell_b") == {"two": ("two", "")}
+    values = {"one": [("typ", 0.3, "V", "layout")], "two": [("typ", 9.0, "", "layout")]}
+    text = datasheet.datasheet("cell_a", f"{CASES}/cell_a.spice", f"{CASES}/cell_a.lef", REPORT, values, "run X",
+                               datasheet.rows_of(config, "cell_a"))
+    assert "| first | typ (layout) | 0.3 | V | run X, row one |" in text
+    assert "9" not in text.split("## Figures")[1].split("row one")[1]

@@ -3,6 +3,7 @@ import pytest
 
 from mcml import devices as d
 from mcml import layouts
+from mcml import resistor
 from mcml import template
 from mcml.layouts import sleepbias as bias
 
@@ -82,7 +83,7 @@ def test_pins_cross_two_free_metal3_tracks(drawn):
 def band_limit():
     """The NWell band height at which the pass PMOS just keeps NW.b1 under the band."""
     device = T.device(bias.DEVICES[bias.PASS_DEVICE][0])
-    top = d.snap_up(bias.pass_margin() + d.rule("NW_c")) + device.w + d.rule("NW_c")
+    top = d.snap_up(bias.pass_margin(T) + d.rule("NW_c")) + device.w + d.rule("NW_c")
     return round(T.height - T.nwell_private_space - top, 6)
 
 
@@ -129,3 +130,22 @@ def test_garbled_leg_count_fails(tmp_path):
     t = edited(tmp_path, "legs = 4", 'legs = "four"')
     with pytest.raises(bias.LayoutError, match="legs"):
         layouts.build(NAME, t)
+
+
+# RESISTOR
+def test_rppd_refuses_a_body_just_under_the_kit_minimum():
+    layout = db.Layout()
+    cell = layout.create_cell("leg")
+    w, l = d.rule("Rppd_a"), d.rule("Rppd_e")
+    assert resistor.rppd(cell, w, l).body.width() == pytest.approx(l)
+    for narrow, short in ((w - T.grid, l), (w, l - T.grid)):
+        with pytest.raises(d.DeviceError):
+            resistor.rppd(cell, round(narrow, 6), round(short, 6))
+
+
+# SCHEMATIC
+def test_device_table_follows_the_committed_schematic():
+    lines = (template.ROOT / "cells" / f"{NAME}.spice").read_text().splitlines()
+    mos = {line.split()[0][2:]: tuple(line.split()[1:5]) for line in lines if line.startswith("XM")}
+    assert mos == {name: nets[1:] for name, nets in bias.DEVICES.items()}
+    assert sum(line.startswith("XR") for line in lines) == bias.legs(T)

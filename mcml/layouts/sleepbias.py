@@ -54,9 +54,10 @@ PIN_NETS = ("IREF", "SLEEP")
 HALF_PAD = 0.145                        # half length of a lone via's Metal2 along its track
 GATE_REACH = 1.5                        # farthest a gate head runs to a track of its own
 OVERLAP = 0.05                          # least overlap of a Via1 pad on the strip it lands on
-ATTEMPTS = 6                            # net orders tried for each choice of pin rows
+ATTEMPTS = 4                            # net orders tried for each choice of pin rows
+PIN_ROW_CHOICES = 4                     # pin row pairs tried, from the middle of the cell outward
 RIPS = 60                               # rip-ups allowed in one routing pass
-VIA_COST, METAL2_COST, METAL3_COST, RIP_COST = 0.6, 1.2, 1.0, 8.0
+VIA_COST, METAL2_COST, METAL3_COST, RIP_COST, HISTORY_COST = 0.6, 1.2, 1.0, 8.0, 1.0
 
 # Layer pairs that any two units keep apart, with the kit rule that gives the space.
 SPACING = [
@@ -84,9 +85,15 @@ def legs(t):
     return count
 
 
-def pass_margin():
-    """Room between the pass PMOS NWell and the cell edges, half of NW.b1, so that any neighbour keeps it all."""
-    return d.snap_up(d.rule("NW_b1") / 2)
+def private_space(t):
+    """PWell kept around the pass PMOS NWell: the template's space, never under the kit's NW.b1."""
+    return max(t.nwell_private_space, d.rule("NW_b1"))
+
+
+def pass_margin(t):
+    """Room between the pass PMOS NWell and the cell edges, half the private space, so that any neighbour
+    in any flip keeps it all."""
+    return d.snap_up(private_space(t) / 2)
 
 
 # PLACEMENT
@@ -264,6 +271,8 @@ def mos_unit(t, names, floor=0.0):
     pmos = device.model == "sg13_lv_pmos"
     head = "bottom" if pmos else "top"
     rail = "VDD" if pmos else "VSS"
+    if any(DEVICES[name][4] != rail for name in names):
+        raise LayoutError(f"{names}: a body off {rail} needs a well of its own")
     # Fingers on one gate with rail and drain strips in turn are spread a free-track pitch apart, so that
     # the gate's Via1 sits over a rail strip's track and every drain can leave up or down.
     on_rail = [net == rail for net in regions]
@@ -327,14 +336,14 @@ def pass_unit(t, name, floor):
     if device.ng > 2:
         raise LayoutError(f"{name} has more than two fingers")
     regions = [drain, source] if device.ng == 1 else [drain, source, drain]
-    margin = pass_margin()
+    margin = pass_margin(t)
 
     # Two fingers are spread so that the middle strip lands on the next free track.
     inner = _spread(t, device, device.w, 2, "top") if device.ng == 2 else None
     shape = d.probe(device.model, device.w, device.l, device.ng, head="top", inner=inner, nwell=False)
     tie_width = d.snap_up(d.rule("Cnt_a") + 2 * d.rule("Cnt_c"))
     tie_gap = d.snap_up(d.rule("pSD_c") + d.rule("pSD_d"))
-    well_top = d.snap_down(t.nwell_bottom - d.rule("NW_b1"))
+    well_top = d.snap_down(t.nwell_bottom - private_space(t))
     y = d.snap_up(max(margin, floor) + d.rule("NW_c"))
     if y + shape.activ.top + d.rule("NW_c") > well_top + 1e-9:
         raise LayoutError(f"{name} is too tall for the room under the NWell band")
@@ -424,6 +433,15 @@ class Grid:
     m2: dict = field(default_factory=dict)  # column x -> [(low, high, net, locked)]
     m3: dict = field(default_factory=dict)  # row -> [(left, right, net, locked)]
     wires: list = field(default_factory=list)
+    history: dict = field(default_factory=dict)     # metal bucket -> times it was fought over
+
+    def buckets(self, table, key, low, high):
+        layer = "2" if table is self.m2 else "3"
+        size = 2 * HALF_PAD
+        return [(layer, key, i) for i in range(math.floor(low / size), math.floor(high / size) + 1)]
+
+    def penalty(self, table, key, low, high):
+        return sum(self.history.get(bucket, 0) for bucket in self.buckets(table, key, low, high))
 
     def blocked(self, table, key, low, high, net):
         """Whether a locked piece of another net is too close, and which routed nets are."""
@@ -459,10 +477,14 @@ def route(grid, nets):
         if _route_net(grid, net, points[net], soft=False) is not None:
             continue
         grid.unroute(net)
-        victims = _route_net(grid, net, points[net], soft=True)
-        if victims is None or rips >= RIPS:
+        found = _route_net(grid, net, points[net], soft=True)
+        if found is None or rips >= RIPS:
             grid.unroute(net)
             return [net] + queue
+        victims, fought = found
+        for table, key, low, high in fought:
+            for bucket in grid.buckets(table, key, low, high):
+                grid.history[bucket] = grid.history.get(bucket, 0) + 1
         for victim in sorted(victims):
             grid.unroute(victim)
             if victim not in queue:
@@ -481,19 +503,20 @@ def _route_net(grid, net, points, soft):
     rows = set(grid.rows) | ({grid.fixed[net]} if net in grid.fixed else set())
     levels = {t.track_y(row) for row in list(grid.rows) + list(grid.fixed.values())}
     stops = {x: sorted(levels | {y for px, y in points if px == x}) for x in grid.columns}
-    victims = set()
+    victims, fought = set(), []
     while targets:
         found = _search(grid, net, tree, set(targets), stops, rows, soft)
         if found is None:
             return None
-        path, hit = found
+        path, hit, trail = found
         victims |= hit
+        fought.extend(trail)
         _commit(grid, net, path)
         if not _settle(grid, net, {node[1] for node in path}):
             return None
         tree |= set(path)
         targets = [point for point in targets if point not in tree]
-    return victims
+    return (victims, fought) if soft else victims
 
 
 def _neighbours(grid, node, stops, rows):
@@ -526,7 +549,7 @@ def _search(grid, net, tree, targets, stops, rows, soft):
     queue = [(0.0, i, node) for i, node in enumerate(sorted(tree))]
     heapq.heapify(queue)
     best = {node: 0.0 for node in tree}
-    parent, hits = {}, {node: frozenset() for node in tree}
+    parent, hits, trails = {}, {node: frozenset() for node in tree}, {node: () for node in tree}
     count = len(queue)
     while queue:
         cost, _, node = heapq.heappop(queue)
@@ -536,17 +559,18 @@ def _search(grid, net, tree, targets, stops, rows, soft):
             path = [node]
             while path[-1] in parent:
                 path.append(parent[path[-1]])
-            return path, set(hits[node])
+            return path, set(hits[node]), list(trails[node])
         for after, step, (table, key, low, high) in _neighbours(grid, node, stops, rows):
             hard, others = grid.blocked(table, key, low, high, net)
             if hard or (others and not soft):
                 continue
             weight = VIA_COST if step is None else step * (METAL3_COST if after[0] == "3" else METAL2_COST)
-            total = cost + weight + RIP_COST * len(others - hits[node])
+            total = cost + weight + RIP_COST * len(others - hits[node]) + HISTORY_COST * grid.penalty(table, key, low, high)
             if total < best.get(after, 1e9) - 1e-12:
                 best[after] = total
                 parent[after] = node
                 hits[after] = hits[node] | others
+                trails[after] = trails[node] + (((table, key, low, high),) if others else ())
                 count += 1
                 heapq.heappush(queue, (total, count, after))
     return None
@@ -611,7 +635,7 @@ def _pin_row_choices(t, free_rows):
     least = int(t.data["pins"]["min_access"])
     runs = [free_rows[i:i + least] for i in range(len(free_rows) - least + 1)]
     runs = [run for run in runs if run[-1] - run[0] == least - 1]
-    return sorted(runs, key=lambda run: abs(sum(run) / least - t.tracks / 2))
+    return sorted(runs, key=lambda run: abs(sum(run) / least - t.tracks / 2))[:PIN_ROW_CHOICES]
 
 
 def _pin_stubs(grid, nets, reserved):
@@ -693,37 +717,53 @@ def draw_routes(cell, t, grid, accesses, pins):
 
 # CELL
 def sleepbias(layout, t):
-    columns = _columns(t)
-    margin = pass_margin()
+    """Place and route the cell; when a plan does not route, the next one moves the divider or the pass PMOS."""
+    failures = []
+    for divider_last, corner in ((True, False), (False, False), (True, True), (False, True)):
+        try:
+            return _sleepbias(layout, t, divider_last, corner)
+        except LayoutError as error:
+            failures.append(str(error))
+            scratch = [cell.cell_index() for cell in layout.each_cell() if cell.name.startswith(f"{NAME}_")]
+            for index in scratch:
+                layout.delete_cell(index)
+    raise LayoutError("; ".join(failures))
 
-    # ROWS
-    # The pass PMOS goes above the rail row where its NWell fits there, else into the lower left corner.
-    for corner in (False, True):
+
+def _sleepbias(layout, t, divider_last, corner):
+    columns = _columns(t)
+    margin = pass_margin(t)
+
+    # RAIL ROW
+    drawing = Drawing(layout, t)
+    for names in RAIL_UNITS:
+        drawing.place(mos_unit(t, names), columns, "+".join(names))
+    floor = d.snap_up(drawing.top(("Metal1", "GatPoly", "Activ")) + d.rule("M1_e"))
+
+    # The pass PMOS goes above the rail row where its NWell fits there, else first into the lower left
+    # corner, and the upper units may then also sit on top of it.
+    try:
+        upper_pass = pass_unit(t, PASS_DEVICE, d.snap_up(drawing.top(("nactiv",)) + d.rule("NW_d")))
+        if corner:
+            raise LayoutError("the pass PMOS goes into the corner")
+    except LayoutError:
+        upper_pass = None
+        layout.delete_cell(drawing.cell.cell_index())
         drawing = Drawing(layout, t)
+        drawing.place(pass_unit(t, PASS_DEVICE, 0.0), columns, PASS_DEVICE)
         for names in RAIL_UNITS:
             drawing.place(mos_unit(t, names), columns, "+".join(names))
-        floor = d.snap_up(drawing.top(("Metal1", "GatPoly", "Activ")) + d.rule("M1_e"))
-        well_floor = d.snap_up(drawing.region(drawing.cell, "nactiv").bbox().to_dtype(layout.dbu).top + d.rule("NW_d"))
-        if corner:
-            # Start again with the pass PMOS first; upper units may then also sit above it.
-            layout.delete_cell(drawing.cell.cell_index())
-            drawing = Drawing(layout, t)
-            drawing.place(pass_unit(t, PASS_DEVICE, 0.0), columns, PASS_DEVICE)
-            for names in RAIL_UNITS:
-                drawing.place(mos_unit(t, names), columns, "+".join(names))
-        floors = [floor, d.snap_up(drawing.top(("Metal1", "GatPoly", "Activ")) + d.rule("M1_e"))]
+    floors = sorted({floor, d.snap_up(drawing.top(("Metal1", "GatPoly", "Activ")) + d.rule("M1_e"))})
+
+    # UPPER ROW
+    if not divider_last:
         drawing.place(divider_unit(t), columns, "the divider")
-        for names in UPPER_UNITS:
-            drawing.place([mos_unit(t, names, level) for level in sorted(set(floors))], columns, "+".join(names))
-        if corner:
-            break
-        try:
-            unit = pass_unit(t, PASS_DEVICE, well_floor)
-        except LayoutError:
-            layout.delete_cell(drawing.cell.cell_index())
-            continue
-        drawing.place(unit, columns, PASS_DEVICE)
-        break
+    for names in UPPER_UNITS:
+        drawing.place([mos_unit(t, names, level) for level in floors], columns, "+".join(names))
+    if divider_last:
+        drawing.place(divider_unit(t), columns, "the divider")
+    if upper_pass:
+        drawing.place(upper_pass, columns, PASS_DEVICE)
 
     # NWELL BAND
     # The PMOS units share one pSD box, so they keep only the Activ and Metal1 spaces. The NWell tie goes
@@ -757,7 +797,6 @@ def sleepbias(layout, t):
         sites += extra
         break
     else:
-        layout.delete_cell(drawing.cell.cell_index())
         raise LayoutError(f"{NAME} does not route: {failure}")
 
     cell = frame(layout, NAME, sites, t).cell

@@ -1,0 +1,49 @@
+MCML buffers on the real bias cell: output levels and swing in both input states
+
+* SLEEP is tied low for the whole run, so the ideal reference current never meets an open switch.
+.param vswing=0.3
+
+* SUPPLY, BIAS AND INPUTS
+vvdd VDD 0 {vdd}
+vsleep SLEEP 0 0
+iref VDD IREF 20u
+xbias IREF SLEEP VRFP VRFN VDD 0 mcml_sleepbias
+va A 0 {vdd}
+van A_N 0 {vdd - vswing}
+
+* BUFFERS, EACH LOADED BY A SECOND X1 GATE
+xbuf1 A A_N X1 X1_N VRFP VRFN VDD 0 mcml_buf_1
+xload1 X1 X1_N L1 L1_N VRFP VRFN VDD 0 mcml_buf_1
+xbuf2 A A_N X2 X2_N VRFP VRFN VDD 0 mcml_buf_2
+xload2 X2 X2_N L2 L2_N VRFP VRFN VDD 0 mcml_buf_1
+
+.control
+set num_threads=1
+op
+let x1_high_v = v(X1)
+let x1_low_v = v(X1_N)
+let x2_high_v = v(X2)
+let x2_low_v = v(X2_N)
+set x1h = "$&x1_high_v"
+set x1l = "$&x1_low_v"
+set x2h = "$&x2_high_v"
+set x2l = "$&x2_low_v"
+let vlow = v(VDD) - 0.3
+alter va dc = $&vlow
+let vhigh = v(VDD)
+alter van dc = $&vhigh
+op
+let sx1 = v(X1_N) - v(X1)
+let sx2 = v(X2_N) - v(X2)
+let swing_x1_v = $x1h - $x1l
+let swing_x2_v = $x2h - $x2l
+if sx1 < swing_x1_v
+  let swing_x1_v = sx1
+end
+if sx2 < swing_x2_v
+  let swing_x2_v = sx2
+end
+echo "swing_x1_v = $&swing_x1_v"
+echo "swing_x2_v = $&swing_x2_v"
+.endc
+.end
