@@ -11,6 +11,7 @@ MCML bias cell with 30 x1 gates: tail-line level, sleep current and wake-up
 .csparam twake={twake}
 .csparam tlong={tlong}
 .csparam tend={tend}
+.csparam vsupply={vdd}
 
 * SUPPLY AND CONTROLS
 vvdd VDD 0 {vdd}
@@ -81,6 +82,7 @@ let vrfp_slp_int = integ(v(VRFP) * asleep)
 let vrfp_sleep_v = vrfp_slp_int[last] / span[last]
 let out_int = integ(v(X1_N) * asleep)
 let out_sleep_v = out_int[last] / span[last]
+let out_sleep_drop_mv = 1000 * abs(vsupply - out_sleep_v)
 
 * WAKE-UP
 * The last time a line is outside 1 % of its active level, counted from SLEEP falling.
@@ -95,6 +97,7 @@ echo "i_sleep_ua = $&i_sleep_ua"
 echo "sleep_pct = $&sleep_pct"
 echo "vrfp_sleep_v = $&vrfp_sleep_v"
 echo "out_sleep_v = $&out_sleep_v"
+echo "out_sleep_drop_mv = $&out_sleep_drop_mv"
 if vrfn_out < tend - 1u
   let wake_ns = (vrfn_out - twake) * 1e9
   echo "wake_ns = $&wake_ns"

@@ -47,8 +47,11 @@ First review of the plan
        corner.
      - Pass PMOS in an NWell of its own tied to its VRFN terminal, RST held high through wake-up, N from
        the worst of three corners with a 2x margin.
-     - LVS of ``mcml_sleepbias`` (body net) and the ``sleepbias.wake_ns`` goal at typ and slow in signoff.
-       The fast corner is run by ``tests/test_benches.py``. The wrapper's N comes with step 9.
+     - LVS of ``mcml_sleepbias`` (body net) and the stretch row ``bias_wake`` at typ and slow in signoff.
+       ``tests/test_benches.py`` runs the bias bench on the schematic at the fast corner (-40 C, 1.32 V)
+       and holds its wake-up within 3x of typical. A copy with the pass PMOS body moved to VDD woke in
+       1153 ns against 34 ns at typ in that test's run, so the test catches it. The wrapper's N comes with
+       step 9.
    * - 5
      - high
      - One Liberty file held CML and 50 % VDD thresholds.
@@ -112,7 +115,11 @@ These cases were found by reading the plan. Each was run where the part exists.
      - In sleep the VRFP driver turns off and VRFP floats, so the loads may turn off and outputs drift
        to mid-rail.
      - An NMOS gated by SLEEP pulls VRFP to VSS in sleep, so every load stays on and outputs sit at VDD.
-     - ``benches/sleepbias.sp`` measures the sleep current after a long sleep.
+     - ``benches/sleepbias.sp`` averages over the second half of a 200 us sleep. The ``bias_out_sleep``
+       row of ``signoff/mcml.toml`` holds a gate output within 30 mV of VDD there, and ``bias_vrfp_sleep``
+       records VRFP (a few uV). A schematic probe without the pull-down left VRFP at 0.46 V (typ) and
+       0.06 V (slow) after 200 us with the outputs still at VDD, so in this circuit the pull-down defines
+       the level rather than rescuing the outputs.
    * - R2.2
      - high
      - Full-height cell Metal2 columns short unrelated nets when OpenROAD places row cells freely.

@@ -190,7 +190,11 @@ def load(path=None):
         w, l = _number(table, "w", f"devices.{role}"), _number(table, "l", f"devices.{role}")
         if not _on(w, grid) or not _on(l, grid) or w <= 0 or l <= 0:
             raise TemplateError(f"devices.{role} has a size off the grid")
-        devices[role] = Device(str(table.get("model", "")), w, l, int(table.get("ng", 1)))
+        for key in ("ng", "legs"):
+            count = table.get(key, 1)
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise TemplateError(f"devices.{role}.{key} = {count!r} is not a positive whole number")
+        devices[role] = Device(str(table.get("model", "")), w, l, table.get("ng", 1))
 
     template = Template(
         data=data, grid=grid, site_name=str(site.get("name", "")), site_width=site_width, height=height,

@@ -164,3 +164,41 @@ def test_sleep_ratio_matches_dc_operating_point(tmp_path, cells):
     measured, expected = figure(bench, "sleep_pct"), figure(dc, "sleep_pct")
     assert agrees(measured, expected), (measured, expected)
     assert figure(bench, "wake_ns") > 0
+
+
+# WAKE-UP AT THE FAST CORNER
+# The pass PMOS with its body at VDD woke the tail line in microseconds at -40 C against tens of ns at typ.
+# With its body on VRFN the fast corner must stay within a few times the typical wake-up.
+FAST = ("ff", -40, T.data["operating"]["vdd_fast"])
+WAKE_RATIO = 3.0
+
+
+def wake(folder, cells, corner):
+    return figure(simulate(bench_body("sleepbias.sp", tlong="20u"), folder, cells, corner), "wake_ns")
+
+
+def body_at_vdd(cells, folder):
+    """A copy of the schematics with the pass PMOS body moved from VRFN to VDD."""
+    folder.mkdir(parents=True, exist_ok=True)
+    copies = []
+    for path in cells:
+        text = Path(path).read_text()
+        if "mcml_sleepbias" in text:
+            text, count = re.subn(r"^(XMPASS VRFN SLEEP IREF) VRFN ", r"\1 VDD ", text, flags=re.M)
+            assert count == 1, "the bias cell has no pass PMOS line to move"
+        copy = folder / Path(path).name
+        copy.write_text(text)
+        copies.append(copy)
+    return copies
+
+
+def test_fast_wake_stays_near_typical(tmp_path, cells):
+    typical, fast = wake(tmp_path / "typ", cells, TYPICAL), wake(tmp_path / "fast", cells, FAST)
+    assert 0 < fast <= WAKE_RATIO * typical, (fast, typical)
+
+
+def test_fast_wake_guard_catches_body_at_vdd(tmp_path, cells):
+    typical = wake(tmp_path / "typ", cells, TYPICAL)
+    broken = body_at_vdd(cells, tmp_path / "broken")
+    found = simulate(bench_body("sleepbias.sp", tlong="20u"), tmp_path / "fast", broken, FAST)
+    assert "wake_ns" not in found or figure(found, "wake_ns") > WAKE_RATIO * typical, found

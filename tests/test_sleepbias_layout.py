@@ -127,9 +127,8 @@ def test_missing_role_fails(tmp_path):
 
 
 def test_garbled_leg_count_fails(tmp_path):
-    t = edited(tmp_path, "legs = 4", 'legs = "four"')
-    with pytest.raises(bias.LayoutError, match="legs"):
-        layouts.build(NAME, t)
+    with pytest.raises(template.TemplateError, match="legs"):
+        edited(tmp_path, "legs = 4", 'legs = "four"')
 
 
 # RESISTOR

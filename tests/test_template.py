@@ -127,3 +127,9 @@ def test_first_row_orientation(tmp_path):
     assert template.load().first_row == "R0"
     with pytest.raises(TemplateError, match="neither R0 nor MX"):
         template.load(variant(tmp_path, r'^first = "R0"', 'first = "R90"')).first_row
+
+
+def test_device_counts_must_be_whole(tmp_path):
+    for pattern, text in ((r"^legs = 4", "legs = 0"), (r"^legs = 4", "legs = 2.5"), (r"^ng = 1", "ng = 0")):
+        with pytest.raises(TemplateError, match="positive whole number"):
+            template.load(variant(tmp_path, pattern, text))

@@ -24,7 +24,13 @@ Cells still to come are listed in `signoff/pending`.
     make          # build every view under build/, route the library block, run signoff
     make test     # the project's own tests
 
-`make update` copies the generated schematics, LEF and Verilog over the committed ones.
+`make update` copies the generated schematics, LEF and Verilog over the committed ones, and `make
+datasheets` rewrites `doc/cells/` from the last signoff run.
+
+The generators are also registered as KLayout PCells in a library named `MCML`
+(`from mcml import pcells; pcells.register()`), with the devices `sg13_lv_nmos` and `sg13_lv_pmos`,
+the ties, the vias and every row cell. Place them through `pcells.create()`, which raises on a refused
+size instead of leaving an error cell.
 
 ## Tools
 
