@@ -5,6 +5,10 @@ MCML bias cell with 30 x1 gates: tail-line level, sleep current and wake-up
 * reference can be folded into the wrapper's wake-up count. Its default of 0 is a reference that
 * starts at once.
 .param tref=0
+* The wake-up rows shorten the sleep and take a 1 ns step limit, because the 10 ns default put the
+* last sample outside the band up to a step early.
+.param tmax=10n
+.csparam tmax={tmax}
 .param tsleep=5u tlong=200u tsettle=5u tedge=1n
 .param twake={tsleep + tlong} tend={tsleep + tlong + tsettle + tref}
 .csparam tsleep={tsleep}
@@ -61,7 +65,7 @@ xbuf30 VDD A_N X30 X30_N VRFP VRFN VDD 0 mcml_buf_1
 
 .control
 set num_threads=1
-tran 10n $&tend
+tran 10n $&tend 0 $&tmax
 
 * ACTIVE AND SLEEP AVERAGES
 let active = (time ge tsleep - 4u) * (time le tsleep - 0.1u)

@@ -21,7 +21,7 @@ Differential MCML buffer, X = A. Drive 2 doubles the tail current and every widt
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 4.8 | 7.56 | 36.29 | LEF outline |
-| | | 36.29 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 22:28 UTC (OPEN) |
+| | | 36.29 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
 
 ## Devices
 
@@ -37,6 +37,6 @@ Differential MCML buffer, X = A. Drive 2 doubles the tail current and every widt
 
 | Figure | Corner | Value | Unit | Run |
 |---|---|---|---|---|
-| mcml_buf_2.wiring_fF | | 6.867 | | `signoff run signoff/mcml.toml` of 2026-12-19 22:28 UTC (OPEN) |
-| output swing of mcml_buf_2 on the real bias cell, the lesser of the two input states | typ_1p20V_25C (layout) | 0.3317 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:28 UTC (OPEN), row buf_swing_x2 |
-| output swing of mcml_buf_2 on the real bias cell, the lesser of the two input states | slow_1p08V_125C (layout) | 0.3245 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:28 UTC (OPEN), row buf_swing_x2 |
+| mcml_buf_2.wiring_fF | | 6.867 | | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| output swing of mcml_buf_2 on the real bias cell, the lesser of the two input states | typ_1p20V_25C (layout) | 0.3317 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row buf_swing_x2 |
+| output swing of mcml_buf_2 on the real bias cell, the lesser of the two input states | slow_1p08V_125C (layout) | 0.3245 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row buf_swing_x2 |
