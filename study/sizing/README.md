@@ -59,13 +59,25 @@ cell. `python3 study/sizing/vrfp_loop.py build/h2/loop` kicks VRFP with a 2 µA,
 
 `benches/sleepbias.sp` loads the cell with 30 buffers (30 tails on VRFN, 60 load gates on VRFP) and
 an enabled PMOS-mirror reference, sleeps for 200 µs and wakes. From
-`python3 study/sizing/bias_corners.py build/h2/bc cells`:
+`python3 study/sizing/bias_corners.py build/h2/bc cells` (schematic):
 
-| Corner | VRFN (V) | VRFP (V) | Active (µA) | Sleep (µA) | Ratio | VRFN wake (ns) | VRFP wake (ns) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.463 | 0.312 | 703.2 | 0.0131 | 0.0019 % | 33.7 | 103.7 |
-| ss | 0.490 | 0.144 | 659.5 | 0.163 | 0.025 % | 24.6 | 104.6 |
-| ff | 0.429 | 0.494 | 758.0 | 0.0051 | 0.0007 % | 33.9 | 123.9 |
+| Corner | VRFN (V) | VRFP (V) | Active (µA) | Sleep (µA) | Ratio |
+|---|---|---|---|---|---|
+| tt | 0.463 | 0.312 | 703.2 | 0.0131 | 0.0019 % |
+| ss | 0.490 | 0.144 | 659.5 | 0.163 | 0.025 % |
+| ff | 0.429 | 0.494 | 758.0 | 0.0051 | 0.0007 % |
 
-Note that VRFP settles about 70 to 90 ns after VRFN, because the OTA slews the line up from VSS, so
-the wrapper's wake-up count should take the later of the two.
+The wake-up times need a finer step than the 10 ns that the 200 µs sleep allows. A 10 ns limit put the
+VRFP wake-up at about 100 ns, but with a 1 ns limit it is about as fast as VRFN. We take them from a
+20 µs sleep with a 1 ns limit, which gave the same times as a 200 µs sleep at tt. From
+`python3 study/sizing/bias_corners.py build/lead/bc cells tlong=20u tmax=1n` (schematic):
+
+| Corner | VRFN wake (ns) | VRFP wake (ns) |
+|---|---|---|
+| tt | 37.8 | 33.8 |
+| ss | 33.0 | 39.0 |
+| ff | 40.7 | 29.7 |
+
+The wrapper's wake-up count should take the later of the two lines at each corner. The signoff rows
+`bias_wake` and `bias_vrfp_wake` measure the extracted cell the same way at tt and ss. Its wiring adds
+a few ns, so the datasheet of `mcml_sleepbias` holds the figures to use.
