@@ -146,3 +146,32 @@ These cases were found by reading the plan. Each was run where the part exists.
      - The two files with CMOS outputs use 20 % and 80 % of VDD as slew thresholds, with CML input ramps
        given as the equivalent slew on that scale.
      - Steps 5 and 8 (pending ``brief:liberty:cmos_slew_thresholds``).
+
+Findings of our own
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F.1
+     - medium
+     - ``mcml_buf_2`` drew each load as one 1.0 um finger against the replica's 0.5 um finger, and its
+       schematic gave the tail 2 um fingers against the diode's 1 um. Narrow-width effects then set its
+       swing to 0.33 V on the extracted cell and 0.40 V on the schematic at typ, against 0.30 V.
+     - Loads and tail scale by fingers at constant finger width (``scale = "fingers"`` in
+       ``tech/slice.toml``), in both the schematic and the layout.
+     - The ``buf_swing_x2`` row of ``signoff/mcml.toml`` (0.305 V at typ, 0.304 V at slow after the fix)
+       and ``tests/test_schematics.py``.
+   * - F.2
+     - medium
+     - The bias bench's 10 ns step limit sampled the wake-up too coarsely. VRFP read about 100 ns against
+       34 ns with a 1 ns limit at typ on the schematic.
+     - The wake-up rows run a 20 us sleep with a 1 ns step limit, which gave the same wake-up as a
+       200 us sleep at typ.
+     - The ``bias_wake`` and ``bias_vrfp_wake`` rows of ``signoff/mcml.toml``.

@@ -15,7 +15,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 2.240 0.820 4.720 ;
+        RECT 1.580 2.240 1.780 4.720 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 2.240 1.780 4.720 ;
+        RECT 2.540 2.240 2.740 4.720 ;
     END
   END A_N
   PIN X
@@ -31,7 +31,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 5.320 0.820 6.750 ;
+        RECT 1.580 5.320 1.780 7.000 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 4.930 1.780 6.750 ;
+        RECT 2.540 4.930 2.740 7.000 ;
     END
   END X_N
   PIN VRFP
@@ -88,29 +88,31 @@ MACRO mcml_buf_2
       RECT 1.535 1.690 1.825 1.740 ;
       RECT 3.455 1.690 3.745 1.740 ;
       RECT 0.680 1.920 4.600 2.080 ;
-      RECT 1.120 2.080 1.280 4.220 ;
-      RECT 0.250 2.260 0.545 4.220 ;
-      RECT 1.855 2.260 2.165 4.220 ;
-      RECT 0.250 4.220 0.410 4.970 ;
-      RECT 2.005 4.220 2.165 5.360 ;
-      RECT 0.590 4.400 0.850 4.750 ;
+      RECT 2.080 2.080 2.240 4.220 ;
+      RECT 1.210 2.260 1.505 4.220 ;
+      RECT 2.815 2.260 3.125 4.220 ;
+      RECT 1.210 4.220 1.370 4.970 ;
+      RECT 2.965 4.220 3.125 5.360 ;
       RECT 1.550 4.400 1.810 4.750 ;
-      RECT 0.250 4.970 1.825 5.180 ;
-      RECT 0.575 5.360 2.165 5.570 ;
-      RECT 2.495 5.760 2.785 5.785 ;
-      RECT 0.780 5.785 2.785 5.945 ;
-      RECT 2.495 5.945 2.785 5.970 ;
-      RECT 0.540 6.135 0.700 6.500 ;
-      RECT 1.120 6.135 1.280 7.340 ;
-      RECT 1.700 6.135 1.860 6.500 ;
-      RECT 0.540 6.500 0.865 6.710 ;
-      RECT 1.535 6.500 1.860 6.710 ;
-      RECT 0.540 6.710 0.700 7.075 ;
-      RECT 1.700 6.710 1.860 7.075 ;
+      RECT 2.510 4.400 2.770 4.750 ;
+      RECT 1.210 4.970 2.785 5.180 ;
+      RECT 1.535 5.360 3.125 5.570 ;
+      RECT 4.415 6.260 4.705 6.285 ;
+      RECT 1.160 6.285 4.705 6.445 ;
+      RECT 4.415 6.445 4.705 6.470 ;
+      RECT 0.920 6.725 1.080 7.340 ;
+      RECT 1.500 6.725 1.660 6.750 ;
+      RECT 2.080 6.725 2.240 7.340 ;
+      RECT 2.660 6.725 2.820 6.750 ;
+      RECT 3.240 6.725 3.400 7.340 ;
+      RECT 1.430 6.750 1.825 6.960 ;
+      RECT 2.495 6.750 2.890 6.960 ;
+      RECT 1.500 6.960 1.660 6.985 ;
+      RECT 2.660 6.960 2.820 6.985 ;
     LAYER Metal2 ;
       RECT 1.580 0.695 1.780 1.780 ;
       RECT 3.500 0.695 3.700 1.780 ;
-      RECT 2.540 5.720 2.740 6.865 ;
+      RECT 4.460 6.220 4.660 6.940 ;
   END
 END mcml_buf_2
 

@@ -36,6 +36,7 @@ class Device:
     w: float
     l: float
     ng: int
+    scale: str = "width"
 
 
 @dataclass(frozen=True)
@@ -121,7 +122,8 @@ class Template:
 
     def device(self, role, drive=1):
         base = self.devices[role]
-        return Device(base.model, round(base.w * drive, 6), base.l, base.ng)
+        fingers = base.ng * drive if base.scale == "fingers" else base.ng
+        return Device(base.model, round(base.w * drive, 6), base.l, fingers, base.scale)
 
 
 def load(path=None):
@@ -194,7 +196,10 @@ def load(path=None):
             count = table.get(key, 1)
             if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                 raise TemplateError(f"devices.{role}.{key} = {count!r} is not a positive whole number")
-        devices[role] = Device(str(table.get("model", "")), w, l, table.get("ng", 1))
+        scale = table.get("scale", "width")
+        if scale not in ("width", "fingers"):
+            raise TemplateError(f"devices.{role}.scale = {scale!r} is neither width nor fingers")
+        devices[role] = Device(str(table.get("model", "")), w, l, table.get("ng", 1), scale)
 
     template = Template(
         data=data, grid=grid, site_name=str(site.get("name", "")), site_width=site_width, height=height,

@@ -62,7 +62,13 @@ def test_x2_doubles_every_width():
     assert one.keys() == two.keys() and one
     for name in one:
         assert float(two[name]["w"]) == pytest.approx(2 * float(one[name]["w"]))
-        assert (two[name]["l"], two[name]["ng"]) == (one[name]["l"], one[name]["ng"])
+        assert two[name]["l"] == one[name]["l"]
+    # Loads and tail keep their finger width, so that they match the bias cell's replica and diode.
+    for name in ("XMLX", "XMLXN", "XMT"):
+        assert int(two[name]["ng"]) == 2 * int(one[name]["ng"])
+        assert float(two[name]["w"]) / int(two[name]["ng"]) == pytest.approx(float(one[name]["w"]) / int(one[name]["ng"]))
+    for name in ("XMPA", "XMPAN"):
+        assert two[name]["ng"] == one[name]["ng"]
 
 
 def test_buffer_sizes_come_from_the_template():

@@ -133,3 +133,12 @@ def test_device_counts_must_be_whole(tmp_path):
     for pattern, text in ((r"^legs = 4", "legs = 0"), (r"^legs = 4", "legs = 2.5"), (r"^ng = 1", "ng = 0")):
         with pytest.raises(TemplateError, match="positive whole number"):
             template.load(variant(tmp_path, pattern, text))
+
+
+def test_drive_scales_fingers_or_width(tmp_path):
+    t = template.load()
+    tail, pair = t.device("tail", 2), t.device("pair", 2)
+    assert (tail.w, tail.ng) == (2 * t.device("tail").w, 2 * t.device("tail").ng)
+    assert (pair.w, pair.ng) == (2 * t.device("pair").w, t.device("pair").ng)
+    with pytest.raises(TemplateError, match="neither width nor fingers"):
+        template.load(variant(tmp_path, r'^scale = "fingers"', 'scale = "both"'))

@@ -45,21 +45,14 @@ def _lengthen(bottom, top, floor=None):
 
 
 def buf(layout, t, drive):
-    """mcml_buf_N; the tail is split into more finger pairs until the stack fits the row."""
+    """mcml_buf_N; the tail keeps the diode's finger width, so drive 2 doubles its finger pairs."""
     tail = t.device("tail", drive)
-    reason = "no finger count splits the tail on the grid"
-    for pairs in range(1, 9):
-        finger = tail.w / (2 * pairs)
-        if finger < d.rule("Cnt_a") + 2 * d.rule("Cnt_c") - 1e-9:
-            break
-        if not d.on_grid(finger):
-            continue
-        try:
-            return _buf(layout, t, drive, pairs)
-        except Crowded as error:
-            reason = error
-            layout.delete_cell(layout.cell(f"mcml_buf_{drive}").cell_index())
-    raise LayoutError(f"mcml_buf_{drive} does not fit the row: {reason}")
+    if tail.ng % 2:
+        raise LayoutError(f"the tail of mcml_buf_{drive} needs an even finger count, not {tail.ng}")
+    try:
+        return _buf(layout, t, drive, tail.ng // 2)
+    except Crowded as error:
+        raise LayoutError(f"mcml_buf_{drive} does not fit the row: {error}") from None
 
 
 def _buf(layout, t, drive, pairs):
@@ -82,10 +75,11 @@ def _buf(layout, t, drive, pairs):
     tail_inner = d.snap(step * math.ceil((2 * d.rule("Cnt_f") + d.rule("Cnt_a") + tail.l) / step - 1e-6) - tail.l)
     tail_shape = d.probe(tail.model, tail.w, tail.l, 2 * pairs, head="top", joined=2, inner=tail_inner, stretch=False)
     pair_shape = d.probe(pair.model, 2 * pair.w, pair.l, 2, head="top", joined=False, inner=inner, stretch=False)
-    # The loads share their supply; a wide load takes two fingers a side, with its drain between them.
+    # The loads share their supply; at two fingers a side the drain sits between them.
     load_top = d.snap_down(t.height - IMPLANT_INSET - d.rule("pSD_i"))
     room = load_top - t.nwell_bottom - d.rule("NW_c")
-    split = 1 if load.w <= room + 1e-9 else 2
+    split = load.ng
+    _need(split in (1, 2), f"the loads take one or two fingers a side, not {split}")
     _need(load.w / split <= room + 1e-9 and d.on_grid(load.w / split), "the loads do not fit in the NWell band")
     load_fingers = 2 * split
     load_shape = d.probe(load.model, 2 * load.w, load.l, load_fingers, head="bottom", nwell=False, stretch=False)

@@ -21,7 +21,7 @@ Differential MCML buffer, X = A. Drive 2 doubles the tail current and every widt
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 2.88 | 7.56 | 21.77 | LEF outline |
-| | | 21.77 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| | | 21.77 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
 
 ## Devices
 
@@ -37,6 +37,6 @@ Differential MCML buffer, X = A. Drive 2 doubles the tail current and every widt
 
 | Figure | Corner | Value | Unit | Run |
 |---|---|---|---|---|
-| mcml_buf_1.wiring_fF | | 4.817 | | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
-| output swing of mcml_buf_1 on the real bias cell, the lesser of the two input states | typ_1p20V_25C (layout) | 0.3006 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row buf_swing_x1 |
-| output swing of mcml_buf_1 on the real bias cell, the lesser of the two input states | slow_1p08V_125C (layout) | 0.299 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row buf_swing_x1 |
+| mcml_buf_1.wiring_fF | | 4.817 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
+| output swing of mcml_buf_1 on the real bias cell, the lesser of the two input states | typ_1p20V_25C (layout) | 0.3006 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row buf_swing_x1 |
+| output swing of mcml_buf_1 on the real bias cell, the lesser of the two input states | slow_1p08V_125C (layout) | 0.299 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row buf_swing_x1 |

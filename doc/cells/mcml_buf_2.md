@@ -21,22 +21,22 @@ Differential MCML buffer, X = A. Drive 2 doubles the tail current and every widt
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 4.8 | 7.56 | 36.29 | LEF outline |
-| | | 36.29 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| | | 36.29 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
 
 ## Devices
 
 | Device | Model | W (um) | L (um) | NG | D G S B |
 |---|---|---|---|---|---|
-| XMLX | sg13_lv_pmos | 1 | 0.2 | 1 | X VRFP VDD VDD |
-| XMLXN | sg13_lv_pmos | 1 | 0.2 | 1 | X_N VRFP VDD VDD |
+| XMLX | sg13_lv_pmos | 1 | 0.2 | 2 | X VRFP VDD VDD |
+| XMLXN | sg13_lv_pmos | 1 | 0.2 | 2 | X_N VRFP VDD VDD |
 | XMPA | sg13_lv_nmos | 2 | 0.13 | 1 | X_N A TAIL VSS |
 | XMPAN | sg13_lv_nmos | 2 | 0.13 | 1 | X A_N TAIL VSS |
-| XMT | sg13_lv_nmos | 4 | 0.5 | 2 | TAIL VRFN VSS VSS |
+| XMT | sg13_lv_nmos | 4 | 0.5 | 4 | TAIL VRFN VSS VSS |
 
 ## Figures
 
 | Figure | Corner | Value | Unit | Run |
 |---|---|---|---|---|
-| mcml_buf_2.wiring_fF | | 6.867 | | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
-| output swing of mcml_buf_2 on the real bias cell, the lesser of the two input states | typ_1p20V_25C (layout) | 0.3317 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row buf_swing_x2 |
-| output swing of mcml_buf_2 on the real bias cell, the lesser of the two input states | slow_1p08V_125C (layout) | 0.3245 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row buf_swing_x2 |
+| mcml_buf_2.wiring_fF | | 6.987 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
+| output swing of mcml_buf_2 on the real bias cell, the lesser of the two input states | typ_1p20V_25C (layout) | 0.305 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row buf_swing_x2 |
+| output swing of mcml_buf_2 on the real bias cell, the lesser of the two input states | slow_1p08V_125C (layout) | 0.3037 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row buf_swing_x2 |

@@ -17,7 +17,7 @@ Fill with rails, NWell band and the two bias lines.
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 0.48 | 7.56 | 3.629 | LEF outline |
-| | | 3.629 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| | | 3.629 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
 
 ## Devices
 
@@ -29,4 +29,4 @@ Fill with rails, NWell band and the two bias lines.
 
 | Figure | Corner | Value | Unit | Run |
 |---|---|---|---|---|
-| mcml_fill_1.wiring_fF | | 0.2385 | | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| mcml_fill_1.wiring_fF | | 0.2385 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |

@@ -17,7 +17,7 @@ Fill with rails, NWell band and the two bias lines.
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 0.96 | 7.56 | 7.258 | LEF outline |
-| | | 7.258 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| | | 7.258 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
 
 ## Devices
 
@@ -29,4 +29,4 @@ Fill with rails, NWell band and the two bias lines.
 
 | Figure | Corner | Value | Unit | Run |
 |---|---|---|---|---|
-| mcml_fill_2.wiring_fF | | 0.3839 | | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| mcml_fill_2.wiring_fF | | 0.3839 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |

@@ -17,7 +17,7 @@ Fill with rails, NWell band and the two bias lines.
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 1.92 | 7.56 | 14.52 | LEF outline |
-| | | 14.52 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| | | 14.52 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
 
 ## Devices
 
@@ -29,4 +29,4 @@ Fill with rails, NWell band and the two bias lines.
 
 | Figure | Corner | Value | Unit | Run |
 |---|---|---|---|---|
-| mcml_fill_4.wiring_fF | | 0.6731 | | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| mcml_fill_4.wiring_fF | | 0.6731 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |

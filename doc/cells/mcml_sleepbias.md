@@ -19,7 +19,7 @@ Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, a
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 22.08 | 7.56 | 166.9 | LEF outline |
-| | | 166.9 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| | | 166.9 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
 
 ## Devices
 
@@ -56,22 +56,22 @@ Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, a
 
 | Figure | Corner | Value | Unit | Run |
 |---|---|---|---|---|
-| mcml_sleepbias.wiring_fF | | 51.17 | | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
-| supply current of the bias cell and reference in sleep over the active current of 30 x1 tails | typ_1p20V_25C (layout) | 0.001849 | % | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_standby |
-| supply current of the bias cell and reference in sleep over the active current of 30 x1 tails | slow_1p08V_125C (layout) | 0.02471 | % | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_standby |
-| tail line level while active | typ_1p20V_25C (layout) | 0.4629 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_vrfn |
-| tail line level while active | slow_1p08V_125C (layout) | 0.4895 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_vrfn |
-| load gate line level while active | typ_1p20V_25C (layout) | 0.3125 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_vrfp |
-| load gate line level while active | slow_1p08V_125C (layout) | 0.1436 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_vrfp |
-| supply current with 30 x1 gates while active, reference included | typ_1p20V_25C (layout) | 703.2 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_active |
-| supply current with 30 x1 gates while active, reference included | slow_1p08V_125C (layout) | 659.5 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_active |
-| supply current in sleep after 200 us, reference included | typ_1p20V_25C (layout) | 0.013 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_sleep |
-| supply current in sleep after 200 us, reference included | slow_1p08V_125C (layout) | 0.163 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_sleep |
-| SLEEP falling to VRFN within 1 % of its active level | typ_1p20V_25C tlong=20u tmax=1n (layout) | 44.52 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_wake |
-| SLEEP falling to VRFN within 1 % of its active level | slow_1p08V_125C tlong=20u tmax=1n (layout) | 38.72 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_wake |
-| SLEEP falling to VRFP within 1 % of its active level | typ_1p20V_25C tlong=20u tmax=1n (layout) | 34.52 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_vrfp_wake |
-| SLEEP falling to VRFP within 1 % of its active level | slow_1p08V_125C tlong=20u tmax=1n (layout) | 39.72 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_vrfp_wake |
-| VRFP held in sleep | typ_1p20V_25C (layout) | 1.741e-06 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_vrfp_sleep |
-| VRFP held in sleep | slow_1p08V_125C (layout) | 2.645e-06 | V | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_vrfp_sleep |
-| distance of a gate output from VDD over the second half of a 200 us sleep | typ_1p20V_25C (layout) | 0.002155 | mV | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_out_sleep |
-| distance of a gate output from VDD over the second half of a 200 us sleep | slow_1p08V_125C (layout) | 0.04244 | mV | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN), row bias_out_sleep |
+| mcml_sleepbias.wiring_fF | | 51.17 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
+| supply current of the bias cell and reference in sleep over the active current of 30 x1 tails | typ_1p20V_25C (layout) | 0.001849 | % | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_standby |
+| supply current of the bias cell and reference in sleep over the active current of 30 x1 tails | slow_1p08V_125C (layout) | 0.02471 | % | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_standby |
+| tail line level while active | typ_1p20V_25C (layout) | 0.4629 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfn |
+| tail line level while active | slow_1p08V_125C (layout) | 0.4895 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfn |
+| load gate line level while active | typ_1p20V_25C (layout) | 0.3125 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp |
+| load gate line level while active | slow_1p08V_125C (layout) | 0.1436 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp |
+| supply current with 30 x1 gates while active, reference included | typ_1p20V_25C (layout) | 703.2 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_active |
+| supply current with 30 x1 gates while active, reference included | slow_1p08V_125C (layout) | 659.5 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_active |
+| supply current in sleep after 200 us, reference included | typ_1p20V_25C (layout) | 0.013 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_sleep |
+| supply current in sleep after 200 us, reference included | slow_1p08V_125C (layout) | 0.163 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_sleep |
+| SLEEP falling to VRFN within 1 % of its active level | typ_1p20V_25C tlong=20u tmax=1n (layout) | 44.52 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_wake |
+| SLEEP falling to VRFN within 1 % of its active level | slow_1p08V_125C tlong=20u tmax=1n (layout) | 38.72 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_wake |
+| SLEEP falling to VRFP within 1 % of its active level | typ_1p20V_25C tlong=20u tmax=1n (layout) | 34.52 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp_wake |
+| SLEEP falling to VRFP within 1 % of its active level | slow_1p08V_125C tlong=20u tmax=1n (layout) | 39.72 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp_wake |
+| VRFP held in sleep | typ_1p20V_25C (layout) | 1.741e-06 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp_sleep |
+| VRFP held in sleep | slow_1p08V_125C (layout) | 2.645e-06 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp_sleep |
+| distance of a gate output from VDD over the second half of a 200 us sleep | typ_1p20V_25C (layout) | 0.002155 | mV | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_out_sleep |
+| distance of a gate output from VDD over the second half of a 200 us sleep | slow_1p08V_125C (layout) | 0.04244 | mV | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_out_sleep |

@@ -17,7 +17,7 @@ NWell and substrate ties with full-height Metal2 straps for VRFN and VRFP.
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 1.92 | 7.56 | 14.52 | LEF outline |
-| | | 14.52 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| | | 14.52 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
 
 ## Devices
 
@@ -29,4 +29,4 @@ NWell and substrate ties with full-height Metal2 straps for VRFN and VRFP.
 
 | Figure | Corner | Value | Unit | Run |
 |---|---|---|---|---|
-| mcml_tap.wiring_fF | | 1.64 | | `signoff run signoff/mcml.toml` of 2026-12-19 22:57 UTC (OPEN) |
+| mcml_tap.wiring_fF | | 1.64 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
