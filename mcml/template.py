@@ -92,6 +92,13 @@ class Template:
         return first
 
     @property
+    def tiler_orients(self):
+        orients = self.data.get("rows", {}).get("tiler_orients")
+        if not isinstance(orients, list) or not orients or not set(orients) <= {"R0", "MX"}:
+            raise TemplateError(f"rows.tiler_orients = {orients!r} must list R0 and MX only")
+        return tuple(orients)
+
+    @property
     def nwell_bottom(self):
         return round(self.height - self.nwell_height, 6)
 

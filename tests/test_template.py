@@ -142,3 +142,9 @@ def test_drive_scales_fingers_or_width(tmp_path):
     assert (pair.w, pair.ng) == (2 * t.device("pair").w, t.device("pair").ng)
     with pytest.raises(TemplateError, match="neither width nor fingers"):
         template.load(variant(tmp_path, r'^scale = "fingers"', 'scale = "both"'))
+
+
+def test_tiler_keeps_cells_off_the_column_tracks(tmp_path):
+    assert template.load().tiler_orients == ("R0", "MX")
+    with pytest.raises(TemplateError, match="R0 and MX only"):
+        template.load(variant(tmp_path, r'^tiler_orients = .*$', 'tiler_orients = ["R0", "MY"]')).tiler_orients
