@@ -120,10 +120,10 @@ def macro_text(t, name, size, pins, obstructions):
     lines = [HEADER, "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}",
              f"  CLASS {_class(name)} ;",
-             f"  ORIGIN 0 0 ;",
+             "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {_um(sites * t.site_width)} BY {_um(t.height)} ;",
-             f"  SYMMETRY X Y ;",
+             "  SYMMETRY X Y ;",
              f"  SITE {t.site_name} ;"]
     supplies = ("VRFP", "VRFN", "VDD", "VSS")
     order = sorted((n for n in pins if n not in supplies), key=lambda n: (n in OUTPUTS, n))

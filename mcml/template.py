@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "tech" / "slice.toml"
+RESISTORS = ("rppd", "rhigh")
 
 
 class TemplateError(ValueError):
@@ -37,6 +38,7 @@ class Device:
     l: float
     ng: int
     scale: str = "width"
+    legs: int = 1                       # equal resistor legs in series
 
 
 @dataclass(frozen=True)
@@ -130,7 +132,7 @@ class Template:
     def device(self, role, drive=1):
         base = self.devices[role]
         fingers = base.ng * drive if base.scale == "fingers" else base.ng
-        return Device(base.model, round(base.w * drive, 6), base.l, fingers, base.scale)
+        return Device(base.model, round(base.w * drive, 6), base.l, fingers, base.scale, base.legs)
 
 
 def load(path=None):
@@ -199,6 +201,8 @@ def load(path=None):
         w, l = _number(table, "w", f"devices.{role}"), _number(table, "l", f"devices.{role}")
         if not _on(w, grid) or not _on(l, grid) or w <= 0 or l <= 0:
             raise TemplateError(f"devices.{role} has a size off the grid")
+        if table.get("model") in RESISTORS and "legs" not in table:
+            raise TemplateError(f"devices.{role}.legs is missing")
         for key in ("ng", "legs"):
             count = table.get(key, 1)
             if isinstance(count, bool) or not isinstance(count, int) or count < 1:
@@ -206,7 +210,7 @@ def load(path=None):
         scale = table.get("scale", "width")
         if scale not in ("width", "fingers"):
             raise TemplateError(f"devices.{role}.scale = {scale!r} is neither width nor fingers")
-        devices[role] = Device(str(table.get("model", "")), w, l, table.get("ng", 1), scale)
+        devices[role] = Device(str(table.get("model", "")), w, l, table.get("ng", 1), scale, table.get("legs", 1))
 
     template = Template(
         data=data, grid=grid, site_name=str(site.get("name", "")), site_width=site_width, height=height,

@@ -1,7 +1,7 @@
 import argparse
 import sys
-from pathlib import Path
 
+from mcml import write_views
 from mcml.schematics import PORTS
 
 GENERATOR = "// Written by mcml.verilog"
@@ -37,15 +37,7 @@ def model(cell):
 
 
 def write(outdir, cells=None):
-    texts = {cell: model(cell) for cell in (cells or FUNCTIONS)}
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for cell, text in texts.items():
-        path = outdir / f"{cell}.v"
-        path.write_text(text)
-        paths.append(path)
-    return paths
+    return write_views(outdir, {cell: model(cell) for cell in (cells or FUNCTIONS)}, "v")
 
 
 def main(argv=None):

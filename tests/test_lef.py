@@ -1,6 +1,5 @@
 import re
 
-import klayout.db as db
 import pytest
 
 from mcml import devices as d

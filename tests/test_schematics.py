@@ -100,12 +100,12 @@ def test_reference_resistor_legs():
     assert legs[0][0] == "VDD" and legs[-1][1] == "VREF"
 
 
-@pytest.mark.parametrize("legs", [0, "4", 2.5, None])
-def test_garbled_legs_fail(legs):
-    data = {**T.data, "devices": {**T.data["devices"], "ref_res": {**T.data["devices"]["ref_res"], "legs": legs}}}
-    broken = template.Template(**{**T.__dict__, "data": data})
-    with pytest.raises(SchematicError):
-        schematics.netlist("mcml_sleepbias", broken)
+@pytest.mark.parametrize("legs", ["legs = 0", 'legs = "4"', "legs = 2.5", ""])
+def test_garbled_legs_fail(tmp_path, legs):
+    path = tmp_path / "slice.toml"
+    path.write_text(template.DEFAULT.read_text().replace("legs = 4", legs, 1))
+    with pytest.raises(TemplateError, match="legs"):
+        schematics.write(tmp_path / "out", ["mcml_sleepbias"], template_path=path)
 
 
 # FAILURES

@@ -79,10 +79,7 @@ def _device(t, role):
 
 
 def legs(t):
-    count = t.data["devices"][DIVIDER].get("legs") if DIVIDER in t.devices else None
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise LayoutError(f"devices.{DIVIDER}.legs = {count!r} is not a count of legs")
-    return count
+    return _device(t, DIVIDER).legs
 
 
 def private_space(t):

@@ -1,6 +1,5 @@
-from pathlib import Path
-
 from mcml import template as template_module
+from mcml import write_views
 from mcml.schematics.bias import sleepbias
 from mcml.schematics.netlist import Netlist, SchematicError
 
@@ -56,12 +55,4 @@ def netlist(cell, template=None):
 
 def write(outdir, cells=None, template_path=None):
     template = template_module.load(template_path)
-    texts = {cell: netlist(cell, template) for cell in (cells or CELLS)}
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for cell, text in texts.items():
-        path = outdir / f"{cell}.spice"
-        path.write_text(text)
-        paths.append(path)
-    return paths
+    return write_views(outdir, {cell: netlist(cell, template) for cell in (cells or CELLS)}, "spice")

@@ -1,10 +1,5 @@
-from mcml.schematics.netlist import SchematicError
-
-
 def sleepbias(net):
-    legs = net.template.data.get("devices", {}).get("ref_res", {}).get("legs")
-    if isinstance(legs, bool) or not isinstance(legs, int) or legs < 1:
-        raise SchematicError(f"devices.ref_res.legs = {legs!r} is not a count of legs")
+    legs = net.device("ref_res").legs
 
     # SLEEP INVERTER
     net.mos("INVP", "switch_p", "SLEEP_N", "SLEEP", "VDD", "VDD")
