@@ -43,7 +43,7 @@ MACRO mcml_buf_1
     END
   END X_N
   PIN VRFP
-    DIRECTION INPUT ;
+    DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
@@ -51,7 +51,7 @@ MACRO mcml_buf_1
     END
   END VRFP
   PIN VRFN
-    DIRECTION INPUT ;
+    DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal3 ;

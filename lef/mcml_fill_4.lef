@@ -11,7 +11,7 @@ MACRO mcml_fill_4
   SYMMETRY X Y ;
   SITE mcml_site ;
   PIN VRFP
-    DIRECTION INPUT ;
+    DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
@@ -19,7 +19,7 @@ MACRO mcml_fill_4
     END
   END VRFP
   PIN VRFN
-    DIRECTION INPUT ;
+    DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal3 ;

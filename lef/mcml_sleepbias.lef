@@ -11,8 +11,8 @@ MACRO mcml_sleepbias
   SYMMETRY X Y ;
   SITE mcml_site ;
   PIN IREF
-    DIRECTION INPUT ;
-    USE SIGNAL ;
+    DIRECTION INOUT ;
+    USE ANALOG ;
     PORT
       LAYER Metal2 ;
         RECT 9.260 3.205 9.460 4.765 ;
@@ -27,7 +27,7 @@ MACRO mcml_sleepbias
     END
   END SLEEP
   PIN VRFP
-    DIRECTION OUTPUT ;
+    DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
@@ -35,7 +35,7 @@ MACRO mcml_sleepbias
     END
   END VRFP
   PIN VRFN
-    DIRECTION OUTPUT ;
+    DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal3 ;

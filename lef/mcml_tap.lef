@@ -11,7 +11,7 @@ MACRO mcml_tap
   SYMMETRY X Y ;
   SITE mcml_site ;
   PIN VRFP
-    DIRECTION INPUT ;
+    DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
@@ -21,7 +21,7 @@ MACRO mcml_tap
     END
   END VRFP
   PIN VRFN
-    DIRECTION INPUT ;
+    DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal2 ;

@@ -11,7 +11,7 @@ METALS = ("Metal1", "Metal2", "Metal3")
 HEADER = "# written by python3 -m mcml.lef from the cells' GDS"
 OUTPUTS = {"X", "X_N", "Y", "Y_N", "Q", "Q_N"}
 BIAS = ("VRFN", "VRFP")
-BIAS_SOURCES = {"mcml_sleepbias"}       # cells that drive the bias lines
+ANALOG = ("IREF",) + BIAS               # a current input and the bias lines, INOUT like the kit's analog pad
 
 
 class LefError(ValueError):
@@ -65,7 +65,7 @@ def read_cell(path):
             pins.setdefault(net, []).extend((metal, box) for box in _boxes(region, dbu))
             covered += region
         for text, point in texts:
-            if not pin_shapes.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count():
+            if not any(polygon.inside(point) for polygon in pin_shapes.merged().each()):
                 raise LefError(f"{name}: the {metal} label {text} has no pin shape")
         rest = drawn - covered
         if not rest.is_empty():
@@ -89,13 +89,14 @@ def _class(name):
     return "CORE"
 
 
-def _pin_kind(cell, net):
+def pin_kind(net):
+    """DIRECTION, USE and whether the pin joins by abutment; the Verilog models take the direction too."""
     if net == "VDD":
         return "INOUT", "POWER", True
     if net == "VSS":
         return "INOUT", "GROUND", True
-    if net in BIAS:
-        return ("OUTPUT" if cell in BIAS_SOURCES else "INPUT"), "ANALOG", False
+    if net in ANALOG:
+        return "INOUT", "ANALOG", False
     return ("OUTPUT" if net in OUTPUTS else "INPUT"), "SIGNAL", False
 
 
@@ -128,7 +129,7 @@ def macro_text(t, name, size, pins, obstructions):
     supplies = ("VRFP", "VRFN", "VDD", "VSS")
     order = sorted((n for n in pins if n not in supplies), key=lambda n: (n in OUTPUTS, n))
     for net in order + [n for n in supplies if n in pins]:
-        direction, use, abutment = _pin_kind(name, net)
+        direction, use, abutment = pin_kind(net)
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if abutment:
             lines.append("    SHAPE ABUTMENT ;")

@@ -1,11 +1,13 @@
 import re
 
+import klayout.db as db
 import pytest
 
 from mcml import devices as d
-from mcml import layouts, lef
+from mcml import layouts, lef, verilog
 from mcml import template
 from mcml.layouts.frame import frame, new_layout
+from mcml.schematics import PORTS
 
 T = template.load()
 
@@ -32,7 +34,7 @@ def parse(text):
 def written(tmp_path_factory):
     gds = tmp_path_factory.mktemp("gds")
     out = tmp_path_factory.mktemp("lef")
-    for name in ("mcml_tap", "mcml_fill_1", "mcml_fill_2", "mcml_fill_4", "mcml_buf_1", "mcml_buf_2"):
+    for name in layouts.generators(T):
         layouts.build(name, T).write(str(gds / f"{name}.gds"))
     lef.write(gds, out, T)
     return out
@@ -75,6 +77,26 @@ def test_classes_uses_and_first_line(written):
 def test_pins_follow_the_schematic_order(written):
     pins, _ = parse((written / "mcml_buf_2.lef").read_text())
     assert list(pins) == ["A", "A_N", "X", "X_N", "VRFP", "VRFN", "VDD", "VSS"]
+
+
+def test_analog_pins_are_inout_analog_and_sleep_a_signal_input(written):
+    for path in written.glob("*.lef"):
+        text = path.read_text()
+        for net in ("IREF", "VRFP", "VRFN"):
+            if f"PIN {net}\n" in text:
+                assert re.search(rf"PIN {net}\s+DIRECTION INOUT ;\s+USE ANALOG ;", text), (path.stem, net)
+    bias = (written / "mcml_sleepbias.lef").read_text()
+    assert "PIN IREF" in bias
+    assert re.search(r"PIN SLEEP\s+DIRECTION INPUT ;\s+USE SIGNAL ;", bias)
+
+
+def test_generated_lef_and_verilog_agree_on_directions(written):
+    cells = [path.stem for path in written.glob("*.lef") if path.stem != T.site_name]
+    assert set(cells) == set(PORTS)
+    for cell in cells:
+        pins = dict(re.findall(r"^\s*PIN (\S+)\s+DIRECTION (\w+) ;", (written / f"{cell}.lef").read_text(), flags=re.M))
+        model = dict((name, way) for way, name in re.findall(r"^\s*(input|output|inout) (\w+);", verilog.model(cell), flags=re.M))
+        assert {name: way.lower() for name, way in pins.items()} == model, cell
 
 
 # BAD INPUT
@@ -135,10 +157,124 @@ def test_pin_without_a_label_fails(tmp_path):
         lef.write(tmp_path, tmp_path / "out", T)
 
 
-def test_bias_pin_off_its_line_fails(tmp_path):
+DBU = T.data["units"]["dbu"]
+
+
+def probe(tmp_path, edit=None, sites=2):
+    """A frame with one labelled Metal2 wire, changed by edit(layout, cell) before it is written."""
     layout = new_layout(T)
-    cell = frame(layout, "mcml_probe", 2, T).cell
-    d.pin(cell, "Metal3", d.rect(cell, "Metal3", 0, 2.0, 0.96, 2.2), "VRFN")
+    cell = frame(layout, "mcml_probe", sites, T).cell
+    d.pin(cell, "Metal2", d.rect(cell, "Metal2", T.m2_x(1) - 0.1, 1.0, T.m2_x(1) + 0.1, 3.0), "A")
+    if edit:
+        edit(layout, cell)
     layout.write(str(tmp_path / "mcml_probe.gds"))
-    with pytest.raises(lef.LefError, match="off its line"):
-        lef.write(tmp_path, tmp_path / "out", T)
+    return tmp_path
+
+
+def shapes(layout, cell, name, purpose=None):
+    number, datatype = d.LAYERS[name]
+    return cell.shapes(layout.layer(number, datatype if purpose is None else purpose))
+
+
+def test_probe_passes(tmp_path):
+    lef.write(probe(tmp_path), tmp_path / "out", T)
+
+
+# BIAS LINES
+def move_vrfn(offset):
+    def edit(layout, cell):
+        bias = T.data["bias"]["layer"]
+        for purpose in (None, d.PIN_PURPOSE, d.TEXT_PURPOSE):
+            shapes(layout, cell, bias, purpose).clear()
+        for net, y in (("VRFN", T.vrfn_y + offset), ("VRFP", T.vrfp_y)):
+            box = db.DBox(0, y - T.bias_width / 2, 2 * T.site_width, y + T.bias_width / 2)
+            for purpose in (None, d.PIN_PURPOSE):
+                shapes(layout, cell, bias, purpose).insert(box)
+            shapes(layout, cell, bias, d.TEXT_PURPOSE).insert(db.DText(net, db.DTrans(box.center().x, box.center().y)))
+    return edit
+
+
+def test_bias_pin_on_its_line_passes(tmp_path):
+    lef.write(probe(tmp_path, move_vrfn(0.0)), tmp_path / "out", T)
+
+
+@pytest.mark.parametrize("offset", [-DBU, DBU])
+def test_bias_pin_one_dbu_off_its_line_fails(tmp_path, offset):
+    with pytest.raises(lef.LefError, match="VRFN is at .* off its line"):
+        lef.write(probe(tmp_path, move_vrfn(offset)), tmp_path / "out", T)
+
+
+# PIN SHAPES AND LABELS
+def test_pin_with_no_drawn_metal_fails(tmp_path):
+    def edit(layout, cell):
+        box = d.rect(cell, "Metal2", T.m2_x(3) - 0.1, 1.0, T.m2_x(3) + 0.1, 3.0, d.PIN_PURPOSE)
+        shapes(layout, cell, "Metal2", d.TEXT_PURPOSE).insert(db.DText("X", db.DTrans(box.center().x, box.center().y)))
+    with pytest.raises(lef.LefError, match="Metal2 pin X is not all drawn metal"):
+        lef.write(probe(tmp_path, edit), tmp_path / "out", T)
+
+
+def test_pin_one_grid_step_past_its_metal_fails(tmp_path):
+    def edit(layout, cell):
+        d.rect(cell, "Metal2", T.m2_x(3) - 0.1, 1.0, T.m2_x(3) + 0.1, 3.0 - T.grid)
+        box = d.rect(cell, "Metal2", T.m2_x(3) - 0.1, 1.0, T.m2_x(3) + 0.1, 3.0, d.PIN_PURPOSE)
+        shapes(layout, cell, "Metal2", d.TEXT_PURPOSE).insert(db.DText("X", db.DTrans(box.center().x, box.center().y)))
+    with pytest.raises(lef.LefError, match="Metal2 pin X is not all drawn metal"):
+        lef.write(probe(tmp_path, edit), tmp_path / "out", T)
+
+
+def stray_label(x, y):
+    def edit(layout, cell):
+        shapes(layout, cell, "Metal2", d.TEXT_PURPOSE).insert(db.DText("X", db.DTrans(x, y)))
+    return edit
+
+
+def test_label_with_no_pin_shape_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="Metal2 label X has no pin shape"):
+        lef.write(probe(tmp_path, stray_label(T.m2_x(3), 2.0)), tmp_path / "out", T)
+
+
+def test_label_one_dbu_outside_a_pin_shape_fails(tmp_path):
+    # A second label on the edge of the wire joins its pin, and one dbu outside it belongs to no pin.
+    edge = T.m2_x(1) + 0.1
+    with pytest.raises(lef.LefError, match=r"labels \['A', 'X'\]"):
+        lef.write(probe(tmp_path, stray_label(edge, 2.0)), tmp_path / "out", T)
+    with pytest.raises(lef.LefError, match="Metal2 label X has no pin shape"):
+        lef.write(probe(tmp_path, stray_label(edge + DBU, 2.0)), tmp_path / "out", T)
+
+
+# OUTLINE
+def outline(*boxes):
+    def edit(layout, cell):
+        shapes(layout, cell, "prBoundary").clear()
+        for box in boxes:
+            shapes(layout, cell, "prBoundary").insert(box)
+    return edit
+
+
+def test_outline_of_two_boxes_fails(tmp_path):
+    half = T.site_width
+    edit = outline(db.DBox(0, 0, half, T.height), db.DBox(half, 0, 2 * half, T.height))
+    with pytest.raises(lef.LefError, match="prBoundary is not one box"):
+        lef.write(probe(tmp_path, edit), tmp_path / "out", T)
+
+
+def test_l_shaped_outline_fails(tmp_path):
+    w, h = 2 * T.site_width, T.height
+    shape = db.DPolygon([db.DPoint(0, 0), db.DPoint(w, 0), db.DPoint(w, h - T.grid), db.DPoint(w - T.grid, h - T.grid),
+                         db.DPoint(w - T.grid, h), db.DPoint(0, h)])
+    with pytest.raises(lef.LefError, match="prBoundary is not one box"):
+        lef.write(probe(tmp_path, outline(shape)), tmp_path / "out", T)
+
+
+@pytest.mark.parametrize("dx, dy", [(DBU, 0), (-DBU, 0), (0, DBU), (0, -DBU)])
+def test_outline_one_dbu_off_the_origin_fails(tmp_path, dx, dy):
+    box = db.DBox(dx, dy, 2 * T.site_width + dx, T.height + dy)
+    with pytest.raises(lef.LefError, match="does not start at the origin"):
+        lef.write(probe(tmp_path, outline(box)), tmp_path / "out", T)
+
+
+@pytest.mark.parametrize("step", [-T.grid, T.grid])
+def test_height_one_grid_step_off_the_row_fails(tmp_path, step):
+    box = db.DBox(0, 0, 2 * T.site_width, T.height + step)
+    with pytest.raises(lef.LefError, match="is not the row height"):
+        lef.write(probe(tmp_path, outline(box)), tmp_path / "out", T)

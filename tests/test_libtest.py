@@ -5,6 +5,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,3 +72,210 @@ def test_flow_fails_without_lef(tmp_path):
     assert run.returncode != 0
     assert "missing" in run.stdout + run.stderr
     assert not (tmp_path / "out" / "libtest.def").exists()
+
+
+CASES = ROOT / "tests" / "cases" / "libtest"
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        pytest.fail("FLOW_HOME is not set, so the kit's tech LEF and stream map cannot be found")
+    return Path(home)
+
+
+def tcl(path):
+    return "{" + str(path) + "}"
+
+
+# ROUTING REPORT
+def openroad(tmp_path, script):
+    driver = tmp_path / "driver.tcl"
+    driver.write_text(script)
+    run = subprocess.run(["openroad", "-exit", "-no_init", str(driver)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)
+    return run.returncode, run.stdout + run.stderr
+
+
+def judge(tmp_path, report):
+    _, output = openroad(tmp_path, f"source {tcl(BLOCK / 'checks.tcl')}\n"
+                                   f"if {{[catch {{check_drc_report {tcl(report)}}} message]}} {{\n"
+                                   "  puts \"FAIL $message\"\n} else {\n  puts PASS\n}\n")
+    verdicts = re.findall(r"^(PASS|FAIL.*)$", output, flags=re.M)
+    assert len(verdicts) == 1, output
+    return verdicts[0]
+
+
+def written_by_openroad(tmp_path, case):
+    """The case's violations as OpenROAD's own report writer puts them."""
+    report = tmp_path / "drc.rpt"
+    code, output = openroad(tmp_path, "\n".join([
+        f"read_lef {tcl(flow_home() / 'platforms' / 'ihp-sg13g2' / 'lef' / 'sg13g2_tech.lef')}",
+        "set db [ord::get_db]",
+        "set chip [odb::dbChip_create $db [$db getTech]]",
+        "set block [odb::dbBlock_create $chip libtest]",
+        "odb::dbNet_create $block s1",
+        "odb::dbNet_create $block s2",
+        f"set markers [odb::dbMarkerCategory_fromTR $chip DRC {tcl(CASES / case)}]",
+        f"$markers writeTR {tcl(report)}", ""]))
+    assert code == 0 and report.is_file(), output
+    return report
+
+
+def test_missing_drc_report_fails(tmp_path):
+    verdict = judge(tmp_path, tmp_path / "drc.rpt")
+    assert verdict == f"FAIL detailed_route wrote no report {tmp_path / 'drc.rpt'}, so routing did not finish"
+
+
+def test_empty_drc_report_is_clean(tmp_path):
+    (tmp_path / "drc.rpt").write_text("")
+    assert judge(tmp_path, tmp_path / "drc.rpt") == "PASS"
+
+
+@pytest.mark.parametrize("case, count", [("drc_one.rpt", "1 violation"), ("drc_two.rpt", "2 violations")])
+def test_drc_report_with_violations_fails(tmp_path, case, count):
+    report = written_by_openroad(tmp_path, case)
+    assert "violation type:" in report.read_text()
+    assert judge(tmp_path, report) == f"FAIL detailed_route left {count}, see {report}"
+
+
+def test_garbled_drc_report_fails(tmp_path):
+    verdict = judge(tmp_path, CASES / "drc_garbled.rpt")
+    assert verdict.startswith("FAIL") and "names no violation type" in verdict
+
+
+def test_flow_reads_only_its_own_drc_report():
+    flow = (BLOCK / "flow.tcl").read_text()
+    report = "$out_dir/drc.rpt"
+    steps = [flow.index(f"file delete -force {report}"), flow.index(f"detailed_route -output_drc {report}"),
+             flow.index(f"check_drc_report {report}")]
+    assert steps == sorted(steps)
+    assert "source $here/checks.tcl" in flow
+
+
+# MAKE WITHOUT THE KIT
+def make(tmp_path, flow_home=None):
+    env = {key: value for key, value in os.environ.items() if key not in ("FLOW_HOME", "MAKEFLAGS", "MFLAGS")}
+    if flow_home is not None:
+        env["FLOW_HOME"] = str(flow_home)
+    run = subprocess.run(["make", "-C", str(BLOCK), f"OUT_DIR={tmp_path / 'out'}"], env=env, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode != 0
+    assert not (tmp_path / "out" / "libtest.def").exists()
+    return run.stdout + run.stderr
+
+
+def test_make_without_flow_home_names_it(tmp_path):
+    output = make(tmp_path)
+    assert "FLOW_HOME is not set, so the tech LEF $FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef" in output
+
+
+def test_make_with_an_empty_flow_home_names_the_tech_lef(tmp_path):
+    (tmp_path / "kit").mkdir()
+    output = make(tmp_path, tmp_path / "kit")
+    assert f"missing {tmp_path / 'kit'}/platforms/ihp-sg13g2/lef/sg13g2_tech.lef, check FLOW_HOME" in output
+
+
+def test_make_shows_the_flow_own_error(tmp_path):
+    lef = tmp_path / "kit" / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef"
+    lef.parent.mkdir(parents=True)
+    lef.write_text("garbled ;\n")
+    output = make(tmp_path, tmp_path / "kit")
+    assert re.search(r"^Error: flow\.tcl, \d+ ODB-\d+", output, flags=re.M), output
+
+
+def test_flow_without_flow_home_names_it(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    env.update(LEF_DIR=str(ROOT / "lef"), OUT_DIR=str(tmp_path / "out"))
+    run = subprocess.run(["openroad", "-exit", "-no_init", str(BLOCK / "flow.tcl")], cwd=tmp_path, env=env,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "FLOW_HOME is not set" in run.stdout + run.stderr
+
+
+# MERGE REFUSALS
+@pytest.fixture
+def views(tmp_path, monkeypatch):
+    """A copy of the committed LEF, one small GDS per cell, and the real kit."""
+    monkeypatch.setenv("FLOW_HOME", str(flow_home()))
+    lef_dir, gds_dir = tmp_path / "lef", tmp_path / "gds"
+    lef_dir.mkdir()
+    gds_dir.mkdir()
+    for path in (ROOT / "lef").glob("*.lef"):
+        (lef_dir / path.name).write_text(path.read_text())
+    merge = load_merge()
+    for cell in merge.CELLS:
+        small_gds(gds_dir, cell)
+    return merge, lef_dir, gds_dir
+
+
+def small_gds(gds_dir, cell, shape=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    if shape:
+        top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 100, 100))
+    layout.write(str(gds_dir / f"{cell}.gds"))
+
+
+def run_merge(tmp_path, views, case):
+    merge, lef_dir, gds_dir = views
+    def_path = tmp_path / "libtest.def"
+    def_path.write_text((CASES / case).read_text())
+    return merge.merge(def_path, lef_dir, gds_dir, tmp_path / "libtest.gds")
+
+
+def test_merge_of_known_cells_with_layout_passes(tmp_path, views):
+    out = run_merge(tmp_path, views, "fills.def.txt")
+    assert {cell.name for cell in out.each_cell()} >= {"libtest", "mcml_fill_1", "mcml_fill_2"}
+    assert (tmp_path / "libtest.gds").is_file()
+
+
+def test_merge_refuses_another_top(tmp_path, views):
+    with pytest.raises(SystemExit, match="has no design libtest"):
+        run_merge(tmp_path, views, "other_top.def.txt")
+
+
+def test_merge_refuses_an_unknown_cell(tmp_path, views):
+    with pytest.raises(SystemExit, match=r"instances of unknown cells: \['mcml_nand9'\]"):
+        run_merge(tmp_path, views, "unknown_cell.def.txt")
+
+
+def test_merge_refuses_a_cell_without_layout(tmp_path, views):
+    small_gds(views[2], "mcml_fill_2", shape=False)
+    with pytest.raises(SystemExit, match=r"cells without layout: \['mcml_fill_2'\]"):
+        run_merge(tmp_path, views, "fills.def.txt")
+
+
+def test_merge_refuses_a_gds_of_another_cell(tmp_path, views):
+    (views[2] / "mcml_fill_2.gds").unlink()
+    small_gds(views[2], "mcml_fill_9")
+    (views[2] / "mcml_fill_9.gds").rename(views[2] / "mcml_fill_2.gds")
+    with pytest.raises(SystemExit, match=r"cells without layout: \['mcml_fill_2'\]"):
+        run_merge(tmp_path, views, "fills.def.txt")
+
+
+def test_merge_refuses_a_missing_cell_lef(tmp_path, views):
+    (views[1] / "mcml_fill_4.lef").unlink()
+    with pytest.raises(SystemExit, match=r"missing .*mcml_fill_4\.lef"):
+        run_merge(tmp_path, views, "fills.def.txt")
+
+
+def test_merge_refuses_a_kit_without_its_map(tmp_path, views, monkeypatch):
+    kit = tmp_path / "kit" / "platforms" / "ihp-sg13g2"
+    (kit / "lef").mkdir(parents=True)
+    real = flow_home() / "platforms" / "ihp-sg13g2"
+    (kit / "lef" / "sg13g2_tech.lef").write_text((real / "lef" / "sg13g2_tech.lef").read_text())
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "kit"))
+    with pytest.raises(SystemExit, match=r"missing .*/sg13g2\.map"):
+        run_merge(tmp_path, views, "fills.def.txt")
+    (kit / "lef" / "sg13g2_tech.lef").unlink()
+    (kit / "sg13g2.map").write_text((real / "sg13g2.map").read_text())
+    with pytest.raises(SystemExit, match=r"missing .*/sg13g2_tech\.lef"):
+        run_merge(tmp_path, views, "fills.def.txt")
+
+
+def test_merge_refuses_no_flow_home(tmp_path, views, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME")
+    with pytest.raises(SystemExit, match="FLOW_HOME is not set"):
+        run_merge(tmp_path, views, "fills.def.txt")

@@ -146,7 +146,8 @@ def test_verilog_ports_follow_the_schematic(cell):
 
 def test_verilog_buffer_function():
     text = verilog.model("mcml_buf_1")
-    assert "assign X = A;" in text and "assign X_N = ~X;" in text
+    assert "wire legal = (A ^ A_N) === 1'b1;" in text
+    assert "assign X = legal ? A : 1'bx;" in text and "assign X_N = legal ? ~A : 1'bx;" in text
     assert "assign" not in verilog.model("mcml_sleepbias")
 
 

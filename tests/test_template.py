@@ -148,3 +148,67 @@ def test_tiler_keeps_cells_off_the_column_tracks(tmp_path):
     assert template.load().tiler_orients == ("R0", "MX")
     with pytest.raises(TemplateError, match="R0 and MX only"):
         template.load(variant(tmp_path, r'^tiler_orients = .*$', 'tiler_orients = ["R0", "MY"]')).tiler_orients
+
+
+# JUST PAST EACH LIMIT
+def variants(tmp_path, *changes):
+    text = template.DEFAULT.read_text()
+    for pattern, replacement in changes:
+        text, count = re.subn(pattern, replacement, text, count=1, flags=re.M)
+        assert count == 1, pattern
+    path = tmp_path / "slice.toml"
+    path.write_text(text)
+    return path
+
+
+def number(value):
+    return f"{round(value, 6)!r}"
+
+
+def test_nwell_filling_the_row_fails(tmp_path):
+    t = template.load()
+    with pytest.raises(TemplateError, match="fills the whole row"):
+        template.load(variant(tmp_path, r"^height = 2\.10", f"height = {number(t.height)}"))
+    under = template.load(variant(tmp_path, r"^height = 2\.10", f"height = {number(t.height - t.grid)}"))
+    assert under.nwell_height == pytest.approx(t.height - t.grid)
+
+
+def test_bias_lines_on_one_track_fail(tmp_path):
+    t = template.load()
+    with pytest.raises(TemplateError, match="share a track"):
+        template.load(variant(tmp_path, r"^vrfn_track = 2", f"vrfn_track = {t.vrfp_track}"))
+    with pytest.raises(TemplateError, match="share a track"):
+        template.load(variant(tmp_path, r"^vrfp_track = 16", f"vrfp_track = {t.vrfn_track}"))
+
+
+def test_metal2_pitch_just_off_the_site_width_fails(tmp_path):
+    t = template.load()
+    assert t.m2_pitch == t.site_width
+    for pitch in (t.site_width - t.grid, t.site_width + t.grid):
+        with pytest.raises(TemplateError, match="differs from the site width"):
+            template.load(variant(tmp_path, r"^pitch = 0\.48", f"pitch = {number(pitch)}"))
+
+
+def test_device_size_just_off_the_grid_fails(tmp_path):
+    t = template.load()
+    dbu = t.data["units"]["dbu"]
+    pair = t.devices["pair"]
+    for key, value in (("w", pair.w), ("l", pair.l)):
+        pattern = rf"^{key} = {re.escape(str(value))}$"
+        on = template.load(variant(tmp_path, pattern, f"{key} = {number(value + t.grid)}"))
+        assert getattr(on.devices["pair"], key) == pytest.approx(value + t.grid)
+        for off in (value - dbu, value + dbu):
+            with pytest.raises(TemplateError, match="devices.pair has a size off the grid"):
+                template.load(variant(tmp_path, pattern, f"{key} = {number(off)}"))
+
+
+@pytest.mark.parametrize("short", ["lu_a", "lu_b"])
+def test_slice_bound_against_the_shorter_latchup_distance(tmp_path, short):
+    t = template.load()
+    half = t.max_slice / 2
+    long = "lu_b" if short == "lu_a" else "lu_a"
+    far = (rf"^{long} = .*$", f"{long} = {number(half + 5.0)}")
+    inside = template.load(variants(tmp_path, far, (rf"^{short} = .*$", f"{short} = {number(half)}")))
+    assert inside.max_slice == t.max_slice
+    with pytest.raises(TemplateError, match="twice the latch-up"):
+        template.load(variants(tmp_path, far, (rf"^{short} = .*$", f"{short} = {number(half - t.grid)}")))

@@ -9,6 +9,8 @@ module mcml_buf_2 (A, A_N, X, X_N, VRFP, VRFN, VDD, VSS);
   inout VRFN;
   inout VDD;
   inout VSS;
-  assign X = A;
-  assign X_N = ~X;
+  // LEGAL INPUT PAIRS
+  wire legal = (A ^ A_N) === 1'b1;
+  assign X = legal ? A : 1'bx;
+  assign X_N = legal ? ~A : 1'bx;
 endmodule

@@ -15,11 +15,17 @@ set rows [env_or ROWS 3]
 set utilization [env_or UTILIZATION 0.5]
 set python [env_or PYTHON python3]
 array set template [exec $python $here/numbers.py]
+source $here/checks.tcl
 file mkdir $out_dir
 set_thread_count $threads
 
 # READ
-read_lef $::env(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
+  error "FLOW_HOME is not set, so the tech LEF \$FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef cannot be read"
+}
+set tech_lef $::env(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+if {![file exists $tech_lef]} { error "missing $tech_lef, check FLOW_HOME" }
+read_lef $tech_lef
 foreach cell [list $template(site) mcml_tap mcml_fill_1 mcml_fill_2 mcml_fill_4 mcml_buf_1 mcml_buf_2 mcml_sleepbias] {
   set lef $lef_dir/$cell.lef
   if {![file exists $lef]} { error "missing $lef" }
@@ -175,13 +181,12 @@ for {set edge 0} {$edge <= $rows} {incr edge} {
 # ROUTING
 set_routing_layers -signal Metal2-Metal4
 global_route -verbose
+file delete -force $out_dir/drc.rpt
 detailed_route -output_drc $out_dir/drc.rpt -verbose 1
 check_placement
 
 # ROUTING CHECKS
-if {[file exists $out_dir/drc.rpt] && [string match "*violation*" [read [open $out_dir/drc.rpt]]]} {
-  error "detailed_route left violations, see $out_dir/drc.rpt"
-}
+check_drc_report $out_dir/drc.rpt
 foreach name {VRFN VRFP} {
   if {[[$block findNet $name] getWire] ne "NULL"} { error "$name was routed; it must join by abutment" }
 }

@@ -1,6 +1,6 @@
 // Routed library block: the bias cell and a chain of MCML buffers; the flow adds taps and fills.
 module libtest (IREF, SLEEP, IN, IN_N, OUT, OUT_N);
-  input IREF;
+  inout IREF;
   input SLEEP;
   input IN;
   input IN_N;

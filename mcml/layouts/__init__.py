@@ -5,6 +5,7 @@ import klayout.db as db
 
 from mcml import devices as d
 from mcml import template as slice_template
+from mcml.schematics import PORTS
 
 
 def generators(template=None):
@@ -52,19 +53,25 @@ def metal3_tracks(layout, cell, t):
     return used
 
 
-def faults(layout, cell, template=None):
-    """Template rules that a drawn row cell breaks, as a list of sentences (empty when clean)."""
+def faults(layout, cell, template=None, ports=None):
+    """Template rules that a drawn row cell breaks, as a list of sentences (empty when clean).
+
+    The pairs come from the cell's schematic ports, or from ports for a cell that has no schematic.
+    """
     t = template or slice_template.load()
     found = []
+    if ports is None and cell.name not in PORTS:
+        found.append(f"{cell.name}: no schematic port list, so its pairs cannot be checked")
+    ports = PORTS.get(cell.name, ()) if ports is None else ports
     outline = db.Region(cell.shapes(layout.layer(*d.LAYERS["prBoundary"])))
     if outline.count() != 1:
-        return [f"{cell.name}: no single prBoundary"]
+        return found + [f"{cell.name}: no single prBoundary"]
     box = outline.bbox().to_dtype(layout.dbu)
     width = round(box.width(), 6)
     try:
         sites = t.check_cell_width(width)
     except slice_template.TemplateError as error:
-        return [f"{cell.name}: {error}"]
+        return found + [f"{cell.name}: {error}"]
     metal2 = [shape.to_dtype(layout.dbu) for shape in db.Region(cell.begin_shapes_rec(layout.layer(*d.LAYERS["Metal2"]))).merged().each()]
     if metal2 and sites % t.width_multiple:
         found.append(f"{cell.name}: {sites} sites with Metal2 is not a multiple of {t.width_multiple}")
@@ -72,13 +79,13 @@ def faults(layout, cell, template=None):
     for polygon in metal2:
         shape = polygon.bbox()
         centre = round(shape.center().x, 6)
+        if abs(shape.width() - t.m2_width) > 1e-6 or not polygon.is_box():
+            found.append(f"{cell.name}: Metal2 at x = {centre} is not one {t.m2_width} wide track wire")
         try:
             index = t.m2_index(centre)
         except slice_template.TemplateError:
             found.append(f"{cell.name}: Metal2 at x = {centre} is off the tracks")
             continue
-        if abs(shape.width() - t.m2_width) > 1e-6 or not polygon.is_box():
-            found.append(f"{cell.name}: Metal2 at x = {centre} is not one {t.m2_width} wide track wire")
         if not t.free_track(index):
             found.append(f"{cell.name}: Metal2 on track {index}, which the tiler keeps for its columns")
         if not straps and (shape.bottom < t.m2_end_inset - 1e-9 or shape.top > t.height - t.m2_end_inset + 1e-9):
@@ -102,11 +109,19 @@ def faults(layout, cell, template=None):
             found.append(f"{cell.name}: pin {name} crosses fewer than {least} free Metal3 tracks")
     gap = int(t.data["pins"]["pair_gap_tracks"])
     match = float(t.data["pins"]["length_match_pitches"]) * t.track_pitch
-    for name, positive in pins.items():
-        negative = pins.get(f"{name}_N")
-        if negative is None:
+    for name in ports:
+        if f"{name}_N" not in ports:
             continue
-        step = t.m2_index(round(negative.center().x, 6)) - t.m2_index(round(positive.center().x, 6))
+        missing = [port for port in (name, f"{name}_N") if port not in pins]
+        if missing:
+            found.append(f"{cell.name}: pair {name} has no Metal2 pin labelled {' or '.join(missing)}")
+            continue
+        positive, negative = pins[name], pins[f"{name}_N"]
+        try:
+            step = t.m2_index(round(negative.center().x, 6)) - t.m2_index(round(positive.center().x, 6))
+        except slice_template.TemplateError:
+            found.append(f"{cell.name}: pair {name} has a pin off the Metal2 tracks")
+            continue
         if step != gap:
             found.append(f"{cell.name}: {name}_N is {step} tracks right of {name}, not {gap}")
         if abs(positive.height() - negative.height()) > match + 1e-9:
