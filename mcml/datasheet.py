@@ -1,11 +1,16 @@
+import ast
 import csv
 import json
+import math
+import operator
 import re
 import sys
-from datetime import datetime, timezone
 import tomllib
+from dataclasses import dataclass
+from datetime import datetime, timezone
 from pathlib import Path
 
+from mcml import template as slice_template
 from mcml.template import ROOT
 
 GENERATOR = "python3 -m mcml.datasheet"
@@ -18,21 +23,111 @@ FUNCTIONS = {
     "mcml_tap": "NWell and substrate ties with full-height Metal2 straps for VRFN and VRFP.",
     "mcml_fill": "Fill with rails, NWell band and the two bias lines.",
 }
+
+# Direction and use are those of the LEF and the Verilog model, which are compared on every sheet.
 PORTS = {
-    "A": ("input", "CML, pair with A_N"), "A_N": ("input", "CML"),
-    "X": ("output", "CML, pair with X_N"), "X_N": ("output", "CML"),
-    "IREF": ("input", "analog current, 20 uA into the cell"), "SLEEP": ("input", "CMOS, high in sleep"),
-    "VRFP": ("bias", "load gate line"), "VRFN": ("bias", "tail gate line"),
-    "VDD": ("supply", "Metal1 rail"), "VSS": ("supply", "Metal1 rail"),
+    "A": ("input", "signal", "CML, pair with A_N"),
+    "A_N": ("input", "signal", "CML"),
+    "X": ("output", "signal", "CML, pair with X_N"),
+    "X_N": ("output", "signal", "CML"),
+    "IREF": ("inout", "analog", "reference current, {iref} uA into the cell"),
+    "SLEEP": ("input", "signal", "CMOS, high in sleep"),
+    "VRFP": ("inout", "analog", "load gate line, joined by abutment"),
+    "VRFN": ("inout", "analog", "tail gate line, joined by abutment"),
+    "VDD": ("inout", "power", "Metal1 rail"),
+    "VSS": ("inout", "ground", "Metal1 rail"),
 }
+
+# REPORT FIGURES
+FIGURES = {
+    "area_um2": ("um2", "lvs"),
+    "wiring_fF": ("fF", "pex"),
+}
+VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
+LEVEL_NAMES = {"input": ("driven low", "driven high"), "output": ("0, at most", "1, at least")}
 
 
 class DatasheetError(ValueError):
     pass
 
 
+@dataclass
+class Run:
+    config: dict
+    report: dict
+    values: dict
+    label: str                          # the command and time of the signoff run
+    iref_ua: float
+    values_file: str = "values.csv"
+
+
 def family(cell):
     return re.sub(r"_\d+$", "", cell)
+
+
+# CONFIGURATION
+def read_config(path):
+    """A signoff configuration with its included files merged in."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path} does not parse: {error}") from None
+    included = config.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        other = read_config(ROOT / name)
+        for key, value in other.items():
+            if isinstance(value, list):
+                config[key] = config.get(key, []) + value
+            elif isinstance(value, dict):
+                config[key] = {**value, **config.get(key, {})}
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def corners_of(config):
+    corners = config.get("corner", [])
+    if not corners:
+        raise DatasheetError("the configuration has no [[corner]]")
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise DatasheetError(f"corner {corner.get('name', '?')} has no {key}")
+        for key in ("vdd", "temp"):
+            if isinstance(corner[key], bool) or not isinstance(corner[key], (int, float)):
+                raise DatasheetError(f"corner {corner['name']} has {key} = {corner[key]!r}, not a number")
+    return corners
+
+
+def cell_entry(config, cell):
+    return next((entry for entry in config.get("cell", []) if entry.get("name") == cell), {})
+
+
+def view_path(config, cell, key):
+    """The cell's file of one view, from [[cell]] or [library], relative to the project root."""
+    pattern = cell_entry(config, cell).get(key, config.get("library", {}).get(key))
+    if isinstance(pattern, list):
+        pattern = next((entry for entry in pattern if "{cell}" in entry), None)
+    if not pattern:
+        raise DatasheetError(f"the configuration gives no {key} for {cell}")
+    return ROOT / pattern.replace("{cell}", cell)
+
+
+def rows_of(config, cell):
+    """The config's spec rows that name this cell."""
+    return [row for row in config.get("spec", []) if row.get("cell") == cell]
+
+
+def iref_ua(template=None):
+    t = template or slice_template.load()
+    value = t.data.get("operating", {}).get("iref")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DatasheetError(f"{slice_template.DEFAULT} has no number operating.iref")
+    return value * 1e6
 
 
 # VIEWS
@@ -58,68 +153,292 @@ def read_schematic(path):
     return ports, devices
 
 
-def read_lef_size(path, cell):
+def lef_macro(path, cell):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    text = path.read_text()
-    macro = re.search(rf"MACRO {re.escape(cell)}\b(.*?)END {re.escape(cell)}", text, re.S)
-    size = macro and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro[1])
+    macro = re.search(rf"MACRO {re.escape(cell)}\b(.*?)END {re.escape(cell)}\b", path.read_text(), re.S)
+    return macro[1] if macro else ""
+
+
+def read_lef_size(path, cell):
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef_macro(path, cell))
     if not size:
         raise DatasheetError(f"{path} has no SIZE for {cell}")
     return float(size[1]), float(size[2])
+
+
+def read_lef_pins(path, cell):
+    """{pin: (direction, use)} of a macro, in lower case."""
+    pins = {}
+    for name, body in re.findall(r"\bPIN\s+(\S+)(.*?)\bEND\s+\1\b", lef_macro(path, cell), re.S):
+        direction = re.search(r"\bDIRECTION\s+(\w+)\s*;", body)
+        use = re.search(r"\bUSE\s+(\w+)\s*;", body)
+        if not direction or not use:
+            raise DatasheetError(f"{path}: pin {name} of {cell} has no DIRECTION or no USE")
+        pins[name] = (direction[1].lower(), use[1].lower())
+    return pins
+
+
+def read_verilog_directions(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    module = re.search(rf"\bmodule\s+{re.escape(cell)}\b(.*?)\bendmodule\b", path.read_text(), re.S)
+    if not module:
+        raise DatasheetError(f"{path} has no module {cell}")
+    directions = {}
+    for direction, names in re.findall(r"\b(input|output|inout)\b(?:\s+wire)?([^;]*);", module[1]):
+        for name in names.split(","):
+            directions[name.strip()] = direction
+    return directions
 
 
 def read_report(path):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    report = json.loads(path.read_text())
-    if "figures" not in report or "verdict" not in report:
+    try:
+        report = json.loads(path.read_text())
+    except ValueError as error:
+        raise DatasheetError(f"{path} is not JSON: {error}") from None
+    if not isinstance(report, dict) or not isinstance(report.get("figures"), dict) \
+            or not str(report.get("verdict", "")).split():
         raise DatasheetError(f"{path} is not a signoff report")
     return report
 
 
+def verdict_of(report):
+    words = str(report["verdict"]).split()
+    return next((word for word in words if word in VERDICTS), words[0])
+
+
 def read_values(path):
-    """Per-corner values of the spec rows: {row: [(corner, value, unit, netlist)]}."""
+    """Per-corner values of the spec rows: {row: [(where, value, unit, netlist)]}."""
     path = Path(path)
     if not path.is_file():
-        return {}
+        raise DatasheetError(f"{path} is missing")
     rows = {}
     with open(path, newline="") as stream:
-        for entry in csv.DictReader(stream):
-            rows.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["unit"], entry["netlist"]))
+        reader = csv.DictReader(stream)
+        missing = [column for column in VALUE_COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            raise DatasheetError(f"{path} has no column {', '.join(missing)}")
+        for entry in reader:
+            where = f"{path}:{reader.line_num}"
+            if None in entry or None in entry.values():
+                raise DatasheetError(f"{where} does not have the {len(reader.fieldnames)} columns of the header")
+            try:
+                value = float(entry["value"])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise DatasheetError(f"{where}: value {entry['value']!r} of row {entry['row']} is not a number")
+            if not entry["row"] or not entry["where"]:
+                raise DatasheetError(f"{where} has no row or no corner")
+            rows.setdefault(entry["row"], []).append((entry["where"], value, entry["unit"], entry["netlist"]))
     return rows
 
 
-# DATASHEET
+# FIGURES
 def figure(report, name):
     entry = report["figures"].get(name)
     if entry is None:
         return None
-    return entry["value"] if isinstance(entry, dict) else entry
+    value = entry.get("value") if isinstance(entry, dict) else entry
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DatasheetError(f"report figure {name} is {value!r}, not a number")
+    return value
 
 
-def rows_of(config, cell):
-    """{row name: (about, unit)} of the config's spec rows whose bench holds this cell."""
-    return {row["name"]: (row.get("about", row["name"]), row.get("unit", ""))
-            for row in config.get("spec", []) if row.get("cell") == cell}
+def cell_figures(report, cell):
+    """{kind: value} of the report's figures of one cell; every kind in FIGURES must be there."""
+    found = {}
+    for name in report["figures"]:
+        if name.startswith(f"{cell}."):
+            kind = name[len(cell) + 1:]
+            if kind not in FIGURES:
+                raise DatasheetError(f"report figure {name} has no unit or source known to the datasheet")
+            found[kind] = figure(report, name)
+    for kind, (_, check) in FIGURES.items():
+        if kind not in found:
+            raise DatasheetError(f"the report has no figure {cell}.{kind} (check {check})")
+    return found
 
 
-def datasheet(cell, schematic, lef, report, values, run, rows=None):
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+              ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def level(expression, vdd, where):
+    """A level of [[cell]] levels: a number, or an expression of vdd such as "vdd - 0.3"."""
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id == "vdd":
+            return float(vdd)
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.operand))
+        raise ValueError
+
+    if type(expression) in (int, float):
+        return float(expression)
+    try:
+        return walk(ast.parse(str(expression), mode="eval"))
+    except (SyntaxError, ValueError, ZeroDivisionError):
+        raise DatasheetError(f"{where}: level {expression!r} is no number and no expression of vdd") from None
+
+
+def levels_of(config, cell, ports):
+    own = cell_entry(config, cell).get("levels")
+    if own is None:
+        shared = config.get("library", {}).get("levels", {})
+        return {port: bounds for port, bounds in shared.items() if port in ports}
+    for port in own:
+        if port not in ports:
+            raise DatasheetError(f"levels of {cell} name {port}, which is not a port of the cell")
+    return own
+
+
+# SECTIONS
+def port_rows(cell, ports, lef, verilog, run):
+    pins, directions = read_lef_pins(lef, cell), read_verilog_directions(verilog, cell)
+    lines = ["## Ports", "", "| Port | Direction | Use | Level |", "|---|---|---|---|"]
+    for port in ports:
+        if port not in PORTS:
+            raise DatasheetError(f"port {port} of {cell} has no entry in the datasheet's port table")
+        direction, use, text = PORTS[port]
+        if port not in pins:
+            raise DatasheetError(f"{lef}: {cell} has no PIN {port}")
+        if pins[port] != (direction, use):
+            raise DatasheetError(f"{lef}: pin {port} of {cell} is DIRECTION {pins[port][0].upper()} USE "
+                                 f"{pins[port][1].upper()}, the datasheet says {direction.upper()} {use.upper()}")
+        if directions.get(port) != direction:
+            raise DatasheetError(f"{verilog}: port {port} of {cell} is {directions.get(port, 'not declared')}, "
+                                 f"the datasheet says {direction}")
+        lines.append(f"| {port} | {direction} | {use} | {text.format(iref=f'{run.iref_ua:g}')} |")
+    return lines
+
+
+def corner_rows(corners):
+    lines = ["## Corners", "", "| Corner | Process | VDD (V) | Temperature (C) |", "|---|---|---|---|"]
+    lines += [f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} |" for c in corners]
+    return lines
+
+
+def level_rows(cell, levels, corners):
+    names = [corner["name"] for corner in corners]
+    lines = ["## Levels", "",
+             "Each CML input is driven at the low and high level below. Each output must reach its bounds: "
+             "a 0 at most the first and a 1 at least the second. The `logic` check of signoff applies them "
+             "at every corner, with `vdd` the corner's supply.", "",
+             f"| Port | Level | Set as | {' | '.join(f'{name} (V)' for name in names)} |",
+             "|---|---|---|" + "---|" * len(names)]
+    for port, bounds in levels.items():
+        direction = PORTS.get(port, ("",))[0]
+        if direction not in LEVEL_NAMES:
+            raise DatasheetError(f"levels of {cell} name {port}, which is neither an input nor an output")
+        if not isinstance(bounds, list) or len(bounds) != 2:
+            raise DatasheetError(f"levels of {cell}: {port} = {bounds!r} is not a pair [low, high]")
+        where = f"levels of {cell}, port {port}"
+        volts = [[level(bound, corner["vdd"], where) for bound in bounds] for corner in corners]
+        for corner, (low, high) in zip(corners, volts):
+            if low >= high:
+                raise DatasheetError(f"{where}: {low:g} V is not under {high:g} V at {corner['name']}")
+        for index, name in enumerate(LEVEL_NAMES[direction]):
+            lines.append(f"| {port} | {name} | {bounds[index]} | "
+                         f"{' | '.join(f'{pair[index]:.4g}' for pair in volts)} |")
+    return lines
+
+
+def source_of(config, row):
+    bench_name = str(row.get("figure", "")).split(".")[0]
+    bench = next((entry for entry in config.get("bench", []) if entry.get("name") == bench_name), None)
+    if bench is None:
+        raise DatasheetError(f"spec row {row['name']} takes its figure {row.get('figure')!r} from no [[bench]]")
+    return bench.get("deck") or bench.get("command") or bench_name
+
+
+def limit_of(row):
+    bounds = [f"at least {row['min']:g}"] if "min" in row else []
+    bounds += [f"at most {row['max']:g}"] if "max" in row else []
+    if row.get("stretch") or not bounds:
+        return "recorded"
+    return ", ".join(bounds)
+
+
+def measured_rows(cell, rows, run, corners):
+    names = [corner["name"] for corner in corners]
+    lines = ["## Measured at each corner", "",
+             "Each row is a spec row of the run, simulated with its deck. The netlist `layout` is the one "
+             "extracted by the `pex` check.", "",
+             f"| Figure | Unit | Limit | {' | '.join(names)} | Netlist | At | Row | Deck |",
+             "|---|---|---|" + "---|" * len(names) + "---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        if name not in run.values:
+            raise DatasheetError(f"spec row {name} of {cell} has no value in {run.values_file}")
+        deck = source_of(run.config, row)
+        grouped = {}
+        for where, value, unit, netlist in run.values[name]:
+            corner, _, conditions = where.partition(" ")
+            if corner not in names:
+                raise DatasheetError(f"spec row {name} has a value at {corner}, which is no [[corner]]")
+            if row.get("unit") and unit != row["unit"]:
+                raise DatasheetError(f"spec row {name} is in {row['unit']}, its value at {where} in {unit!r}")
+            by_corner = grouped.setdefault((netlist, conditions.strip()), {})
+            if corner in by_corner:
+                raise DatasheetError(f"spec row {name} has two values at {where} ({netlist})")
+            by_corner[corner] = value
+        wanted = row.get("corners")
+        for (netlist, conditions), by_corner in grouped.items():
+            cells = []
+            for corner in corners:
+                if corner["name"] in by_corner:
+                    cells.append(f"{by_corner[corner['name']]:.4g}")
+                elif wanted and corner["name"] not in wanted and corner["process"] not in wanted:
+                    cells.append("not run")
+                else:
+                    raise DatasheetError(f"spec row {name} has no value at {corner['name']} ({netlist})")
+            lines.append(f"| {row.get('about', name)} | {row.get('unit', '')} | {limit_of(row)} | {' | '.join(cells)} | "
+                         f"{netlist} | {conditions} | {name} | {deck} |")
+    return lines
+
+
+# DATASHEET
+def datasheet(cell, schematic, lef, verilog, run):
     ports, devices = read_schematic(schematic)
     width, height = read_lef_size(lef, cell)
+    figures = cell_figures(run.report, cell)
     lines = [f"<!-- generated by {GENERATOR}; edit the generator, not this file -->", f"# {cell}", ""]
-    lines += [FUNCTIONS.get(family(cell), ""), ""]
+    lines += [FUNCTIONS.get(family(cell), ""), "", f"Figures are those of {run.label}.", ""]
+    lines += port_rows(cell, ports, lef, verilog, run)
 
-    lines += ["## Ports", "", "| Port | Direction | Level |", "|---|---|---|"]
-    lines += [f"| {port} | {PORTS.get(port, ('', ''))[0]} | {PORTS.get(port, ('', ''))[1]} |" for port in ports]
+    rows = rows_of(run.config, cell)
+    levels = levels_of(run.config, cell, ports)
+    if rows or levels:
+        corners = corners_of(run.config)
+        lines += [""] + corner_rows(corners)
+        if levels:
+            lines += [""] + level_rows(cell, levels, corners)
+        if rows:
+            lines += [""] + measured_rows(cell, rows, run, corners)
+
+    parasitics = cell_entry(run.config, cell).get("parasitics", run.config.get("library", {}).get("parasitics", "c"))
+    kind = "capacitance and resistance" if parasitics == "rc" else "capacitance only"
+    lines += ["", "## Wiring", "",
+              f"The `pex` check extracts the layout once ({kind}). That one netlist is simulated at every "
+              "corner, so the figure holds for all corners.", "",
+              "| Figure | Value | Unit | Source |", "|---|---|---|---|",
+              f"| Total wiring capacitance | {figures['wiring_fF']:.4g} | fF | `pex` check ({cell}.wiring_fF) |"]
 
     lines += ["", "## Size", "", "| Width (um) | Height (um) | Area (um2) | Source |", "|---|---|---|---|"]
     lines.append(f"| {width:g} | {height:g} | {width * height:.4g} | LEF outline |")
-    drawn = figure(report, f"{cell}.area_um2")
-    if drawn is not None:
-        lines.append(f"| | | {drawn:.4g} | lvs figure of {run} |")
+    lines.append(f"| | | {figures['area_um2']:.4g} | `lvs` check ({cell}.area_um2) |")
 
     lines += ["", "## Devices", "", "| Device | Model | W (um) | L (um) | NG | D G S B |", "|---|---|---|---|---|---|"]
     for device in devices:
@@ -127,40 +446,47 @@ def datasheet(cell, schematic, lef, report, values, run, rows=None):
         lines.append(f"| {device['name']} | {device['model']} | {' | '.join(size)} | {' '.join(device['nets'])} |")
     if not devices:
         lines.append("| none | | | | | |")
-
-    measured = [(name, entry) for name, entry in sorted(report["figures"].items()) if name.startswith(f"{cell}.")
-                and not name.endswith("area_um2")]
-    rows = rows or {}
-    own = [(row, values[row]) for row in rows if row in values]
-    if measured or own:
-        lines += ["", "## Figures", "", "| Figure | Corner | Value | Unit | Run |", "|---|---|---|---|---|"]
-        for name, entry in measured:
-            lines.append(f"| {name} | | {figure(report, name):.4g} | | {run} |")
-        for row, entries in own:
-            for where, value, unit, netlist in entries:
-                lines.append(f"| {rows[row][0]} | {where} ({netlist}) | {value:.4g} | {unit} | {run}, row {row} |")
     return "\n".join(lines) + "\n"
 
 
-def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m mcml.datasheet CONFIG OUTDIR")
-    path, outdir = Path(argv[1]), Path(argv[2])
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    config, name = tomllib.loads(path.read_text()), path.stem
-    cells = config["library"]["cells"]
-    folder = ROOT / "build" / "signoff" / name
+def write_sheets(config_path, outdir, folder=None):
+    config_path = Path(config_path)
+    config, name = read_config(config_path), config_path.stem
+    folder = Path(folder) if folder else ROOT / "build" / "signoff" / name
     report = read_report(folder / "report.json")
-    values = read_values(folder / "spec" / "values.csv")
+    values_file = folder / "spec" / "values.csv"
+    values = read_values(values_file)
     stamp = datetime.fromtimestamp((folder / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    run = f"`signoff run signoff/{name}.toml` of {stamp} ({report['verdict'].split()[0]})"
+    try:
+        shown = config_path.resolve().relative_to(ROOT)
+    except ValueError:
+        shown = config_path
+    label = f"`signoff run {shown}` of {stamp} ({verdict_of(report)})"
+    run = Run(config, report, values, label, iref_ua(), str(values_file))
+    cells = config.get("library", {}).get("cells")
+    if not cells:
+        raise DatasheetError(f"{config_path} has no [library] cells")
+    texts = {cell: datasheet(cell, view_path(config, cell, "schematic"), view_path(config, cell, "lef"),
+                             view_path(config, cell, "verilog"), run) for cell in cells}
+    outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    for cell in cells:
-        text = datasheet(cell, ROOT / "cells" / f"{cell}.spice", ROOT / "lef" / f"{cell}.lef", report, values, run,
-                         rows_of(config, cell))
+    for cell, text in texts.items():
         (outdir / f"{cell}.md").write_text(text)
+    return sorted(texts)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m mcml.datasheet CONFIG OUTDIR [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    try:
+        write_sheets(*argv)
+    except (DatasheetError, slice_template.TemplateError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main())

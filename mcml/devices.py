@@ -89,7 +89,7 @@ def snap_up(value):
 def check_grid(*values, what="coordinate"):
     for value in values:
         if not on_grid(value):
-            raise DeviceError(f"{what} {value} is off the {grid()} um grid")
+            raise DeviceError(f"{what} {round(value, 6)} is off the {grid():g} um grid")
 
 
 # SHAPES
@@ -281,15 +281,15 @@ def check_size(model, w, l, ng):
     check_grid(w, l, what="size")
     finger = w / ng
     if not on_grid(finger):
-        raise DeviceError(f"w / ng = {finger} is off the grid")
+        raise DeviceError(f"w / ng = {finger:g} is off the grid")
     l_min = rule("Gat_a1" if model == "sg13_lv_nmos" else "Gat_a2")
     if l < l_min - 1e-9:
-        raise DeviceError(f"l = {l} is under the kit minimum {l_min}")
+        raise DeviceError(f"l = {l:g} is under the kit minimum {l_min:g}")
     if finger < rule("Act_a") - 1e-9:
-        raise DeviceError(f"finger width {finger} is under the kit minimum {rule('Act_a')}")
+        raise DeviceError(f"finger width {finger:g} is under the kit minimum {rule('Act_a'):g}")
     contacted = rule("Cnt_a") + 2 * rule("Cnt_c")
     if finger < contacted - 1e-9:
-        raise DeviceError(f"finger width {finger} is under {contacted}, the narrowest that takes a contact")
+        raise DeviceError(f"finger width {finger:g} is under {contacted:g}, the narrowest that takes a contact")
     return snap(finger)
 
 
@@ -312,7 +312,7 @@ def mos(cell, model, w, l, ng=1, at=(0.0, 0.0), head="top", joined=True, inner=N
     least = 2 * to_gate + contact
     inner = least if inner is None else inner
     if inner < least - 1e-9 or not on_grid(inner):
-        raise DeviceError(f"inner = {inner} is under {least} or off the grid")
+        raise DeviceError(f"inner = {round(inner, 6)} is under {least:g} or off the grid")
     length = mos_length(l, ng, inner)
 
     # LOCAL FRAME
@@ -407,9 +407,9 @@ def _tie_activ(cell, box):
     check_grid(box.left, box.bottom, box.right, box.top)
     least = rule("Cnt_a") + 2 * rule("Cnt_c")
     if box.width() < least - 1e-9 or box.height() < least - 1e-9:
-        raise DeviceError(f"tie {box} is narrower than {least}")
+        raise DeviceError(f"tie {box} is narrower than {least:g}")
     if box.area() < rule("Act_d") - 1e-9:
-        raise DeviceError(f"tie {box} is under the minimum Activ area {rule('Act_d')}")
+        raise DeviceError(f"tie {box} is under the minimum Activ area {rule('Act_d'):g}")
     activ = draw(cell, "Activ", box)
     along = "h" if box.width() >= box.height() else "v"
     _, metal = contacts(cell, grow(activ, -rule("Cnt_c")), along)

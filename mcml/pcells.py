@@ -116,7 +116,14 @@ class RowCell(db.PCellDeclarationHelper):
     def cell_name_impl(self):
         return self.generator_name()
 
+    def check_value(self, value):
+        if value not in self.values:
+            raise PCellError(f"{self.name_base} has no {self.parameter} = {value!r}; "
+                             f"{self.parameter} is one of {', '.join(str(v) for v in self.values)}")
+
     def produce_impl(self):
+        if self.parameter:
+            self.check_value(getattr(self, self.parameter))
         name = self.generator_name()
         scratch = layouts.build(name, self.template)
         self.cell.copy_tree(scratch.cell(name))
@@ -170,10 +177,15 @@ def create(layout, name, parameters=None):
     parameters = dict(parameters or {})
     declaration = library.pcell_declaration(name)
     if declaration is None:
-        raise PCellError(f"the {LIBRARY} library has no cell {name}")
-    unknown = set(parameters) - {p.name for p in declaration.get_parameters()}
+        raise PCellError(f"the {LIBRARY} library has no cell {name}; "
+                         f"it has {', '.join(sorted(library.pcell_names()))}")
+    known = [p.name for p in declaration.get_parameters()]
+    unknown = set(parameters) - set(known)
     if unknown:
-        raise PCellError(f"{name} has no parameter {', '.join(sorted(unknown))}")
+        listed = f"its parameters are {', '.join(known)}" if known else "it takes no parameter"
+        raise PCellError(f"{name} has no parameter {', '.join(sorted(unknown))}; {listed}")
+    if isinstance(declaration, RowCell) and declaration.parameter in parameters:
+        declaration.check_value(parameters[declaration.parameter])
     cell = layout.create_cell(name, LIBRARY, parameters)
     if cell is None:
         raise PCellError(f"KLayout did not create {name} from the {LIBRARY} library")

@@ -137,6 +137,9 @@ class Template:
 
 def load(path=None):
     path = Path(path or DEFAULT)
+    if not path.is_file() and path == DEFAULT:
+        raise TemplateError(f"{path} is missing; mcml reads tech/slice.toml of its checkout, so install it "
+                            "with pip install -e . from the checkout")
     if not path.is_file():
         raise TemplateError(f"{path} is missing")
     try:

@@ -121,6 +121,63 @@ def test_unknown_cell_or_parameter_fails():
         pcells.create(fresh(), "sg13_lv_nmos", {"W": 1.0})
 
 
+# REFUSALS LIST WHAT IS VALID
+def refusal(name, parameters=None):
+    with pytest.raises(pcells.PCellError) as caught:
+        pcells.create(fresh(), name, parameters)
+    message = str(caught.value)
+    assert "\n" not in message
+    return message
+
+
+def test_unknown_cell_lists_the_library():
+    names = sorted(pcells.register().layout().pcell_names())
+    message = refusal("sg13_lv_nfet")
+    assert message.endswith(f"it has {', '.join(names)}")
+    assert "mcml_buf" in names and "sg13_lv_nmos" in names
+
+
+def test_unknown_parameter_lists_the_parameters():
+    declaration = pcells.register().layout().pcell_declaration("sg13_lv_nmos")
+    known = [p.name for p in declaration.get_parameters()]
+    assert refusal("sg13_lv_nmos", {"W": 1.0}).endswith(f"its parameters are {', '.join(known)}")
+    assert refusal("mcml_buf", {"w": 1.0}).endswith("its parameters are drive")
+    assert refusal("mcml_tap", {"drive": 1}).endswith("it takes no parameter")
+
+
+def drives():
+    found = sorted(int(name.rsplit("_", 1)[1]) for name in layouts.generators(T) if name.startswith("mcml_buf_"))
+    return found, f"drive is one of {', '.join(map(str, found))}"
+
+
+@pytest.mark.parametrize("beyond", ["under", "over"])
+def test_refused_drive_lists_the_drives(beyond):
+    found, listed = drives()
+    drive = min(found) - 1 if beyond == "under" else max(found) + 1
+    message = refusal("mcml_buf", {"drive": drive})
+    assert message.endswith(listed)
+    assert f"drive = {drive}" in message
+
+
+def test_refused_drive_marks_the_error_layer_with_the_drives():
+    pcells.register()
+    layout = fresh()
+    cell = layout.create_cell("mcml_buf", pcells.LIBRARY, {"drive": max(drives()[0]) + 1})
+    marks = [shape.text_string for shape in cell.shapes(layout.error_layer()).each() if shape.is_text()]
+    assert drives()[1] in marks[0].splitlines()[0]
+
+
+@pytest.mark.parametrize("name, parameters", [
+    ("sg13_lv_pmos", {"w": 0.59, "ng": 2}),
+    ("ptap", {"width": 0.295, "height": 1.0}),
+])
+def test_refusal_prints_the_contacted_width_without_float_noise(name, parameters):
+    least = d.rule("Cnt_a") + 2 * d.rule("Cnt_c")
+    message = refusal(name, parameters)
+    assert f" {least:g}" in message
+    assert "0000000" not in message and "9999999" not in message
+
+
 # KIT DEFAULTS
 def test_kit_defaults_are_read():
     values = pcells.kit_defaults()

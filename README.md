@@ -10,14 +10,39 @@ is in the shared architecture notes and our review table is `doc/design_review.r
 
 ## Cells
 
-| Cell | Function | Ports |
-|---|---|---|
-| `mcml_buf_1`, `mcml_buf_2` | X = A, differential | A A_N X X_N VRFP VRFN VDD VSS |
-| `mcml_sleepbias` | VRFP and the sleep-gated tail line VRFN | IREF SLEEP VRFP VRFN VDD VSS |
-| `mcml_tap` | NWell and substrate ties, VRFN and VRFP straps | VRFP VRFN VDD VSS |
-| `mcml_fill_1`, `_2`, `_4` | rails, NWell band and bias lines | VRFP VRFN VDD VSS |
+| Cell (GDS and LEF) | PCell in `MCML` | Function | Ports |
+|---|---|---|---|
+| `mcml_buf_1`, `mcml_buf_2` | `mcml_buf`, drive = 1 or 2 | X = A, differential | A A_N X X_N VRFP VRFN VDD VSS |
+| `mcml_sleepbias` | `mcml_sleepbias` | VRFP and the sleep-gated tail line VRFN | IREF SLEEP VRFP VRFN VDD VSS |
+| `mcml_tap` | `mcml_tap` | NWell and substrate ties, VRFN and VRFP straps | VRFP VRFN VDD VSS |
+| `mcml_fill_1`, `_2`, `_4` | `mcml_fill_1`, `mcml_fill_2`, `mcml_fill_4` | rails, NWell band and bias lines | VRFP VRFN VDD VSS |
+
+A cell drawn in several drives is one PCell with a `drive` parameter, and the cell it places takes the
+name of the GDS and LEF cell (`mcml_buf` with drive = 2 places `mcml_buf_2`). IREF, VRFP and VRFN are
+analog pins, INOUT with USE ANALOG in the LEF and `inout` in the Verilog models. SLEEP is a CMOS input.
 
 Cells still to come are listed in `signoff/pending`.
+
+## Set-up
+
+The flow expects these tools and paths:
+
+- the IHP SG13G2 kit under `$PDK_ROOT` (here `/opt/pdk/ihp-sg13g2`),
+- OpenROAD-flow-scripts under `$FLOW_HOME` (here `/opt/orfs/flow`). The test block reads the kit's
+  tech LEF from ORFS, `$FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef` (see
+  `blocks/libtest/flow.tcl`),
+- `PDK=ihp-sg13g2` for ngspice, with the kit's `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`
+  copied beside a deck that is run by hand.
+
+On this machine that is:
+
+    export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 FLOW_HOME=/opt/orfs/flow
+
+Inside the checkout `import mcml` works as it is. To import it from another folder, install the
+checkout in editable mode with `pip install -e .`, which also asks for `klayout` at the version of
+`.ci/requirements.txt`. The package reads `tech/slice.toml` from the checkout it was installed from,
+so a plain `pip install .` gives a copy that fails on its first template read. The tests run from
+the checkout root with `python3 -m pytest -q tests` (or `make test`).
 
 ## Use
 
@@ -25,12 +50,26 @@ Cells still to come are listed in `signoff/pending`.
     make test     # the project's own tests
 
 `make update` copies the generated schematics, LEF and Verilog over the committed ones, and `make
-datasheets` rewrites `doc/cells/` from the last signoff run.
+datasheets` rewrites `doc/cells/` from the last signoff run. The datasheet generator stops with one
+line naming the file or figure when the run's `report.json` or `spec/values.csv` is missing, garbled
+or lacks a figure of a cell, and when its port table disagrees with a cell's LEF or Verilog.
 
 The generators are also registered as KLayout PCells in a library named `MCML`
 (`from mcml import pcells; pcells.register()`), with the devices `sg13_lv_nmos` and `sg13_lv_pmos`,
 the ties, the vias and every row cell. Place them through `pcells.create()`, which raises on a refused
-size instead of leaving an error cell.
+size instead of leaving an error cell. Its message lists the library's cells for an unknown name,
+the cell's parameters for an unknown parameter and the drawn drives for a refused `drive`.
+
+### Placing the cells
+
+Rows alternate R0 and MX from `rows.first` in `tech/slice.toml`, so that neighbouring rows share a
+rail. VRFN and VRFP are special nets that join by abutment only, along a row on the cells' Metal3
+lines and between rows on the full-height Metal2 straps of `mcml_tap`. They are never routed, so
+mark them special before routing and check afterwards that neither has a wire. The taps stand in
+aligned columns, at the same x in every row, at both ends of each row and never more than
+`latchup.max_slice` apart, so that the straps of one column meet at the shared row edges. Place
+them by hand, because `tapcell` can stagger the rows. `blocks/libtest/flow.tcl` does all of this
+for the test block and is the reference for a macro.
 
 ## Tools
 
