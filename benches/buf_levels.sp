@@ -1,10 +1,14 @@
-MCML buffers on the real bias cell: output levels and swing in both input states
+MCML buffers on the real bias cell: output levels and swing in both input states, and tail current
 
 * SLEEP is tied low for the whole run, so the ideal reference current never meets an open switch.
+* Each buffer under test has a supply source of its own, so that source carries its tail current only.
 .param vswing=0.3
+.csparam vswing={vswing}
 
 * SUPPLY, BIAS AND INPUTS
 vvdd VDD 0 {vdd}
+vvdd1 VDD1 0 {vdd}
+vvdd2 VDD2 0 {vdd}
 vsleep SLEEP 0 0
 iref VDD IREF 20u
 xbias IREF SLEEP VRFP VRFN VDD 0 mcml_sleepbias
@@ -12,9 +16,9 @@ va A 0 {vdd}
 van A_N 0 {vdd - vswing}
 
 * BUFFERS, EACH LOADED BY A SECOND X1 GATE
-xbuf1 A A_N X1 X1_N VRFP VRFN VDD 0 mcml_buf_1
+xbuf1 A A_N X1 X1_N VRFP VRFN VDD1 0 mcml_buf_1
 xload1 X1 X1_N L1 L1_N VRFP VRFN VDD 0 mcml_buf_1
-xbuf2 A A_N X2 X2_N VRFP VRFN VDD 0 mcml_buf_2
+xbuf2 A A_N X2 X2_N VRFP VRFN VDD2 0 mcml_buf_2
 xload2 X2 X2_N L2 L2_N VRFP VRFN VDD 0 mcml_buf_1
 
 .control
@@ -24,15 +28,21 @@ let x1_high_v = v(X1)
 let x1_low_v = v(X1_N)
 let x2_high_v = v(X2)
 let x2_low_v = v(X2_N)
+let itail_x1_ua = -1e6 * i(vvdd1)
+let itail_x2_ua = -1e6 * i(vvdd2)
 set x1h = "$&x1_high_v"
 set x1l = "$&x1_low_v"
 set x2h = "$&x2_high_v"
 set x2l = "$&x2_low_v"
-let vlow = v(VDD) - 0.3
+set it1 = "$&itail_x1_ua"
+set it2 = "$&itail_x2_ua"
+let vlow = v(VDD) - vswing
 alter va dc = $&vlow
 let vhigh = v(VDD)
 alter van dc = $&vhigh
 op
+
+* The lesser swing of the two input states
 let sx1 = v(X1_N) - v(X1)
 let sx2 = v(X2_N) - v(X2)
 let swing_x1_v = $x1h - $x1l
@@ -45,5 +55,7 @@ if sx2 < swing_x2_v
 end
 echo "swing_x1_v = $&swing_x1_v"
 echo "swing_x2_v = $&swing_x2_v"
+echo "itail_x1_ua = $it1"
+echo "itail_x2_ua = $it2"
 .endc
 .end

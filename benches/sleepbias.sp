@@ -89,10 +89,13 @@ let out_sleep_v = out_int[last] / span[last]
 let out_sleep_drop_mv = 1000 * abs(vsupply - out_sleep_v)
 
 * WAKE-UP
-* The last time a line is outside 1 % of its active level, counted from SLEEP falling.
+* The last time a line is outside 1 % of its active level, counted from SLEEP falling. A line that
+* stays in the band from SLEEP falling on has no such time and wakes at once.
 let after = time ge twake
 let vrfn_out = vecmax(time * after * (abs(v(VRFN) - vrfn_v) gt 0.01 * vrfn_v))
 let vrfp_out = vecmax(time * after * (abs(v(VRFP) - vrfp_v) gt 0.01 * vrfp_v))
+let vrfn_out = vrfn_out + (twake - vrfn_out) * (vrfn_out lt twake)
+let vrfp_out = vrfp_out + (twake - vrfp_out) * (vrfp_out lt twake)
 
 echo "vrfn_v = $&vrfn_v"
 echo "vrfp_v = $&vrfp_v"

@@ -2,7 +2,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run import CORNERS, bench
+from run import CORNERS, StudyError, bench
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -17,4 +17,7 @@ def main(out, cells, params):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], dict(arg.split("=") for arg in sys.argv[3:]))
+    try:
+        main(sys.argv[1], sys.argv[2], dict(arg.split("=") for arg in sys.argv[3:]))
+    except StudyError as error:
+        sys.exit(f"bias_corners: {error}")

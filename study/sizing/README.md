@@ -3,7 +3,10 @@
 These notes cover issue 2: the x1 buffer and `mcml_sleepbias`. The chosen sizes live in
 `tech/slice.toml` under `[devices]`, and the scripts here read them from there. Every script runs
 ngspice 45 with the kit's `cornerMOSlv.lib` sections at tt (25 °C, 1.20 V), ss (125 °C, 1.08 V) and
-ff (−40 °C, 1.32 V), one thread per run, and keeps its runs under the folder it is given.
+ff (−40 °C, 1.32 V), one thread per run, and keeps its runs under the folder it is given. A script
+stops with one line when a bench is given a parameter that it does not define, or when ngspice prints
+a figure line that does not hold one finite number. `review_probes.py` holds the probes that
+`doc/design_review.rst` quotes.
 
 ## Gate
 
@@ -32,6 +35,25 @@ We checked the same sizes in a two-level stack (`--two-level`, a lower pair devi
 VDD). At ss the tail keeps 96 mV and the upper pair 160 mV, the upper pair steers 91.5 % of the tail
 current and the swing is 0.283 V.
 
+### Drive 2
+
+`mcml_buf_2` doubles the loads and the tail by fingers of the x1 finger width (`scale = "fingers"` in
+`tech/slice.toml`). The first drive-2 cell doubled the widths instead, so each load was one 1.0 µm
+finger and the tail had 2 µm fingers. `python3 study/sizing/review_probes.py drive2 build/b2/drive2`
+runs `benches/buf_levels.sp` on the schematics with both sizings of `mcml_buf_2`:
+
+| `mcml_buf_2` sizing | Corner | x2 swing (V) | x1 swing (V) | x2 tail (µA) |
+|---|---|---|---|---|
+| committed (fingers) | tt | 0.305 | 0.301 | 41.1 |
+| committed (fingers) | ss | 0.304 | 0.299 | 38.8 |
+| committed (fingers) | ff | 0.318 | 0.314 | 44.0 |
+| old (width) | tt | 0.399 | 0.301 | 43.6 |
+| old (width) | ss | 0.379 | 0.299 | 41.4 |
+| old (width) | ff | 0.424 | 0.314 | 45.8 |
+
+The old tail carries 6 % more current at tt, but the one-finger load is 23 % more resistive than two
+0.5 µm fingers, so most of the excess swing comes from the load.
+
 ## Bias cell
 
 `mcml_sleepbias` makes the tail line from a diode of the tail's W/L fed by IREF. The pass PMOS (gate
@@ -46,16 +68,19 @@ replica's low node equals VDD − IB·R. We chose rppd over rhigh because rhigh 
 which would shrink the swing by about 20 % at 125 °C.
 
 The OTA alone rings with one buffer on VRFP, so a PMOS capacitor of 8 µm² (gate on VRFP) sits in the
-cell. `python3 study/sizing/vrfp_loop.py build/h2/loop` kicks VRFP with a 2 µA, 5 ns pulse:
+cell. `python3 study/sizing/vrfp_loop.py build/b2/loop` kicks VRFP with a 2 µA, 5 ns pulse and
+compares VRFP after the pulse with its last value. Excursions under 0.1 mV are not counted, and a run
+whose VRFP still moves by more than 0.1 mV in its last 100 ns fails. The pulse itself lifts VRFP, so
+the peak above the settled level is the kick's own step and the undershoot is the ringing:
 
-| Corner | Loads | VRFP (V) | Sign changes after the kick | Undershoot (mV) |
-|---|---|---|---|---|
-| tt | 1 | 0.313 | 1 | 1.9 |
-| tt | 30 | 0.313 | 0 | 0.0 |
-| ss | 1 | 0.142 | 0 | 0.0 |
-| ss | 30 | 0.142 | 0 | 0.0 |
-| ff | 1 | 0.496 | 3 | 3.9 |
-| ff | 30 | 0.496 | 1 | 0.5 |
+| Corner | Loads | VRFP (V) | Sign changes after the kick | Peak above (mV) | Undershoot (mV) |
+|---|---|---|---|---|---|
+| tt | 1 | 0.313 | 1 | 11.3 | 1.9 |
+| tt | 30 | 0.313 | 0 | 16.0 | 0.0 |
+| ss | 1 | 0.142 | 0 | 31.3 | 0.0 |
+| ss | 30 | 0.142 | 0 | 32.2 | 0.0 |
+| ff | 1 | 0.496 | 3 | 1.6 | 3.9 |
+| ff | 30 | 0.496 | 1 | 6.1 | 0.5 |
 
 `benches/sleepbias.sp` loads the cell with 30 buffers (30 tails on VRFN, 60 load gates on VRFP) and
 an enabled PMOS-mirror reference, sleeps for 200 µs and wakes. From
@@ -67,9 +92,38 @@ an enabled PMOS-mirror reference, sleeps for 200 µs and wakes. From
 | ss | 0.490 | 0.144 | 659.5 | 0.163 | 0.025 % |
 | ff | 0.429 | 0.494 | 758.0 | 0.0051 | 0.0007 % |
 
-The wake-up times need a finer step than the 10 ns that the 200 µs sleep allows. A 10 ns limit put the
-VRFP wake-up at about 100 ns, but with a 1 ns limit it is about as fast as VRFN. We take them from a
-20 µs sleep with a 1 ns limit, which gave the same times as a 200 µs sleep at tt. From
+### Sleep without the VRFP pull-down
+
+In sleep the OTA is off, and an NMOS gated by SLEEP pulls VRFP to VSS. `python3
+study/sizing/review_probes.py pulldown build/b2/pulldown` runs the bench (200 µs sleep, 10 ns step
+limit) on the committed schematic and on a copy without that NMOS (`XMVRFPOFF`). The means are the
+bench's own figures over the second half of the sleep. The output is `X1_N` of the first gate.
+
+| Bias cell | Corner | VRFP, sleep mean (V) | VRFP, end of sleep (V) | Output drop, sleep mean (mV) | Output drop, end of sleep (mV) |
+|---|---|---|---|---|---|
+| committed | tt | 1.82e-06 | 1.79e-06 | 0.00216 | 0.0023 |
+| committed | ss | 2.69e-06 | 2.67e-06 | 0.0424 | 0.0425 |
+| no pull-down | tt | 0.462 | 0.485 | 0.00491 | 0.00543 |
+| no pull-down | ss | 0.0637 | 0.0633 | 0.0462 | 0.0463 |
+
+Without the pull-down VRFP floats to a mean of 0.46 V at tt, still rising to 0.49 V at the end of the
+sleep, and to 0.06 V at ss. The loads still conduct at either level and the tails are off, so the
+outputs stay at VDD. The pull-down sets the level of VRFP in sleep, and the outputs do not depend on
+it.
+
+### Wake-up
+
+The wake-up times need a finer step than the 10 ns that the bench takes by default over its 200 µs
+sleep. `python3 study/sizing/review_probes.py wake build/b2/wake` runs the bench on the schematic at tt:
+
+| Sleep | Step limit | VRFN wake (ns) | VRFP wake (ns) |
+|---|---|---|---|
+| 200 µs | 10 ns | 33.7 | 103.7 |
+| 200 µs | 1 ns | 37.8 | 33.8 |
+| 20 µs | 1 ns | 37.8 | 33.8 |
+
+The 10 ns limit triples the VRFP wake-up, while a 20 µs sleep gives the same times as a 200 µs sleep
+with a 1 ns limit. We therefore take the wake-up from a 20 µs sleep with a 1 ns limit. From
 `python3 study/sizing/bias_corners.py build/lead/bc cells tlong=20u tmax=1n` (schematic):
 
 | Corner | VRFN wake (ns) | VRFP wake (ns) |
