@@ -38,9 +38,10 @@ First review of the plan
        I(VDD).
      - IREF_EN turns the outside reference off, the bias cell clamps IREF to VSS in sleep, and benches
        model the reference as an enabled PMOS mirror counted in I(VDD).
-     - ``benches/sleepbias.sp`` and the ``bias_standby`` row of ``signoff/mcml.toml``. The sleep ratio is
-       compared with a second simulation in ``tests/test_benches.py``. Stack and macro rows come with
-       steps 3 and 7.
+     - ``benches/sleepbias.sp`` and the ``bias_standby`` row of ``signoff/mcml.toml``. In
+       ``tests/test_benches.py`` the sleep ratio, sleep current and output drop are compared with a DC
+       operating point in the sleep state, and the active current with a hand sum of the tails and bias
+       branches. Stack and macro rows come with steps 3 and 7.
    * - 4
      - high
      - The scheme (b) pass PMOS had its body at VDD and woke the tail line in microseconds at the fast
@@ -49,9 +50,11 @@ First review of the plan
        the worst of three corners with a 2x margin.
      - LVS of ``mcml_sleepbias`` (body net) and the stretch row ``bias_wake`` at typ and slow in signoff.
        ``tests/test_benches.py`` runs the bias bench on the schematic at the fast corner (-40 C, 1.32 V)
-       and holds its wake-up within 3x of typical. A copy with the pass PMOS body moved to VDD woke in
-       1153 ns against 34 ns at typ in that test's run, so the test catches it. The wrapper's N comes with
-       step 9.
+       and holds its wake-up within 3x of typical. The planted bug ``tests/faults/pass_body_at_vdd.patch``
+       moves the pass PMOS body to VDD in a copy of the schematic generator. That copy woke in 1153 ns
+       against 33.9 ns for the committed cell (10 ns step, 20 us sleep), and the test catches it. The
+       typical wake-up of both lines is compared with a separate run at a 0.1 ns step in the same file.
+       The wrapper's N comes with step 9.
    * - 5
      - high
      - One Liberty file held CML and 50 % VDD thresholds.
@@ -99,7 +102,9 @@ First review of the plan
 Second review of the plan
 -------------------------
 
-These cases were found by reading the plan. Each was run where the part exists.
+These cases were found by reading the plan. R2.1 was run on the extracted cell by signoff and on the
+schematic by a study probe, and R2.2 is covered by the layout tests. R2.4 was run only as the study
+probe named in its row. R2.3 and R2.5 have no part yet, and nothing was run for them.
 
 .. list-table::
    :header-rows: 1
@@ -117,9 +122,11 @@ These cases were found by reading the plan. Each was run where the part exists.
      - An NMOS gated by SLEEP pulls VRFP to VSS in sleep, so every load stays on and outputs sit at VDD.
      - ``benches/sleepbias.sp`` averages over the second half of a 200 us sleep. The ``bias_out_sleep``
        row of ``signoff/mcml.toml`` holds a gate output within 30 mV of VDD there, and ``bias_vrfp_sleep``
-       records VRFP (a few uV). A schematic probe without the pull-down left VRFP at 0.46 V (typ) and
-       0.06 V (slow) after 200 us with the outputs still at VDD, so in this circuit the pull-down defines
-       the level rather than rescuing the outputs.
+       records VRFP (a few uV). ``python3 study/sizing/review_probes.py pulldown DIR`` runs the bench on
+       the schematic with and without the pull-down. Without it VRFP averaged 0.46 V (typ) and 0.06 V
+       (slow) over the second half of the sleep, with the outputs still within 0.05 mV of VDD, so in this
+       circuit the pull-down defines the level rather than rescuing the outputs (table in
+       ``study/sizing/README.md``).
    * - R2.2
      - high
      - Full-height cell Metal2 columns short unrelated nets when OpenROAD places row cells freely.
@@ -137,8 +144,11 @@ These cases were found by reading the plan. Each was run where the part exists.
      - The wake-up wait leaves out the outside reference's own start-up time.
      - A maximum IREF settling time after IREF_EN is an interface requirement, modelled in the wake-up
        bench and counted in N.
-     - ``benches/sleepbias.sp`` has a start-up delay parameter for the reference. The requirement and N
-       come with step 9 (pending ``brief:interface:iref_settling``).
+     - ``benches/sleepbias.sp`` has a start-up delay parameter ``tref`` for the reference. No test or
+       signoff row sets it. The study probe ``python3 study/sizing/bias_corners.py DIR CELLS tref=1u
+       tlong=20u tmax=1n`` gives the wake-up with a 1 us reference delay (table in
+       ``study/sizing/README.md``). The requirement and N come with step 9 (pending
+       ``brief:interface:iref_settling``).
    * - R2.5
      - medium
      - CMOS output slews measured at 20 % and 80 % of the CML swing scale badly to the glue's 20 % to
@@ -163,15 +173,92 @@ Findings of our own
      - medium
      - ``mcml_buf_2`` drew each load as one 1.0 um finger against the replica's 0.5 um finger, and its
        schematic gave the tail 2 um fingers against the diode's 1 um. Narrow-width effects then set its
-       swing to 0.33 V on the extracted cell and 0.40 V on the schematic at typ, against 0.30 V.
+       swing at typ to 0.332 V on the extracted cell (row ``buf_swing_x2`` of the datasheet
+       ``doc/cells/mcml_buf_2.md`` as committed in 02ba865, from the signoff run of 22:57 UTC that day)
+       and 0.399 V on the schematic (``python3 study/sizing/review_probes.py drive2 DIR``), against
+       0.30 V.
      - Loads and tail scale by fingers at constant finger width (``scale = "fingers"`` in
        ``tech/slice.toml``), in both the schematic and the layout.
      - The ``buf_swing_x2`` row of ``signoff/mcml.toml`` (0.305 V at typ, 0.304 V at slow after the fix)
        and ``tests/test_schematics.py``.
    * - F.2
      - medium
-     - The bias bench's 10 ns step limit sampled the wake-up too coarsely. VRFP read about 100 ns against
-       34 ns with a 1 ns limit at typ on the schematic.
-     - The wake-up rows run a 20 us sleep with a 1 ns step limit, which gave the same wake-up as a
-       200 us sleep at typ.
-     - The ``bias_wake`` and ``bias_vrfp_wake`` rows of ``signoff/mcml.toml``.
+     - The bias bench's 10 ns step limit sampled the wake-up too coarsely. VRFP read 103.7 ns against
+       33.8 ns with a 1 ns limit at typ on the schematic (``python3 study/sizing/review_probes.py wake
+       DIR``).
+     - The wake-up rows run a 20 us sleep with a 1 ns step limit. In the same probe a 20 us and a 200 us
+       sleep, both at 1 ns, gave 37.8 ns (VRFN) and 33.8 ns (VRFP) at typ.
+     - The ``bias_wake`` and ``bias_vrfp_wake`` rows of ``signoff/mcml.toml``. ``tests/test_benches.py``
+       compares both figures at typ with a run from the settled sleep state at a 0.1 ns step.
+
+Review of the first cells' tests and set-up
+-------------------------------------------
+
+These findings came from a read of the tests and code after the first cells landed, and from a try of
+the project on a fresh clone. Each fix has a test that fails on the old code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T.1
+     - high
+     - Missing inputs passed. A missing ``values.csv`` emptied the datasheet figures, a missing area
+       figure dropped its row, a missing ``drc.rpt`` counted as a clean route, a pin ``X`` without
+       ``X_N`` skipped the pair check, the body-at-VDD guard passed when ``wake_ns`` was missing, the
+       study runner ignored an unknown parameter and dropped unparsed figure lines, and the block's
+       Makefile hid the flow's error behind a bare ``Error 1``.
+     - Each fails with one line naming the file or item. The flow deletes the old routing report before
+       ``detailed_route``, so an empty report can only come from a clean run.
+     - ``tests/test_datasheet.py``, ``tests/test_libtest.py``, ``tests/test_layouts.py``,
+       ``tests/test_benches.py``, ``tests/test_study.py``.
+   * - T.2
+     - medium
+     - Figures that signoff does not re-simulate had no second method. A deck that doubled the wake-up
+       passed every test, and no test named the bias levels, the active and sleep currents or the
+       output drop in sleep. The buffer swing was checked only with ideal bias.
+     - Each figure is compared once with a second simulation or a hand value, within a bound that fails
+       at 2x and 0.5x. The wake-up is compared with a run at a 0.1 ns step, VRFN with a lone diode, VRFP
+       with a lone load at the replica drop, the active current with a hand sum, sleep figures with a DC
+       operating point, and the swing and tail current of ``benches/buf_levels.sp`` with IREF times the
+       reference resistor and IREF times the tail-to-diode ratio.
+     - ``tests/test_benches.py`` and ``tests/test_bench_measures.py``.
+   * - T.3
+     - medium
+     - In ``benches/sleepbias.sp`` a line that never leaves the 1 % band after SLEEP falls printed a
+       wake-up of minus the whole sleep (-6000 ns in the test's stand-in).
+     - Such a line wakes at once and prints 0. The real cell cannot show it, because the pull-downs put
+       both lines out of band in sleep.
+     - ``tests/test_bench_measures.py``, with stand-in bias cells that settle in both orders, re-enter
+       the band, never settle and never leave it.
+   * - T.4
+     - medium
+     - The Verilog buffer model set ``X_N = ~X`` and ignored ``A_N``, so an illegal pair passed.
+     - Outputs go to X unless every sampled CML pair is complementary. The rule is written once in
+       ``mcml/verilog.py`` for every CML model.
+     - ``tests/test_verilog.py`` runs the models in Icarus Verilog over 0, 1, X and Z on every input.
+   * - T.5
+     - low
+     - IREF was ``USE SIGNAL`` in the LEF, and the bias pins were ``INPUT`` or ``OUTPUT ANALOG`` in the LEF
+       but ``inout`` in the Verilog.
+     - IREF, VRFP and VRFN are ``DIRECTION INOUT`` (as the kit's analog pad) with ``USE ANALOG`` in every
+       LEF and ``inout`` in every Verilog model. The routed block places and routes with it.
+     - ``tests/test_lef.py``, ``tests/test_verilog.py`` and ``tests/test_datasheet.py`` compare the
+       directions of the LEF, the Verilog and the datasheet port table.
+   * - T.6
+     - low
+     - A LEF pin label 1 dbu outside its pin shape passed without joining any pin.
+     - A label must lie inside or on its pin shape.
+     - ``tests/test_lef.py``.
+   * - T.7
+     - low
+     - The test harness kept the last value of a figure printed twice, dropped measure lines with
+       ``targ=``, and accepted a bench parameter set on two ``.param`` lines.
+     - A repeated figure with two values, or a value that is not one number, is refused when read. A
+       parameter must be set on exactly one line.
+     - ``tests/test_benches.py``.

@@ -17,7 +17,8 @@ T = template.load()
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 TYPICAL = ("tt", 25, T.data["operating"]["vdd_typ"])
-FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+VALUE = re.compile(r"^\s*(\S+)(?:\s+\w+=\s*\S+)*\s*$")      # a measure may add targ= or at=
 FAULTS = ROOT / "tests" / "faults"
 CASES = ROOT / "tests" / "cases" / "benches"
 WAKE_FIGURES = {"VRFN": "wake_ns", "VRFP": "vrfp_wake_ns"}
@@ -26,11 +27,19 @@ NOT_SETTLED = "VRFN did not settle to 1 % after SLEEP fell"
 
 # HELPERS
 def figures(text):
+    """Every "name = value" line, as text. A value that is not one number, or a name printed twice with two
+    values, is kept as it was printed, so that figure() refuses it."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
+        if not match:
+            continue
+        name, rest = match.group(1), match.group(2).strip()
+        value = VALUE.match(rest)
+        value = value.group(1) if value else rest
+        if name in found and found[name] != value:
+            value = f"{found[name]} and then {value}"
+        found[name] = value
     return found
 
 
@@ -81,9 +90,10 @@ def simulate(body, folder, cells, corner=TYPICAL):
 def bench_body(name, **params):
     lines = (ROOT / "benches" / name).read_text().splitlines()[1:]
     for key, value in params.items():
-        pattern = re.compile(rf"(?<=\s){key}=\S+")
+        pattern = re.compile(rf"(?<=\s){re.escape(key)}=(?:\{{[^}}]*\}}|\S+)")
         hits = [k for k, line in enumerate(lines) if line.startswith(".param") and pattern.search(line)]
         assert hits, f"{name} has no parameter {key}"
+        assert len(hits) == 1, f"{name} sets parameter {key} on {len(hits)} .param lines"
         lines = [pattern.sub(f"{key}={value}", line) if k in hits else line for k, line in enumerate(lines)]
     return "\n".join(lines) + "\n"
 
@@ -270,6 +280,29 @@ def test_missing_or_garbled_figure_fails():
     for name in ("beta_ua_v2", "ib_ua", "vt_v"):
         with pytest.raises(ValueError):
             figure(found, name)
+
+
+def test_measure_line_and_repeated_figure():
+    found = figures("delay_ns = 1.5e-01 targ= 2.0e-09 trig= 1.85e-09\nwake_ns = 33\nwake_ns = 33\nvrfn_v =\n"
+                    "vrfp_v = 0.31\nvrfp_v = 0.32\n")
+    assert figure(found, "delay_ns") == 0.15 and figure(found, "wake_ns") == 33
+    for name in ("vrfn_v", "vrfp_v"):
+        with pytest.raises(ValueError, match=name):
+            figure(found, name)
+
+
+def test_braced_bench_parameter_is_replaced_whole():
+    body = bench_body("sleepbias.sp", twake="{tsleep + 20u}")
+    assert ".param twake={tsleep + 20u} tend=" in body
+
+
+def test_bench_parameter_on_two_lines_fails(tmp_path, monkeypatch):
+    bench = tmp_path / "benches"
+    bench.mkdir()
+    (bench / "two.sp").write_text("title\n.param tmax=1n\n.param tmax=2n\n")
+    monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
+    with pytest.raises(AssertionError, match="on 2 .param lines"):
+        bench_body("two.sp", tmax="3n")
 
 
 def test_unknown_bench_parameter_fails():

@@ -74,6 +74,7 @@ for the test block and is the reference for a macro.
 ## Tools
 
 The flow needs the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with its Python module, ngspice 45,
-Magic, netgen, OpenROAD and `signoff`, the sign-off command of this machine. `signoff run
+Magic, netgen, OpenROAD and `signoff`, the sign-off command of this machine. The tests also run Icarus
+Verilog (`iverilog`, `vvp`), `tclsh` and `patch`. `signoff run
 signoff/mcml.toml` judges the library. Only a run whose last line is `SIGNOFF PASS` is signed off. A
 last line of `SIGNOFF OPEN` means every failing item is on `signoff/pending`, which CI prints.

@@ -3,25 +3,66 @@
 
 Differential MCML buffer, X = A. Drive 2 doubles the tail current and every width.
 
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 10:31 UTC (OPEN).
+
 ## Ports
 
-| Port | Direction | Level |
-|---|---|---|
-| A | input | CML, pair with A_N |
-| A_N | input | CML |
-| X | output | CML, pair with X_N |
-| X_N | output | CML |
-| VRFP | bias | load gate line |
-| VRFN | bias | tail gate line |
-| VDD | supply | Metal1 rail |
-| VSS | supply | Metal1 rail |
+| Port | Direction | Use | Level |
+|---|---|---|---|
+| A | input | signal | CML, pair with A_N |
+| A_N | input | signal | CML |
+| X | output | signal | CML, pair with X_N |
+| X_N | output | signal | CML |
+| VRFP | inout | analog | load gate line, joined by abutment |
+| VRFN | inout | analog | tail gate line, joined by abutment |
+| VDD | inout | power | Metal1 rail |
+| VSS | inout | ground | Metal1 rail |
+
+## Corners
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| typ_1p20V_25C | tt | 1.2 | 25 |
+| slow_1p08V_125C | ss | 1.08 | 125 |
+
+## Levels
+
+Each CML input is driven at the low and high level below. Each output must reach its bounds: a 0 at most the first and a 1 at least the second. The `logic` check of signoff applies them at every corner, with `vdd` the corner's supply.
+
+| Port | Level | Set as | typ_1p20V_25C (V) | slow_1p08V_125C (V) |
+|---|---|---|---|---|
+| A | driven low | vdd - 0.3 | 0.9 | 0.78 |
+| A | driven high | vdd | 1.2 | 1.08 |
+| A_N | driven low | vdd - 0.3 | 0.9 | 0.78 |
+| A_N | driven high | vdd | 1.2 | 1.08 |
+| X | 0, at most | vdd - 0.24 | 0.96 | 0.84 |
+| X | 1, at least | vdd - 0.03 | 1.17 | 1.05 |
+| X_N | 0, at most | vdd - 0.24 | 0.96 | 0.84 |
+| X_N | 1, at least | vdd - 0.03 | 1.17 | 1.05 |
+
+## Measured at each corner
+
+Each row is a spec row of the run, simulated with its deck. The netlist `layout` is the one extracted by the `pex` check.
+
+| Figure | Unit | Limit | typ_1p20V_25C | slow_1p08V_125C | Netlist | At | Row | Deck |
+|---|---|---|---|---|---|---|---|---|
+| output swing of mcml_buf_1 on the real bias cell, the lesser of the two input states | V | recorded | 0.3006 | 0.299 | layout |  | buf_swing_x1 | benches/buf_levels.sp |
+| tail current of mcml_buf_1 on the real bias cell, from a supply of its own with A high | uA | recorded | 20.45 | 19.31 | layout |  | buf_tail_x1 | benches/buf_levels.sp |
+
+## Wiring
+
+The `pex` check extracts the layout once (capacitance only). That one netlist is simulated at every corner, so the figure holds for all corners.
+
+| Figure | Value | Unit | Source |
+|---|---|---|---|
+| Total wiring capacitance | 4.817 | fF | `pex` check (mcml_buf_1.wiring_fF) |
 
 ## Size
 
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 2.88 | 7.56 | 21.77 | LEF outline |
-| | | 21.77 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
+| | | 21.77 | `lvs` check (mcml_buf_1.area_um2) |
 
 ## Devices
 
@@ -32,11 +73,3 @@ Differential MCML buffer, X = A. Drive 2 doubles the tail current and every widt
 | XMPA | sg13_lv_nmos | 1 | 0.13 | 1 | X_N A TAIL VSS |
 | XMPAN | sg13_lv_nmos | 1 | 0.13 | 1 | X A_N TAIL VSS |
 | XMT | sg13_lv_nmos | 2 | 0.5 | 2 | TAIL VRFN VSS VSS |
-
-## Figures
-
-| Figure | Corner | Value | Unit | Run |
-|---|---|---|---|---|
-| mcml_buf_1.wiring_fF | | 4.817 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
-| output swing of mcml_buf_1 on the real bias cell, the lesser of the two input states | typ_1p20V_25C (layout) | 0.3006 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row buf_swing_x1 |
-| output swing of mcml_buf_1 on the real bias cell, the lesser of the two input states | slow_1p08V_125C (layout) | 0.299 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row buf_swing_x1 |

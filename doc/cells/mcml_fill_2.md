@@ -3,30 +3,34 @@
 
 Fill with rails, NWell band and the two bias lines.
 
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 10:31 UTC (OPEN).
+
 ## Ports
 
-| Port | Direction | Level |
-|---|---|---|
-| VRFP | bias | load gate line |
-| VRFN | bias | tail gate line |
-| VDD | supply | Metal1 rail |
-| VSS | supply | Metal1 rail |
+| Port | Direction | Use | Level |
+|---|---|---|---|
+| VRFP | inout | analog | load gate line, joined by abutment |
+| VRFN | inout | analog | tail gate line, joined by abutment |
+| VDD | inout | power | Metal1 rail |
+| VSS | inout | ground | Metal1 rail |
+
+## Wiring
+
+The `pex` check extracts the layout once (capacitance only). That one netlist is simulated at every corner, so the figure holds for all corners.
+
+| Figure | Value | Unit | Source |
+|---|---|---|---|
+| Total wiring capacitance | 0.3839 | fF | `pex` check (mcml_fill_2.wiring_fF) |
 
 ## Size
 
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 0.96 | 7.56 | 7.258 | LEF outline |
-| | | 7.258 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
+| | | 7.258 | `lvs` check (mcml_fill_2.area_um2) |
 
 ## Devices
 
 | Device | Model | W (um) | L (um) | NG | D G S B |
 |---|---|---|---|---|---|
 | none | | | | | |
-
-## Figures
-
-| Figure | Corner | Value | Unit | Run |
-|---|---|---|---|---|
-| mcml_fill_2.wiring_fF | | 0.3839 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |

@@ -3,23 +3,56 @@
 
 Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, and in sleep pulls VRFN and VRFP to VSS and clamps IREF.
 
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 10:31 UTC (OPEN).
+
 ## Ports
 
-| Port | Direction | Level |
-|---|---|---|
-| IREF | input | analog current, 20 uA into the cell |
-| SLEEP | input | CMOS, high in sleep |
-| VRFP | bias | load gate line |
-| VRFN | bias | tail gate line |
-| VDD | supply | Metal1 rail |
-| VSS | supply | Metal1 rail |
+| Port | Direction | Use | Level |
+|---|---|---|---|
+| IREF | inout | analog | reference current, 20 uA into the cell |
+| SLEEP | input | signal | CMOS, high in sleep |
+| VRFP | inout | analog | load gate line, joined by abutment |
+| VRFN | inout | analog | tail gate line, joined by abutment |
+| VDD | inout | power | Metal1 rail |
+| VSS | inout | ground | Metal1 rail |
+
+## Corners
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| typ_1p20V_25C | tt | 1.2 | 25 |
+| slow_1p08V_125C | ss | 1.08 | 125 |
+
+## Measured at each corner
+
+Each row is a spec row of the run, simulated with its deck. The netlist `layout` is the one extracted by the `pex` check.
+
+| Figure | Unit | Limit | typ_1p20V_25C | slow_1p08V_125C | Netlist | At | Row | Deck |
+|---|---|---|---|---|---|---|---|---|
+| supply current of the bias cell and reference in sleep over the active current of 30 x1 tails | % | at most 0.5 | 0.001849 | 0.02471 | layout |  | bias_standby | benches/sleepbias.sp |
+| tail line level while active | V | recorded | 0.4629 | 0.4895 | layout |  | bias_vrfn | benches/sleepbias.sp |
+| load gate line level while active | V | recorded | 0.3125 | 0.1436 | layout |  | bias_vrfp | benches/sleepbias.sp |
+| supply current with 30 x1 gates while active, reference included | uA | recorded | 703.2 | 659.5 | layout |  | bias_active | benches/sleepbias.sp |
+| supply current in sleep after 200 us, reference included | uA | recorded | 0.013 | 0.163 | layout |  | bias_sleep | benches/sleepbias.sp |
+| SLEEP falling to VRFN within 1 % of its active level | ns | recorded | 44.52 | 38.72 | layout | tlong=20u tmax=1n | bias_wake | benches/sleepbias.sp |
+| SLEEP falling to VRFP within 1 % of its active level | ns | recorded | 34.52 | 39.72 | layout | tlong=20u tmax=1n | bias_vrfp_wake | benches/sleepbias.sp |
+| VRFP held in sleep | V | recorded | 1.741e-06 | 2.645e-06 | layout |  | bias_vrfp_sleep | benches/sleepbias.sp |
+| distance of a gate output from VDD over the second half of a 200 us sleep | mV | at most 30 | 0.002155 | 0.04244 | layout |  | bias_out_sleep | benches/sleepbias.sp |
+
+## Wiring
+
+The `pex` check extracts the layout once (capacitance only). That one netlist is simulated at every corner, so the figure holds for all corners.
+
+| Figure | Value | Unit | Source |
+|---|---|---|---|
+| Total wiring capacitance | 51.17 | fF | `pex` check (mcml_sleepbias.wiring_fF) |
 
 ## Size
 
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 22.08 | 7.56 | 166.9 | LEF outline |
-| | | 166.9 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
+| | | 166.9 | `lvs` check (mcml_sleepbias.area_um2) |
 
 ## Devices
 
@@ -51,27 +84,3 @@ Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, a
 | XMADOWN | sg13_lv_nmos | 0.5 | 0.5 | 1 | VRFP AN1 VSS VSS |
 | XMCAP | sg13_lv_pmos | 2 | 4 | 2 | VDD VRFP VDD VDD |
 | XMVRFPOFF | sg13_lv_nmos | 0.5 | 0.13 | 1 | VRFP SLEEP VSS VSS |
-
-## Figures
-
-| Figure | Corner | Value | Unit | Run |
-|---|---|---|---|---|
-| mcml_sleepbias.wiring_fF | | 51.17 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
-| supply current of the bias cell and reference in sleep over the active current of 30 x1 tails | typ_1p20V_25C (layout) | 0.001849 | % | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_standby |
-| supply current of the bias cell and reference in sleep over the active current of 30 x1 tails | slow_1p08V_125C (layout) | 0.02471 | % | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_standby |
-| tail line level while active | typ_1p20V_25C (layout) | 0.4629 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfn |
-| tail line level while active | slow_1p08V_125C (layout) | 0.4895 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfn |
-| load gate line level while active | typ_1p20V_25C (layout) | 0.3125 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp |
-| load gate line level while active | slow_1p08V_125C (layout) | 0.1436 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp |
-| supply current with 30 x1 gates while active, reference included | typ_1p20V_25C (layout) | 703.2 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_active |
-| supply current with 30 x1 gates while active, reference included | slow_1p08V_125C (layout) | 659.5 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_active |
-| supply current in sleep after 200 us, reference included | typ_1p20V_25C (layout) | 0.013 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_sleep |
-| supply current in sleep after 200 us, reference included | slow_1p08V_125C (layout) | 0.163 | uA | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_sleep |
-| SLEEP falling to VRFN within 1 % of its active level | typ_1p20V_25C tlong=20u tmax=1n (layout) | 44.52 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_wake |
-| SLEEP falling to VRFN within 1 % of its active level | slow_1p08V_125C tlong=20u tmax=1n (layout) | 38.72 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_wake |
-| SLEEP falling to VRFP within 1 % of its active level | typ_1p20V_25C tlong=20u tmax=1n (layout) | 34.52 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp_wake |
-| SLEEP falling to VRFP within 1 % of its active level | slow_1p08V_125C tlong=20u tmax=1n (layout) | 39.72 | ns | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp_wake |
-| VRFP held in sleep | typ_1p20V_25C (layout) | 1.741e-06 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp_sleep |
-| VRFP held in sleep | slow_1p08V_125C (layout) | 2.645e-06 | V | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_vrfp_sleep |
-| distance of a gate output from VDD over the second half of a 200 us sleep | typ_1p20V_25C (layout) | 0.002155 | mV | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_out_sleep |
-| distance of a gate output from VDD over the second half of a 200 us sleep | slow_1p08V_125C (layout) | 0.04244 | mV | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN), row bias_out_sleep |

@@ -3,30 +3,34 @@
 
 NWell and substrate ties with full-height Metal2 straps for VRFN and VRFP.
 
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 10:31 UTC (OPEN).
+
 ## Ports
 
-| Port | Direction | Level |
-|---|---|---|
-| VRFP | bias | load gate line |
-| VRFN | bias | tail gate line |
-| VDD | supply | Metal1 rail |
-| VSS | supply | Metal1 rail |
+| Port | Direction | Use | Level |
+|---|---|---|---|
+| VRFP | inout | analog | load gate line, joined by abutment |
+| VRFN | inout | analog | tail gate line, joined by abutment |
+| VDD | inout | power | Metal1 rail |
+| VSS | inout | ground | Metal1 rail |
+
+## Wiring
+
+The `pex` check extracts the layout once (capacitance only). That one netlist is simulated at every corner, so the figure holds for all corners.
+
+| Figure | Value | Unit | Source |
+|---|---|---|---|
+| Total wiring capacitance | 1.64 | fF | `pex` check (mcml_tap.wiring_fF) |
 
 ## Size
 
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
 | 1.92 | 7.56 | 14.52 | LEF outline |
-| | | 14.52 | lvs figure of `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |
+| | | 14.52 | `lvs` check (mcml_tap.area_um2) |
 
 ## Devices
 
 | Device | Model | W (um) | L (um) | NG | D G S B |
 |---|---|---|---|---|---|
 | none | | | | | |
-
-## Figures
-
-| Figure | Corner | Value | Unit | Run |
-|---|---|---|---|---|
-| mcml_tap.wiring_fF | | 1.64 | | `signoff run signoff/mcml.toml` of 2026-12-19 23:07 UTC (OPEN) |

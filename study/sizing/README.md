@@ -135,3 +135,19 @@ with a 1 ns limit. We therefore take the wake-up from a 20 µs sleep with a 1 ns
 The wrapper's wake-up count should take the later of the two lines at each corner. The signoff rows
 `bias_wake` and `bias_vrfp_wake` measure the extracted cell the same way at tt and ss. Its wiring adds
 a few ns, so the datasheet of `mcml_sleepbias` holds the figures to use.
+
+### Reference start-up delay
+
+The bench's `tref` holds the outside reference off for a while after IREF_EN rises, as a slow
+reference would. With `python3 -m mcml.schematics build/lead/cells` and then `python3
+study/sizing/bias_corners.py build/lead/tref build/lead/cells tref=1u tlong=20u tmax=1n` (schematic):
+
+| Corner | VRFN wake (ns) | VRFP wake (ns) |
+|---|---|---|
+| tt | 1038 | 1033 |
+| ss | 1032 | 1038 |
+| ff | 1041 | 1029 |
+
+Both lines settle about 30 to 40 ns after the reference starts, as they do with no delay, so the
+reference's settling time adds directly to the wake-up. No test or signoff row sets `tref`; the
+wrapper's wake-up count takes it in later.
