@@ -179,8 +179,9 @@ Findings of our own
        0.30 V.
      - Loads and tail scale by fingers at constant finger width (``scale = "fingers"`` in
        ``tech/slice.toml``), in both the schematic and the layout.
-     - The ``buf_swing_x2`` row of ``signoff/mcml.toml`` (0.305 V at typ, 0.304 V at slow after the fix)
-       and ``tests/test_schematics.py``.
+     - The ``buf_swing_x2`` row of ``signoff/mcml.toml`` (0.305 V at typ, 0.304 V at slow after the fix,
+       in ``doc/cells/mcml_buf_2.md`` from the signoff run of 2026-12-20 10:31 UTC) and
+       ``tests/test_schematics.py``.
    * - F.2
      - medium
      - The bias bench's 10 ns step limit sampled the wake-up too coarsely. VRFP read 103.7 ns against

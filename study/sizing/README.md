@@ -149,5 +149,5 @@ study/sizing/bias_corners.py build/lead/tref build/lead/cells tref=1u tlong=20u 
 | ff | 1041 | 1029 |
 
 Both lines settle about 30 to 40 ns after the reference starts, as they do with no delay, so the
-reference's settling time adds directly to the wake-up. No test or signoff row sets `tref`; the
-wrapper's wake-up count takes it in later.
+reference's settling time adds directly to the wake-up. No test or signoff row sets `tref`, and the
+wrapper's wake-up count will take it in.
