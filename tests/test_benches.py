@@ -9,16 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from mcml import schematics, template
+from mcml import schematics, spice, template
 from mcml.schematics.netlist import Netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 T = template.load()
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 TYPICAL = ("tt", 25, T.data["operating"]["vdd_typ"])
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
-VALUE = re.compile(r"^\s*(\S+)(?:\s+\w+=\s*\S+)*\s*$")      # a measure may add targ= or at=
 FAULTS = ROOT / "tests" / "faults"
 CASES = ROOT / "tests" / "cases" / "benches"
 WAKE_FIGURES = {"VRFN": "wake_ns", "VRFP": "vrfp_wake_ns"}
@@ -27,32 +23,13 @@ NOT_SETTLED = "VRFN did not settle to 1 % after SLEEP fell"
 
 # HELPERS
 def figures(text):
-    """Every "name = value" line, as text. A value that is not one number, or a name printed twice with two
-    values, is kept as it was printed, so that figure() refuses it."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, rest = match.group(1), match.group(2).strip()
-        value = VALUE.match(rest)
-        value = value.group(1) if value else rest
-        if name in found and found[name] != value:
-            value = f"{found[name]} and then {value}"
-        found[name] = value
-    return found
+    return spice.parse_figures(text)
 
 
 def figure(found, name):
     if name not in found:
         raise ValueError(f"the run printed no {name}")
-    try:
-        value = float(found[name])
-    except ValueError:
-        raise ValueError(f"{name} = {found[name]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{name} = {found[name]!r} is not finite")
-    return value
+    return found[name]
 
 
 def hand_rd(beta, vt, vsg, swing):
@@ -71,31 +48,15 @@ def agrees(measured, expected, tolerance=0.25):
 
 def simulate(body, folder, cells, corner=TYPICAL):
     """Runs a deck body (no title, models or cells) at one corner, one thread, in its own folder."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert SPICEINIT.is_file(), f"the kit is missing: no {SPICEINIT}"
     process, temp, vdd = corner
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
     header = [f"* test run at {process}", f".lib cornerMOSlv.lib mos_{process}", ".lib cornerRES.lib res_typ",
               f".temp {temp}", f".param vdd={vdd}"] + [f".include {Path(path).resolve()}" for path in cells]
-    (folder / "deck.sp").write_text("\n".join(header) + "\n" + body)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=600)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    assert result.returncode == 0, f"ngspice failed, see {folder / 'run.log'}"
-    return figures(result.stdout)
+    return figures(spice.run("\n".join(header) + "\n" + body, folder))
 
 
 def bench_body(name, **params):
     lines = (ROOT / "benches" / name).read_text().splitlines()[1:]
-    for key, value in params.items():
-        pattern = re.compile(rf"(?<=\s){re.escape(key)}=(?:\{{[^}}]*\}}|\S+)")
-        hits = [k for k, line in enumerate(lines) if line.startswith(".param") and pattern.search(line)]
-        assert hits, f"{name} has no parameter {key}"
-        assert len(hits) == 1, f"{name} sets parameter {key} on {len(hits)} .param lines"
-        lines = [pattern.sub(f"{key}={value}", line) if k in hits else line for k, line in enumerate(lines)]
-    return "\n".join(lines) + "\n"
+    return "\n".join(spice.set_params(lines, params, name)) + "\n"
 
 
 def seconds(value):
@@ -274,21 +235,20 @@ def test_hand_rd_square_law():
             hand_rd(*args)
 
 
-def test_missing_or_garbled_figure_fails():
-    found = figures("swing_v = 0.3\nib_ua = nan\nvt_v = abc\n")
-    assert figure(found, "swing_v") == 0.3
-    for name in ("beta_ua_v2", "ib_ua", "vt_v"):
-        with pytest.raises(ValueError):
-            figure(found, name)
+def test_missing_figure_fails():
+    with pytest.raises(ValueError, match="printed no beta_ua_v2"):
+        figure(figures("swing_v = 0.3\n"), "beta_ua_v2")
+
+
+@pytest.mark.parametrize("line", ["ib_ua = nan", "vt_v = abc", "vrfn_v =", "vrfp_v = 0.32"])
+def test_garbled_or_repeated_figure_fails(line):
+    with pytest.raises(spice.SpiceError, match=line.split()[0]):
+        figures(f"swing_v = 0.3\nvrfp_v = 0.31\n{line}\n")
 
 
 def test_measure_line_and_repeated_figure():
-    found = figures("delay_ns = 1.5e-01 targ= 2.0e-09 trig= 1.85e-09\nwake_ns = 33\nwake_ns = 33\nvrfn_v =\n"
-                    "vrfp_v = 0.31\nvrfp_v = 0.32\n")
+    found = figures("delay_ns = 1.5e-01 targ= 2.0e-09 trig= 1.85e-09\nwake_ns = 33\nwake_ns = 33\n")
     assert figure(found, "delay_ns") == 0.15 and figure(found, "wake_ns") == 33
-    for name in ("vrfn_v", "vrfp_v"):
-        with pytest.raises(ValueError, match=name):
-            figure(found, name)
 
 
 def test_braced_bench_parameter_is_replaced_whole():
@@ -301,12 +261,12 @@ def test_bench_parameter_on_two_lines_fails(tmp_path, monkeypatch):
     bench.mkdir()
     (bench / "two.sp").write_text("title\n.param tmax=1n\n.param tmax=2n\n")
     monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
-    with pytest.raises(AssertionError, match="on 2 .param lines"):
+    with pytest.raises(spice.SpiceError, match="on 2 .param lines"):
         bench_body("two.sp", tmax="3n")
 
 
 def test_unknown_bench_parameter_fails():
-    with pytest.raises(AssertionError):
+    with pytest.raises(spice.SpiceError, match="no parameter nokit_param"):
         bench_body("sleepbias.sp", nokit_param=1)
 
 
@@ -418,7 +378,7 @@ def test_wake_guard_needs_a_late_wake_or_the_bench_line(text, caught):
     ("vrfn_v = 0.46\nvrfp_wake_ns = 300\n", "printed neither wake_ns nor"),
     ("VRFN did not settle\n", "printed neither wake_ns nor"),
     (f"wake_ns = 300\n{NOT_SETTLED}\n", "printed both"),
-    ("wake_ns = abc\n", "is not a number"),
+    ("wake_ns = abc\n", "is not a figure"),
 ])
 def test_wake_guard_fails_a_run_it_cannot_read(text, message):
     with pytest.raises(ValueError, match=message):

@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases" / "study"
 sys.path.insert(0, str(ROOT / "study" / "sizing"))
 import run  # noqa: E402
 import vrfp_loop  # noqa: E402
-from run import StudyError  # noqa: E402
+from run import SpiceError  # noqa: E402
 
 SLEEPBIAS = ROOT / "benches" / "sleepbias.sp"
 
@@ -31,7 +31,7 @@ def test_measure_lines_keep_their_value():
                                         ("figure_twice.txt", "swing_x1_v printed again")])
 def test_garbled_output_fails(case, line):
     path = CASES / case
-    with pytest.raises(StudyError) as error:
+    with pytest.raises(SpiceError) as error:
         run.parse_figures(path.read_text(), path)
     assert line in str(error.value) and case in str(error.value) and "\n" not in str(error.value)
 
@@ -43,7 +43,7 @@ def test_same_figure_twice_with_one_value_parses():
 def test_ngspice_refuses_a_garbled_figure(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = "* garbled figure\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"x = 1.2.3\"\n.endc\n.end\n"
-    with pytest.raises(StudyError, match="x = 1.2.3"):
+    with pytest.raises(SpiceError, match="x = 1.2.3"):
         run.ngspice(deck, tmp_path)
 
 
@@ -59,14 +59,14 @@ def test_parameter_that_hits_is_set():
 
 
 def test_unknown_parameter_fails():
-    with pytest.raises(StudyError, match="sleepbias.sp has no parameter nokit_param$"):
+    with pytest.raises(SpiceError, match="sleepbias.sp has no parameter nokit_param$"):
         run.bench_deck(SLEEPBIAS, [], "tt", {"nokit_param": "1"})
 
 
 def test_parameter_defined_twice_fails(tmp_path):
     deck = tmp_path / "twice.sp"
     deck.write_text("twice\n.param tmax=10n\n.param tmax=1n\n.end\n")
-    with pytest.raises(StudyError, match="tmax on 2 .param lines"):
+    with pytest.raises(SpiceError, match="tmax on 2 .param lines"):
         run.bench_deck(deck, [], "tt", {"tmax": "2n"})
 
 
@@ -75,7 +75,7 @@ def test_control_lines_go_before_endc(tmp_path):
     assert lines[lines.index("echo probe") + 1] == ".endc"
     deck = tmp_path / "open.sp"
     deck.write_text("open control\n.control\nop\n.end\n")
-    with pytest.raises(StudyError, match="open.sp has 0 .endc lines"):
+    with pytest.raises(SpiceError, match="open.sp has 0 .endc lines"):
         run.bench_deck(deck, [], "tt", control=["echo probe"])
 
 
@@ -119,13 +119,13 @@ def test_ringing_inside_the_band_at_the_end_passes(tmp_path):
 
 
 def test_ringing_just_past_the_band_at_the_end_fails(tmp_path):
-    with pytest.raises(StudyError, match="not settled"):
+    with pytest.raises(SpiceError, match="not settled"):
         vrfp_loop.ringing(waveform(tmp_path, [(200, 1.0), (760, 1.1 * vrfp_loop.BAND * 1e3)]))
 
 
 def test_ringing_that_never_settles_fails(tmp_path):
     path = waveform(tmp_path, [], lambda time: 1e-3 * numpy.sin(2 * numpy.pi * time / 50.0))
-    with pytest.raises(StudyError, match="vrfp.txt: VRFP has not settled"):
+    with pytest.raises(SpiceError, match="vrfp.txt: VRFP has not settled"):
         vrfp_loop.ringing(path)
 
 
@@ -135,6 +135,6 @@ def test_missing_or_garbled_waveform_fails(tmp_path, text):
     path = tmp_path / "vrfp.txt"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(StudyError) as error:
+    with pytest.raises(SpiceError) as error:
         vrfp_loop.ringing(path)
     assert str(path) in str(error.value) and "\n" not in str(error.value)

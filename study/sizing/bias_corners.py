@@ -2,7 +2,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run import CORNERS, StudyError, bench
+from run import CORNERS, SpiceError, bench
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -19,5 +19,5 @@ def main(out, cells, params):
 if __name__ == "__main__":
     try:
         main(sys.argv[1], sys.argv[2], dict(arg.split("=") for arg in sys.argv[3:]))
-    except StudyError as error:
+    except SpiceError as error:
         sys.exit(f"bias_corners: {error}")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from mcml import template  # noqa: E402
-from run import CORNERS, StudyError, corner_header, ngspice  # noqa: E402
+from run import CORNERS, SpiceError, corner_header, ngspice  # noqa: E402
 
 # The tail takes IB from a diode of its own size. VRFP is swept until the on side sits exactly one
 # swing below VDD, which is what the replica in the bias cell does at every corner.
@@ -82,5 +82,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except SpiceError as error:
         sys.exit(f"buf_sizing: {error}")

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from mcml import schematics, template  # noqa: E402
-from run import StudyError, bench  # noqa: E402
+from run import SpiceError, bench  # noqa: E402
 
 BIAS_BENCH = ROOT / "benches" / "sleepbias.sp"
 LEVELS_BENCH = ROOT / "benches" / "buf_levels.sp"
@@ -23,7 +23,7 @@ END_OF_SLEEP = ["meas tran vrfp_end_v find v(VRFP) at=$&twake",
 def need(found, names, folder):
     missing = [name for name in names if name not in found]
     if missing:
-        raise StudyError(f"{folder} printed no {', '.join(missing)}, see its run.log")
+        raise SpiceError(f"{folder} printed no {', '.join(missing)}, see its run.log")
     return [found[name] for name in names]
 
 
@@ -42,7 +42,7 @@ def table(header, rows):
 def without_pulldown(cells, folder):
     text, count = re.subn(r"^XMVRFPOFF .*\n", "", (cells / "mcml_sleepbias.spice").read_text(), flags=re.M)
     if count != 1:
-        raise StudyError(f"{cells / 'mcml_sleepbias.spice'} has no VRFP pull-down XMVRFPOFF")
+        raise SpiceError(f"{cells / 'mcml_sleepbias.spice'} has no VRFP pull-down XMVRFPOFF")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "mcml_sleepbias.spice").write_text(text)
     return folder / "mcml_sleepbias.spice"
@@ -75,7 +75,7 @@ def old_drive2_template(folder):
     for role in ("tail", "load"):
         text, count = re.subn(rf"(\[devices\.{role}\][^\[]*?)^scale = \"fingers\"[^\n]*\n", r"\1", text, flags=re.M)
         if count != 1:
-            raise StudyError(f"{template.DEFAULT} has no finger scaling in [devices.{role}]")
+            raise SpiceError(f"{template.DEFAULT} has no finger scaling in [devices.{role}]")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "slice.toml").write_text(text)
     return folder / "slice.toml"
@@ -133,5 +133,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except SpiceError as error:
         sys.exit(f"review_probes: {error}")

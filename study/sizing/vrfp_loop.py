@@ -6,7 +6,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from mcml import schematics  # noqa: E402
-from run import CORNERS, StudyError, corner_header, ngspice  # noqa: E402
+from run import CORNERS, SpiceError, corner_header, ngspice  # noqa: E402
 
 # A 2 uA, 5 ns current pulse into VRFP, with one buffer (the logic fixture) or thirty on the line.
 KICK_DELAY, KICK_EDGE, KICK_WIDTH = 100e-9, 1e-9, 5e-9
@@ -37,18 +37,18 @@ wrdata vrfp.txt v(vrfp)
 def waveform(path):
     path = Path(path)
     if not path.is_file():
-        raise StudyError(f"{path} is missing")
+        raise SpiceError(f"{path} is missing")
     text = path.read_text()
     if not text.strip():
-        raise StudyError(f"{path} is empty")
+        raise SpiceError(f"{path} is empty")
     try:
         data = numpy.loadtxt(text.splitlines(), ndmin=2)
     except ValueError:
-        raise StudyError(f"{path} is not a table of numbers") from None
+        raise SpiceError(f"{path} is not a table of numbers") from None
     if data.shape[0] < 2 or data.shape[1] != 2 or not numpy.all(numpy.isfinite(data)):
-        raise StudyError(f"{path} does not hold two columns of finite numbers, time and VRFP")
+        raise SpiceError(f"{path} does not hold two columns of finite numbers, time and VRFP")
     if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise StudyError(f"{path} has a time column that does not rise")
+        raise SpiceError(f"{path} has a time column that does not rise")
     return data[:, 0], data[:, 1]
 
 
@@ -58,7 +58,7 @@ def ringing(path, start=KICK_END):
     final = vrfp[-1]
     tail = vrfp[time >= time[-1] - SETTLED]
     if time[-1] - SETTLED < start or numpy.abs(tail - final).max() > BAND:
-        raise StudyError(f"{path}: VRFP has not settled to {BAND * 1e3:g} mV over the last {SETTLED * 1e9:g} ns")
+        raise SpiceError(f"{path}: VRFP has not settled to {BAND * 1e3:g} mV over the last {SETTLED * 1e9:g} ns")
     deviation = vrfp[time >= start] - final
     signs = numpy.sign(deviation[numpy.abs(deviation) > BAND])
     return {"vrfp": final, "crossings": int(numpy.sum(signs[1:] != signs[:-1])),
@@ -88,5 +88,5 @@ def main(out):
 if __name__ == "__main__":
     try:
         main(sys.argv[1])
-    except StudyError as error:
+    except SpiceError as error:
         sys.exit(f"vrfp_loop: {error}")

@@ -1,0 +1,76 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+# Any "name = ..." line is taken as a figure. A measure may append "targ= ..." or "at= ..." after the value.
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+VALUE = re.compile(r"^\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
+
+
+class SpiceError(ValueError):
+    pass
+
+
+def parse_figures(text, source="ngspice output"):
+    """Figures printed as "name = number"; a line of that form that holds no finite number fails."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1), VALUE.match(match.group(2))
+        try:
+            figure = float(value.group(1)) if value else math.nan
+        except ValueError:
+            figure = math.nan
+        if not math.isfinite(figure):
+            raise SpiceError(f"{source}, line {number}: {line.strip()!r} is not a figure")
+        if name in found and found[name] != figure:
+            raise SpiceError(f"{source}, line {number}: {name} printed again as {figure:g} after {found[name]:g}")
+        found[name] = figure
+    return found
+
+
+def set_params(lines, params, source):
+    """Sets each parameter on the .param line that defines it; a parameter that no line or two lines
+    define fails."""
+    for name, value in params.items():
+        pattern = re.compile(rf"(?<=\s){re.escape(name)}=(?:\{{[^}}]*\}}|\S+)")
+        hits = 0
+        for k, line in enumerate(lines):
+            if line.lower().startswith(".param"):
+                lines[k], count = pattern.subn(f"{name}={value}", line)
+                hits += count
+        if hits == 0:
+            raise SpiceError(f"{source} has no parameter {name}")
+        if hits > 1:
+            raise SpiceError(f"{source} defines parameter {name} on {hits} .param lines")
+    return lines
+
+
+def run(deck, folder, timeout=600):
+    """Runs a deck with the kit's .spiceinit beside it, one thread, in its own folder; returns what it printed."""
+    if not shutil.which("ngspice"):
+        raise SpiceError("ngspice is not on PATH")
+    if not SPICEINIT.is_file():
+        raise SpiceError(f"the kit is missing: no {SPICEINIT}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice timed out after {timeout} s in {folder}") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice failed in {folder}, see run.log")
+    return result.stdout
