@@ -249,8 +249,8 @@ the project on a fresh clone. Each fix has a test that fails on the old code.
        but ``inout`` in the Verilog.
      - IREF, VRFP and VRFN are ``DIRECTION INOUT`` (as the kit's analog pad) with ``USE ANALOG`` in every
        LEF and ``inout`` in every Verilog model. The routed block places and routes with it.
-     - ``tests/test_lef.py``, ``tests/test_verilog.py`` and ``tests/test_datasheet.py`` compare the
-       directions of the LEF, the Verilog and the datasheet port table.
+     - ``tests/test_lef.py`` and ``tests/test_verilog.py`` compare the directions of the LEF and the
+       Verilog. The datasheet port table reads them from the LEF (``tests/test_datasheet.py``).
    * - T.6
      - low
      - A LEF pin label 1 dbu outside its pin shape passed without joining any pin.

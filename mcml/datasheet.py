@@ -1,8 +1,6 @@
-import ast
 import csv
 import json
 import math
-import operator
 import re
 import sys
 import tomllib
@@ -24,18 +22,18 @@ FUNCTIONS = {
     "mcml_fill": "Fill with rails, NWell band and the two bias lines.",
 }
 
-# Direction and use are those of the LEF and the Verilog model, which are compared on every sheet.
+# Direction and use come from the cell's LEF, which tests/test_verilog.py holds equal to the Verilog model.
 PORTS = {
-    "A": ("input", "signal", "CML, pair with A_N"),
-    "A_N": ("input", "signal", "CML"),
-    "X": ("output", "signal", "CML, pair with X_N"),
-    "X_N": ("output", "signal", "CML"),
-    "IREF": ("inout", "analog", "reference current, {iref} uA into the cell"),
-    "SLEEP": ("input", "signal", "CMOS, high in sleep"),
-    "VRFP": ("inout", "analog", "load gate line, joined by abutment"),
-    "VRFN": ("inout", "analog", "tail gate line, joined by abutment"),
-    "VDD": ("inout", "power", "Metal1 rail"),
-    "VSS": ("inout", "ground", "Metal1 rail"),
+    "A": "CML, pair with A_N",
+    "A_N": "CML",
+    "X": "CML, pair with X_N",
+    "X_N": "CML",
+    "IREF": "reference current, {iref} uA into the cell",
+    "SLEEP": "CMOS, high in sleep",
+    "VRFP": "load gate line, joined by abutment",
+    "VRFN": "tail gate line, joined by abutment",
+    "VDD": "Metal1 rail",
+    "VSS": "Metal1 rail",
 }
 
 # REPORT FIGURES
@@ -180,20 +178,6 @@ def read_lef_pins(path, cell):
     return pins
 
 
-def read_verilog_directions(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    module = re.search(rf"\bmodule\s+{re.escape(cell)}\b(.*?)\bendmodule\b", path.read_text(), re.S)
-    if not module:
-        raise DatasheetError(f"{path} has no module {cell}")
-    directions = {}
-    for direction, names in re.findall(r"\b(input|output|inout)\b(?:\s+wire)?([^;]*);", module[1]):
-        for name in names.split(","):
-            directions[name.strip()] = direction
-    return directions
-
-
 def read_report(path):
     path = Path(path)
     if not path.is_file():
@@ -266,31 +250,20 @@ def cell_figures(report, cell):
     return found
 
 
-_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
-              ast.USub: operator.neg, ast.UAdd: operator.pos}
+LEVEL = re.compile(r"\s*(?:vdd\s*(?:([+-])\s*(\d+(?:\.\d*)?))?|(\d+(?:\.\d*)?))\s*")
 
 
 def level(expression, vdd, where):
-    """A level of [[cell]] levels: a number, or an expression of vdd such as "vdd - 0.3"."""
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id == "vdd":
-            return float(vdd)
-        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](walk(node.operand))
-        raise ValueError
-
+    """A level of [[cell]] levels: a number of volts, "vdd", or "vdd" plus or minus a number."""
     if type(expression) in (int, float):
         return float(expression)
-    try:
-        return walk(ast.parse(str(expression), mode="eval"))
-    except (SyntaxError, ValueError, ZeroDivisionError):
-        raise DatasheetError(f"{where}: level {expression!r} is no number and no expression of vdd") from None
+    match = LEVEL.fullmatch(str(expression))
+    if not match:
+        raise DatasheetError(f"{where}: level {expression!r} is no number and not vdd plus or minus one")
+    sign, offset, volts = match.groups()
+    if volts is not None:
+        return float(volts)
+    return float(vdd) + (float(offset) if sign == "+" else -float(offset) if sign else 0.0)
 
 
 def levels_of(config, cell, ports):
@@ -305,22 +278,15 @@ def levels_of(config, cell, ports):
 
 
 # SECTIONS
-def port_rows(cell, ports, lef, verilog, run):
-    pins, directions = read_lef_pins(lef, cell), read_verilog_directions(verilog, cell)
+def port_rows(cell, ports, pins, lef, run):
     lines = ["## Ports", "", "| Port | Direction | Use | Level |", "|---|---|---|---|"]
     for port in ports:
         if port not in PORTS:
             raise DatasheetError(f"port {port} of {cell} has no entry in the datasheet's port table")
-        direction, use, text = PORTS[port]
         if port not in pins:
             raise DatasheetError(f"{lef}: {cell} has no PIN {port}")
-        if pins[port] != (direction, use):
-            raise DatasheetError(f"{lef}: pin {port} of {cell} is DIRECTION {pins[port][0].upper()} USE "
-                                 f"{pins[port][1].upper()}, the datasheet says {direction.upper()} {use.upper()}")
-        if directions.get(port) != direction:
-            raise DatasheetError(f"{verilog}: port {port} of {cell} is {directions.get(port, 'not declared')}, "
-                                 f"the datasheet says {direction}")
-        lines.append(f"| {port} | {direction} | {use} | {text.format(iref=f'{run.iref_ua:g}')} |")
+        direction, use = pins[port]
+        lines.append(f"| {port} | {direction} | {use} | {PORTS[port].format(iref=f'{run.iref_ua:g}')} |")
     return lines
 
 
@@ -330,7 +296,7 @@ def corner_rows(corners):
     return lines
 
 
-def level_rows(cell, levels, corners):
+def level_rows(cell, levels, pins, corners):
     names = [corner["name"] for corner in corners]
     lines = ["## Levels", "",
              "Each CML input is driven at the low and high level below. Each output must reach its bounds: "
@@ -339,7 +305,7 @@ def level_rows(cell, levels, corners):
              f"| Port | Level | Set as | {' | '.join(f'{name} (V)' for name in names)} |",
              "|---|---|---|" + "---|" * len(names)]
     for port, bounds in levels.items():
-        direction = PORTS.get(port, ("",))[0]
+        direction = pins.get(port, ("",))[0]
         if direction not in LEVEL_NAMES:
             raise DatasheetError(f"levels of {cell} name {port}, which is neither an input nor an output")
         if not isinstance(bounds, list) or len(bounds) != 2:
@@ -410,13 +376,14 @@ def measured_rows(cell, rows, run, corners):
 
 
 # DATASHEET
-def datasheet(cell, schematic, lef, verilog, run):
+def datasheet(cell, schematic, lef, run):
     ports, devices = read_schematic(schematic)
     width, height = read_lef_size(lef, cell)
+    pins = read_lef_pins(lef, cell)
     figures = cell_figures(run.report, cell)
     lines = [f"<!-- generated by {GENERATOR}; edit the generator, not this file -->", f"# {cell}", ""]
     lines += [FUNCTIONS.get(family(cell), ""), "", f"Figures are those of {run.label}.", ""]
-    lines += port_rows(cell, ports, lef, verilog, run)
+    lines += port_rows(cell, ports, pins, lef, run)
 
     rows = rows_of(run.config, cell)
     levels = levels_of(run.config, cell, ports)
@@ -424,7 +391,7 @@ def datasheet(cell, schematic, lef, verilog, run):
         corners = corners_of(run.config)
         lines += [""] + corner_rows(corners)
         if levels:
-            lines += [""] + level_rows(cell, levels, corners)
+            lines += [""] + level_rows(cell, levels, pins, corners)
         if rows:
             lines += [""] + measured_rows(cell, rows, run, corners)
 
@@ -466,8 +433,8 @@ def write_sheets(config_path, outdir, folder=None):
     cells = config.get("library", {}).get("cells")
     if not cells:
         raise DatasheetError(f"{config_path} has no [library] cells")
-    texts = {cell: datasheet(cell, view_path(config, cell, "schematic"), view_path(config, cell, "lef"),
-                             view_path(config, cell, "verilog"), run) for cell in cells}
+    texts = {cell: datasheet(cell, view_path(config, cell, "schematic"), view_path(config, cell, "lef"), run)
+             for cell in cells}
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     for cell, text in texts.items():

@@ -17,10 +17,9 @@ def run(report=None, values=None, config=None):
     return datasheet.Run(config, report, values, "run X", datasheet.iref_ua())
 
 
-def sheet(cell="cell_a", given=None, lef=None, verilog=None):
+def sheet(cell="cell_a", given=None, lef=None):
     given = given or run()
-    return datasheet.datasheet(cell, f"{CASES}/{cell}.spice", lef or f"{CASES}/{cell}.lef",
-                               verilog or f"{CASES}/{cell}.v", given)
+    return datasheet.datasheet(cell, f"{CASES}/{cell}.spice", lef or f"{CASES}/{cell}.lef", given)
 
 
 def section(text, title):
@@ -39,10 +38,10 @@ def test_size_from_lef():
     assert datasheet.read_lef_size(f"{CASES}/cell_a.lef", "cell_a") == (1.92, 7.56)
 
 
-def test_lef_pins_and_verilog_directions():
+def test_lef_pins():
     assert datasheet.read_lef_pins(f"{CASES}/cell_b.lef", "cell_b")["IREF"] == ("inout", "analog")
-    directions = datasheet.read_verilog_directions(f"{CASES}/cell_a.v", "cell_a")
-    assert directions["A"] == directions["A_N"] == "input" and directions["VRFP"] == "inout"
+    pins = datasheet.read_lef_pins(f"{CASES}/cell_a.lef", "cell_a")
+    assert pins["A"] == pins["A_N"] == ("input", "signal") and pins["VRFP"] == ("inout", "analog")
 
 
 def test_sheet_names_the_run():
@@ -99,14 +98,12 @@ def test_reference_current_comes_from_the_template():
     assert f"| reference current, {datasheet.iref_ua():g} uA into the cell |" in sheet("cell_b")
 
 
-@pytest.mark.parametrize("lef, verilog, says", [
-    ("cell_b_iref_input.lef", "cell_b.v", "pin IREF of cell_b is DIRECTION INPUT USE SIGNAL"),
-    ("cell_b_vrfp_output.lef", "cell_b.v", "pin VRFP of cell_b is DIRECTION OUTPUT USE ANALOG"),
-    ("cell_b.lef", "cell_b_iref_input.v", "port IREF of cell_b is input, the datasheet says inout"),
+@pytest.mark.parametrize("lef, row", [
+    ("cell_b_iref_input.lef", "| IREF | input | signal |"),
+    ("cell_b_vrfp_output.lef", "| VRFP | output | analog |"),
 ])
-def test_port_table_disagreeing_with_a_view_fails(lef, verilog, says):
-    with pytest.raises(DatasheetError, match=says):
-        sheet("cell_b", lef=f"{CASES}/{lef}", verilog=f"{CASES}/{verilog}")
+def test_port_table_follows_the_lef(lef, row):
+    assert row in section(sheet("cell_b", lef=f"{CASES}/{lef}"), "Ports")
 
 
 def test_pin_missing_from_the_lef_fails():
@@ -145,6 +142,8 @@ def test_levels_must_rise(bounds, fails):
     (["vdd - x", "vdd"], "level 'vdd - x' is no number"),
     (["vdd - 0.3"], "is not a pair"),
     (["__import__('os')", "vdd"], "is no number"),
+    (["vdd * 0.75", "vdd"], "is no number"),
+    (["vdd - 0.3 - 0.1", "vdd"], "is no number"),
 ])
 def test_garbled_levels_fail(bounds, says):
     config = datasheet.read_config(CONFIG)
@@ -323,5 +322,5 @@ def test_port_table_matches_the_committed_views():
     given = run(config=config)
     for cell in config["library"]["cells"]:
         ports, _ = datasheet.read_schematic(datasheet.view_path(config, cell, "schematic"))
-        datasheet.port_rows(cell, ports, datasheet.view_path(config, cell, "lef"),
-                            datasheet.view_path(config, cell, "verilog"), given)
+        lef = datasheet.view_path(config, cell, "lef")
+        datasheet.port_rows(cell, ports, datasheet.read_lef_pins(lef, cell), lef, given)

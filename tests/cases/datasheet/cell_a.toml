@@ -6,7 +6,6 @@ kind = "cells"
 cells = ["cell_a", "cell_b"]
 schematic = "tests/cases/datasheet/{cell}.spice"
 lef = ["tests/cases/datasheet/{cell}.lef"]
-verilog = "tests/cases/datasheet/{cell}.v"
 
 [[cell]]
 name = "cell_a"

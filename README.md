@@ -52,7 +52,7 @@ the checkout root with `python3 -m pytest -q tests` (or `make test`).
 `make update` copies the generated schematics, LEF and Verilog over the committed ones, and `make
 datasheets` rewrites `doc/cells/` from the last signoff run. The datasheet generator stops with one
 line naming the file or figure when the run's `report.json` or `spec/values.csv` is missing, garbled
-or lacks a figure of a cell, and when its port table disagrees with a cell's LEF or Verilog.
+or lacks a figure of a cell. The port table takes each pin's direction and use from the cell's LEF.
 
 The generators are also registered as KLayout PCells in a library named `MCML`
 (`from mcml import pcells; pcells.register()`), with the devices `sg13_lv_nmos` and `sg13_lv_pmos`,
