@@ -1,19 +1,31 @@
 MCML buffers on the real bias cell: output levels and swing in both input states, and tail current
 
-* SLEEP is tied low for the whole run, so the ideal reference current never meets an open switch.
+* Inputs sit at the worst levels of the output window (VDD - 0.03 V and VDD - 0.24 V), so the swing is
+* what a buffer restores from the weakest input that another cell may deliver.
+* SLEEP is tied low for the whole run, so the reference never meets an open switch.
 * Each buffer under test has a supply source of its own, so that source carries its tail current only.
-.param vswing=0.3
-.csparam vswing={vswing}
+.param vhigh=0.03 vlow=0.24
+.csparam vhigh={vhigh}
+.csparam vlow={vlow}
 
 * SUPPLY, BIAS AND INPUTS
 vvdd VDD 0 {vdd}
 vvdd1 VDD1 0 {vdd}
 vvdd2 VDD2 0 {vdd}
 vsleep SLEEP 0 0
-iref VDD IREF 20u
 xbias IREF SLEEP VRFP VRFN VDD 0 mcml_sleepbias
-va A 0 {vdd}
-van A_N 0 {vdd - vswing}
+va A 0 {vdd - vhigh}
+van A_N 0 {vdd - vlow}
+
+* OUTSIDE REFERENCE
+* vref over an rppd resistor of the bias cell's reference construction, mirrored into IREF
+vrefv RV 0 0.2965
+xrext1 RV RV1 0 rppd w=0.5u l=7.025u m=1 b=0
+xrext2 RV1 RV2 0 rppd w=0.5u l=7.025u m=1 b=0
+xrext3 RV2 RV3 0 rppd w=0.5u l=7.025u m=1 b=0
+xrext4 RV3 RS 0 rppd w=0.5u l=7.025u m=1 b=0
+vrsense RS 0 0
+fref VDD IREF vrsense 1
 
 * BUFFERS, EACH LOADED BY A SECOND X1 GATE
 xbuf1 A A_N X1 X1_N VRFP VRFN VDD1 0 mcml_buf_1
@@ -36,10 +48,10 @@ set x2h = "$&x2_high_v"
 set x2l = "$&x2_low_v"
 set it1 = "$&itail_x1_ua"
 set it2 = "$&itail_x2_ua"
-let vlow = v(VDD) - vswing
-alter va dc = $&vlow
-let vhigh = v(VDD)
-alter van dc = $&vhigh
+let va_low = v(VDD) - vlow
+alter va dc = $&va_low
+let van_high = v(VDD) - vhigh
+alter van dc = $&van_high
 op
 
 * The lesser swing of the two input states

@@ -25,7 +25,15 @@ vcore REF_ON 0 pwl(0 1 {tsleep} 1 {tsleep + tedge} 0 {twake + tref} 0 {twake + t
 van A_N 0 {vdd - 0.3}
 
 * OUTSIDE REFERENCE
-bcore REF_G 0 i = 20u * min(max(v(REF_ON), 0), 1)
+* The core current is vref over an rppd resistor of the bias cell's reference construction, so that
+* the swing IREF * R is a resistor ratio; the enabled PMOS mirror carries it into IREF.
+vrefv RV 0 0.2965
+xrext1 RV RV1 0 rppd w=0.5u l=7.025u m=1 b=0
+xrext2 RV1 RV2 0 rppd w=0.5u l=7.025u m=1 b=0
+xrext3 RV2 RV3 0 rppd w=0.5u l=7.025u m=1 b=0
+xrext4 RV3 RS 0 rppd w=0.5u l=7.025u m=1 b=0
+vrsense RS 0 0
+bcore REF_G 0 i = i(vrsense) * min(max(v(REF_ON), 0), 1)
 xrefd REF_G REF_G VDD VDD sg13_lv_pmos w=4u l=1u ng=2 m=1
 xrefo IREF REF_G VDD VDD sg13_lv_pmos w=4u l=1u ng=2 m=1
 xrefoff REF_G IREF_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1

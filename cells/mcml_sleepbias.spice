@@ -7,13 +7,13 @@ XMCLAMP IREF SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMPASS VRFN SLEEP IREF VRFN sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMVRFNOFF VRFN SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMRLOAD RLOW VRFP VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1 m=1
-XMRPAIR RLOW SLEEP_N RTAIL VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMRPAIR RLOW SLEEP_N RTAIL VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1
 XMRTAIL RTAIL IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=1
 XRREF1 VDD REF1 VSS rppd w=0.5u l=7.025u m=1 b=0
 XRREF2 REF1 REF2 VSS rppd w=0.5u l=7.025u m=1 b=0
 XRREF3 REF2 REF3 VSS rppd w=0.5u l=7.025u m=1 b=0
 XRREF4 REF3 VREF VSS rppd w=0.5u l=7.025u m=1 b=0
-XMFPAIR VREF SLEEP_N FTAIL VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMFPAIR VREF SLEEP_N FTAIL VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1
 XMFTAIL FTAIL IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=1
 XMAIN AP1 RLOW ACS VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 XMAREF AP2 VREF ACS VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1

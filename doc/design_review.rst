@@ -157,6 +157,89 @@ probe named in its row. R2.3 and R2.5 have no part yet, and nothing was run for 
        given as the equivalent slew on that scale.
      - Steps 5 and 8 (pending ``brief:liberty:cmos_slew_thresholds``).
 
+Review of the built cells
+-------------------------
+
+These are findings 13 to 21 of the shared review of the built cells and the plan change. Rows 13, 14,
+16, 17 and 19 were run in this step as the sweep, the mismatch run and the signoff runs named in
+them. Rows 15, 18, 20 and 21 have no part yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - high
+     - One pair size (1/0.13) for both levels. Six AND stages, each driving the next one's lower pair,
+       fell to the wrong logic value at slow.
+     - Roles ``pair_upper`` and ``pair_lower`` in ``tech/slice.toml`` (3.0/0.13 over 2.5/0.13), and the
+       buffer's ``pair`` (0.75/0.13), chosen as the narrowest widths that meet the window and the
+       margins at typ and slow with both resistor corners (``python3 study/sizing/pair_sweep.py DIR
+       --divider``, table in ``study/sizing/README.md``).
+     - The sweep and ``tests/test_pair_sweep.py``. The chain bench ``benches/chain.sp`` comes with the
+       universal gate, step 5 (pending ``brief:bench:chain``).
+   * - 14
+     - high
+     - Each cell's ``levels`` drove ideal 0.30 V inputs, so a cell that loses swing passed alone.
+     - Every CML input of every cell's ``levels`` is driven at the window's worst levels (VDD - 0.24 V,
+       VDD - 0.03 V), and outputs must meet the same window.
+     - Signoff ``logic`` of ``mcml_buf_1`` and ``mcml_buf_2`` at typ and slow on the extracted cells.
+       ``tests/test_levels.py`` holds every CML cell's ``levels`` in ``signoff/mcml.toml`` to the window
+       of ``tech/slice.toml``, with cases one step past each edge. The swing rows ``buf_swing_x1`` and
+       ``buf_swing_x2`` drive the same levels and have a minimum of 0.21 V.
+   * - 15
+     - medium
+     - Cells keep the even Metal2 tracks empty for the macro's columns, which costs area in every cell.
+     - Through columns on Metal4 drawn by the tiler, joined to pins by Via3-Metal3-Via2 stacks.
+     - Step 1b (the next issue). Until then the cells keep the even tracks free.
+   * - 16
+     - high
+     - The swing followed the rppd corner with a constant IREF, so a window fixed in volts failed at one
+       resistor corner.
+     - IREF is specified as a voltage over an rppd resistor mirrored into the macro (``[reference]`` of
+       ``tech/slice.toml``). Benches and the signoff fixture model it so, and the README and the bias
+       cell's datasheet state the requirement.
+     - ``tests/test_benches.py`` holds the reference lines of both benches and of the fixture to
+       ``mcml.spice.outside_reference`` and checks by hand that IREF times the inner resistor stays at
+       ``vref`` over the resistor corners and temperature. The sweep runs both references at ``res_bcs``
+       and ``res_wcs`` (swing spread table in ``study/sizing/README.md``). Signoff itself runs typical
+       resistors only (pending ``brief:study:resistor_corners``).
+   * - 17
+     - high
+     - Saturation margins judged with inputs at the window's edges read high, while a self-consistent
+       chain left the upper device 42 mV at slow.
+     - Margins of the conducting upper device and the tail are judged with inputs from real buffers and
+       the stage's own deepest VOL.
+     - The sweep's margin columns. The chosen 3.0/2.5 stage keeps 86.0 mV on the upper device and
+       185.8 mV on the tail at slow (least over the resistor corners).
+   * - 18
+     - medium
+     - From an unknown state with RST = 1, an X on D kept Q at X through reset.
+     - RST and S take precedence over every CML pair.
+     - Step 2, the Verilog model and signoff ``logic`` of ``mcml_dfr_1`` (pending ``brief:cell:mcml_dfr_1``).
+   * - 19
+     - low
+     - A non-conducting upper device at window inputs showed a negative margin, which a rule on every
+       device flags.
+     - The margin rule names the conducting upper device and the tail.
+     - The sweep judges only the upper device that carries the current while B is high, and the tail.
+       ``tests/test_pair_sweep.py`` has cases just past 50 mV.
+   * - 20
+     - high
+     - Liberty thresholds written as shares of VDD, which signoff reads as shares of each pin's swing.
+     - 50 % delay and 20 %/80 % slew thresholds in every file, one file for the cells and the converter.
+     - Step 2, signoff ``liberty`` and ``arcs`` (pending ``mcml:liberty`` and ``mcml:arcs``).
+   * - 21
+     - medium
+     - ``cell_leakage_power`` counted the fixture's bias cell and reference as the cell's leakage.
+     - No leakage in the Liberty files; each cell's sleep current goes in the per-cell table.
+     - Steps 2 and 8 (pending ``brief:doc:cell_table``).
+
 Findings of our own
 -------------------
 
@@ -191,6 +274,33 @@ Findings of our own
        sleep, both at 1 ns, gave 37.8 ns (VRFN) and 33.8 ns (VRFP) at typ.
      - The ``bias_wake`` and ``bias_vrfp_wake`` rows of ``signoff/mcml.toml``. ``tests/test_benches.py``
        compares both figures at typ with a run from the settled sleep state at a 0.1 ns step.
+   * - F.3
+     - high
+     - A latch of two 1/0.13 levels loses its state in hold when its clock sits at the window's worst
+       levels. In the divide-by-two of two such latches the slave settled at the symmetric point within
+       a few ns of its first hold phase, at every rate from 0.1 GHz, at tt and ss.
+     - ``pair_upper`` and ``pair_lower`` come from the sweep (3.0 and 2.5 um). Every candidate with a
+       1.0 um upper pair fails to divide.
+     - ``python3 study/sizing/divider.py DIR 1.0 1.0 ...`` and the toggle-rate columns of the sweep
+       (tables in ``study/sizing/README.md``). The latch itself and its ``levels`` come with step 1b.
+   * - F.4
+     - medium
+     - With the chosen buffer pair in the bias cell's replica, the sweep's narrowest stage (3.0/2.0) met
+       VOL at slow by 15 uV, far inside ngspice's node tolerance (RELTOL times VDD, 1.08 mV at slow), so
+       its pass was a matter of where the solver stopped.
+     - The sweep counts a figure within RELTOL times VDD of a bar as undecided, which is a miss. The
+       choice is then 3.0/2.5, which meets VOL at slow by 3.8 mV.
+     - ``tests/test_pair_sweep.py`` (cases 0.1 mV inside and outside the band, and the 15 uV pass).
+   * - F.5
+     - high
+     - At the chosen sizes only 9 of 30 mismatch samples at slow hold the output window. Without
+       mismatch the AND's and the buffer's low levels sit 5 and 6.5 mV inside it, against a sigma of
+       about 25 mV that comes mostly from the replica and reference tails, each gate's tail and the
+       loads.
+     - Not fixed. A 4x tail and load cut the sigma to 15.4 mV but hold 10 of 30. The widest pairs within
+       the sweep's bars (4.0/4.0, buffer 2.0) with the 4x tail and load hold 25 of 30.
+     - ``python3 study/sizing/mismatch.py DIR --attribute`` (tables in ``study/sizing/README.md``),
+       pending ``brief:study:mismatch_window``.
 
 Review of the first cells' tests and set-up
 -------------------------------------------

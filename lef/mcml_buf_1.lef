@@ -15,7 +15,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 2.230 0.820 3.710 ;
+        RECT 0.620 2.185 0.820 3.415 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 2.230 1.780 3.710 ;
+        RECT 1.580 2.185 1.780 3.415 ;
     END
   END A_N
   PIN X
@@ -31,7 +31,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 4.310 0.820 7.000 ;
+        RECT 0.620 4.015 0.820 7.000 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 3.920 1.780 7.000 ;
+        RECT 1.580 3.625 1.780 7.000 ;
     END
   END X_N
   PIN VRFP
@@ -84,15 +84,15 @@ MACRO mcml_buf_1
       RECT 1.070 1.530 2.290 1.690 ;
       RECT 1.535 1.690 1.825 1.740 ;
       RECT 0.680 1.920 2.680 2.080 ;
-      RECT 1.120 2.080 1.280 3.200 ;
-      RECT 0.250 2.260 0.545 3.200 ;
-      RECT 1.855 2.260 2.165 3.200 ;
-      RECT 0.250 3.200 0.410 3.960 ;
-      RECT 2.005 3.200 2.165 4.350 ;
-      RECT 0.590 3.390 0.850 3.740 ;
-      RECT 1.550 3.390 1.810 3.740 ;
-      RECT 0.250 3.960 1.825 4.170 ;
-      RECT 0.575 4.350 2.165 4.560 ;
+      RECT 1.120 2.080 1.280 2.860 ;
+      RECT 0.250 2.260 0.545 2.860 ;
+      RECT 1.855 2.260 2.165 2.860 ;
+      RECT 0.250 2.860 0.410 3.665 ;
+      RECT 2.005 2.860 2.165 4.055 ;
+      RECT 0.590 3.095 0.850 3.445 ;
+      RECT 1.550 3.095 1.810 3.445 ;
+      RECT 0.250 3.665 1.825 3.875 ;
+      RECT 0.575 4.055 2.165 4.265 ;
       RECT 2.495 6.260 2.785 6.285 ;
       RECT 0.780 6.285 2.785 6.445 ;
       RECT 2.495 6.445 2.785 6.470 ;

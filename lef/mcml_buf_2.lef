@@ -15,7 +15,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 2.240 1.780 4.720 ;
+        RECT 1.580 2.150 1.780 4.130 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.540 2.240 2.740 4.720 ;
+        RECT 2.540 2.150 2.740 4.130 ;
     END
   END A_N
   PIN X
@@ -31,7 +31,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 5.320 1.780 7.000 ;
+        RECT 1.580 4.730 1.780 7.000 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.540 4.930 2.740 7.000 ;
+        RECT 2.540 4.340 2.740 7.000 ;
     END
   END X_N
   PIN VRFP
@@ -88,15 +88,15 @@ MACRO mcml_buf_2
       RECT 1.535 1.690 1.825 1.740 ;
       RECT 3.455 1.690 3.745 1.740 ;
       RECT 0.680 1.920 4.600 2.080 ;
-      RECT 2.080 2.080 2.240 4.220 ;
-      RECT 1.210 2.260 1.505 4.220 ;
-      RECT 2.815 2.260 3.125 4.220 ;
-      RECT 1.210 4.220 1.370 4.970 ;
-      RECT 2.965 4.220 3.125 5.360 ;
-      RECT 1.550 4.400 1.810 4.750 ;
-      RECT 2.510 4.400 2.770 4.750 ;
-      RECT 1.210 4.970 2.785 5.180 ;
-      RECT 1.535 5.360 3.125 5.570 ;
+      RECT 2.080 2.080 2.240 3.540 ;
+      RECT 1.210 2.260 1.505 3.540 ;
+      RECT 2.815 2.260 3.125 3.540 ;
+      RECT 1.210 3.540 1.370 4.380 ;
+      RECT 2.965 3.540 3.125 4.770 ;
+      RECT 1.550 3.810 1.810 4.160 ;
+      RECT 2.510 3.810 2.770 4.160 ;
+      RECT 1.210 4.380 2.785 4.590 ;
+      RECT 1.535 4.770 3.125 4.980 ;
       RECT 4.415 6.260 4.705 6.285 ;
       RECT 1.160 6.285 4.705 6.445 ;
       RECT 4.415 6.445 4.705 6.470 ;

@@ -15,7 +15,7 @@ MACRO mcml_sleepbias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 9.260 3.205 9.460 4.765 ;
+        RECT 12.140 2.785 12.340 6.025 ;
     END
   END IREF
   PIN SLEEP
@@ -23,7 +23,7 @@ MACRO mcml_sleepbias
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.180 3.215 11.380 6.025 ;
+        RECT 13.100 2.375 13.300 7.285 ;
     END
   END SLEEP
   PIN VRFP
@@ -112,47 +112,47 @@ MACRO mcml_sleepbias
       RECT 4.910 1.570 9.970 1.780 ;
       RECT 1.900 2.105 2.785 2.315 ;
       RECT 3.070 2.105 3.745 2.315 ;
-      RECT 4.480 2.230 4.640 2.595 ;
-      RECT 4.990 2.230 5.150 2.595 ;
-      RECT 6.400 2.230 6.560 2.595 ;
-      RECT 6.910 2.230 7.070 2.595 ;
       RECT 8.320 2.230 8.480 2.595 ;
       RECT 9.200 2.230 9.360 2.595 ;
       RECT 10.080 2.230 10.240 2.595 ;
+      RECT 4.480 2.275 4.640 2.470 ;
+      RECT 4.990 2.275 5.150 2.470 ;
+      RECT 6.400 2.275 6.560 2.470 ;
+      RECT 6.910 2.275 7.070 2.470 ;
       RECT 1.900 2.315 2.060 3.190 ;
       RECT 2.560 2.315 2.720 3.190 ;
       RECT 3.070 2.315 3.230 3.190 ;
+      RECT 4.415 2.470 4.705 2.680 ;
+      RECT 4.990 2.470 5.665 2.680 ;
+      RECT 6.335 2.470 6.625 2.680 ;
+      RECT 6.910 2.470 7.585 2.680 ;
       RECT 11.150 2.485 11.410 2.555 ;
       RECT 18.735 2.485 18.995 3.515 ;
       RECT 11.135 2.555 11.425 2.765 ;
-      RECT 4.415 2.595 4.705 2.805 ;
-      RECT 4.990 2.595 5.665 2.805 ;
-      RECT 6.335 2.595 6.625 2.805 ;
-      RECT 6.910 2.595 7.585 2.805 ;
       RECT 8.255 2.595 8.545 2.805 ;
       RECT 9.200 2.595 9.505 2.805 ;
       RECT 10.080 2.595 10.465 2.805 ;
+      RECT 4.480 2.680 4.640 2.875 ;
+      RECT 4.990 2.680 5.150 2.875 ;
+      RECT 6.400 2.680 6.560 2.875 ;
+      RECT 6.910 2.680 7.070 2.875 ;
       RECT 11.150 2.765 11.410 2.835 ;
-      RECT 4.480 2.805 4.640 3.170 ;
-      RECT 4.990 2.805 5.150 3.170 ;
-      RECT 6.400 2.805 6.560 3.170 ;
-      RECT 6.910 2.805 7.070 3.170 ;
       RECT 8.320 2.805 8.480 3.170 ;
       RECT 9.200 2.805 9.360 3.170 ;
       RECT 10.080 2.805 10.240 3.170 ;
+      RECT 4.685 3.110 4.945 3.180 ;
+      RECT 6.605 3.110 6.865 3.180 ;
       RECT 11.150 3.165 11.410 4.195 ;
-      RECT 4.685 3.360 4.945 3.430 ;
-      RECT 6.605 3.360 6.865 3.430 ;
+      RECT 3.455 3.180 4.945 3.390 ;
+      RECT 5.375 3.180 6.865 3.390 ;
       RECT 8.710 3.360 8.970 3.430 ;
       RECT 9.590 3.360 9.850 3.430 ;
       RECT 2.765 3.370 3.025 3.440 ;
-      RECT 3.455 3.430 4.945 3.640 ;
-      RECT 5.375 3.430 6.865 3.640 ;
+      RECT 4.685 3.390 4.945 3.460 ;
+      RECT 6.605 3.390 6.865 3.460 ;
       RECT 7.295 3.430 8.970 3.640 ;
       RECT 9.590 3.430 10.465 3.640 ;
       RECT 1.535 3.440 3.025 3.650 ;
-      RECT 4.685 3.640 4.945 3.710 ;
-      RECT 6.605 3.640 6.865 3.710 ;
       RECT 8.710 3.640 8.970 3.710 ;
       RECT 9.590 3.640 9.850 3.710 ;
       RECT 2.765 3.650 3.025 3.720 ;
@@ -196,74 +196,86 @@ MACRO mcml_sleepbias
     LAYER Metal2 ;
       RECT 1.580 0.275 1.780 2.665 ;
       RECT 9.260 0.275 9.460 1.055 ;
-      RECT 11.180 0.275 11.380 1.605 ;
-      RECT 17.900 0.275 18.100 4.765 ;
+      RECT 13.100 0.275 13.300 1.825 ;
+      RECT 14.060 0.275 14.260 1.535 ;
+      RECT 15.020 0.275 15.220 1.020 ;
+      RECT 20.780 0.275 20.980 6.865 ;
       RECT 18.860 0.300 19.060 1.020 ;
-      RECT 5.420 0.685 5.620 1.405 ;
-      RECT 13.100 0.685 13.300 5.605 ;
-      RECT 20.780 0.685 20.980 1.405 ;
+      RECT 5.420 0.335 5.620 1.405 ;
+      RECT 17.900 0.685 18.100 6.025 ;
       RECT 2.540 0.695 2.740 2.355 ;
       RECT 12.140 0.730 12.340 1.825 ;
-      RECT 15.020 0.730 15.220 6.865 ;
-      RECT 15.980 0.730 16.180 6.445 ;
+      RECT 15.980 0.730 16.180 4.765 ;
       RECT 7.340 0.765 7.540 1.825 ;
-      RECT 14.060 0.815 14.260 1.535 ;
+      RECT 16.940 0.815 17.140 1.825 ;
+      RECT 11.180 0.885 11.380 1.605 ;
       RECT 6.380 1.100 6.580 1.820 ;
-      RECT 19.820 1.105 20.020 1.825 ;
       RECT 3.500 1.115 3.700 2.355 ;
-      RECT 16.940 1.245 17.140 5.185 ;
-      RECT 4.460 1.535 4.660 2.845 ;
+      RECT 19.820 1.245 20.020 2.665 ;
+      RECT 4.460 1.535 4.660 2.720 ;
       RECT 9.260 1.535 9.460 2.845 ;
-      RECT 0.620 1.955 0.820 4.765 ;
-      RECT 5.420 1.955 5.620 2.845 ;
-      RECT 11.180 2.085 11.380 2.805 ;
-      RECT 6.380 2.125 6.580 2.845 ;
-      RECT 7.340 2.125 7.540 2.845 ;
-      RECT 8.300 2.365 8.500 3.085 ;
-      RECT 10.220 2.365 10.420 3.085 ;
-      RECT 12.140 2.375 12.340 4.345 ;
-      RECT 2.540 2.795 2.740 7.285 ;
-      RECT 14.060 2.795 14.260 7.285 ;
-      RECT 10.220 3.295 10.420 4.345 ;
-      RECT 3.500 3.390 3.700 4.345 ;
-      RECT 5.420 3.390 5.620 4.345 ;
+      RECT 15.020 1.535 15.220 4.345 ;
+      RECT 0.620 1.955 0.820 3.925 ;
+      RECT 5.420 1.955 5.620 2.720 ;
+      RECT 10.220 1.955 10.420 2.845 ;
+      RECT 14.060 1.955 14.260 3.925 ;
+      RECT 6.380 2.030 6.580 2.750 ;
+      RECT 7.340 2.035 7.540 2.755 ;
+      RECT 11.180 2.085 11.380 4.345 ;
+      RECT 8.300 2.555 8.500 3.925 ;
+      RECT 5.420 2.930 5.620 4.765 ;
+      RECT 10.220 3.055 10.420 4.345 ;
+      RECT 3.500 3.140 3.700 4.765 ;
       RECT 7.340 3.390 7.540 5.185 ;
-      RECT 1.580 3.400 1.780 6.025 ;
-      RECT 8.300 4.055 8.500 6.830 ;
+      RECT 1.580 3.400 1.780 5.185 ;
+      RECT 2.540 3.625 2.740 4.345 ;
+      RECT 6.380 3.635 6.580 5.185 ;
+      RECT 19.820 3.635 20.020 5.605 ;
+      RECT 16.940 4.055 17.140 5.185 ;
+      RECT 8.300 4.475 8.500 6.830 ;
+      RECT 0.620 4.895 0.820 7.285 ;
+      RECT 2.540 4.895 2.740 6.445 ;
       RECT 10.220 4.895 10.420 6.830 ;
-      RECT 6.380 5.315 6.580 6.830 ;
-      RECT 7.340 5.525 7.540 6.245 ;
+      RECT 11.180 4.895 11.380 6.025 ;
+      RECT 5.420 5.315 5.620 6.315 ;
       RECT 16.940 5.695 17.140 6.865 ;
+      RECT 4.460 5.735 4.660 6.830 ;
+      RECT 6.380 5.735 6.580 6.830 ;
+      RECT 7.340 5.955 7.540 7.285 ;
       RECT 9.260 5.955 9.460 6.865 ;
-      RECT 5.420 6.025 5.620 7.285 ;
+      RECT 1.580 6.110 1.780 6.830 ;
       RECT 3.500 6.145 3.700 6.865 ;
-      RECT 1.580 6.540 1.780 7.285 ;
-      RECT 4.460 6.540 4.660 7.285 ;
     LAYER Metal3 ;
       RECT 1.535 0.320 9.505 0.520 ;
-      RECT 11.135 0.320 18.145 0.520 ;
-      RECT 3.455 1.160 11.425 1.360 ;
-      RECT 13.055 1.160 14.305 1.360 ;
-      RECT 14.975 1.160 21.025 1.360 ;
+      RECT 13.055 0.320 14.305 0.520 ;
+      RECT 14.975 0.320 21.025 0.520 ;
+      RECT 3.455 1.160 18.145 1.360 ;
       RECT 4.415 1.580 7.585 1.780 ;
       RECT 9.215 1.580 12.385 1.780 ;
+      RECT 13.055 1.580 15.265 1.780 ;
       RECT 16.895 1.580 20.065 1.780 ;
       RECT 0.575 2.000 5.665 2.200 ;
+      RECT 10.175 2.000 14.305 2.200 ;
       RECT 1.535 2.420 6.625 2.620 ;
-      RECT 7.295 2.420 12.385 2.620 ;
-      RECT 2.495 2.840 8.545 3.040 ;
-      RECT 10.175 2.840 14.305 3.040 ;
-      RECT 3.455 4.100 8.545 4.300 ;
-      RECT 10.175 4.100 12.385 4.300 ;
-      RECT 0.575 4.520 7.585 4.720 ;
-      RECT 9.215 4.520 18.145 4.720 ;
+      RECT 7.295 2.420 11.425 2.620 ;
+      RECT 13.055 2.420 20.065 2.620 ;
+      RECT 0.575 3.680 2.785 3.880 ;
+      RECT 6.335 3.680 8.545 3.880 ;
+      RECT 14.015 3.680 20.065 3.880 ;
+      RECT 2.495 4.100 7.585 4.300 ;
+      RECT 10.175 4.100 11.425 4.300 ;
+      RECT 14.975 4.100 17.185 4.300 ;
+      RECT 3.455 4.520 16.225 4.720 ;
+      RECT 0.575 4.940 1.825 5.140 ;
+      RECT 2.495 4.940 6.625 5.140 ;
       RECT 7.295 4.940 10.465 5.140 ;
       RECT 11.135 4.940 17.185 5.140 ;
-      RECT 6.335 5.360 13.345 5.560 ;
-      RECT 1.535 5.780 11.425 5.980 ;
-      RECT 8.255 6.200 16.225 6.400 ;
-      RECT 1.535 7.040 2.785 7.240 ;
-      RECT 4.415 7.040 14.305 7.240 ;
+      RECT 5.375 5.360 20.065 5.560 ;
+      RECT 4.415 5.780 5.665 5.980 ;
+      RECT 6.335 5.780 11.425 5.980 ;
+      RECT 12.095 5.780 18.145 5.980 ;
+      RECT 1.535 6.200 2.785 6.400 ;
+      RECT 0.575 7.040 13.345 7.240 ;
   END
 END mcml_sleepbias
 

@@ -42,6 +42,10 @@ FIGURES = {
     "wiring_fF": ("fF", "pex"),
 }
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+SPREAD = ROOT / "study" / "sizing" / "swing_spread.csv"
+SPREAD_COLUMNS = ("cell", "corner", "reference", "resistor", "swing_v")
+REFERENCE_KINDS = {"rppd": "voltage over rppd", "current": "constant current"}
+RESISTOR_CORNERS = ("bcs", "typ", "wcs")
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
 LEVEL_NAMES = {"input": ("driven low", "driven high"), "output": ("0, at most", "1, at least")}
 
@@ -58,6 +62,7 @@ class Run:
     label: str                          # the command and time of the signoff run
     iref_ua: float
     values_file: str = "values.csv"
+    spread_file: Path = SPREAD
 
 
 def family(cell):
@@ -126,6 +131,77 @@ def iref_ua(template=None):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DatasheetError(f"{slice_template.DEFAULT} has no number operating.iref")
     return value * 1e6
+
+
+# SWING SPREAD OF THE SIZING SWEEP
+def read_spread(path):
+    """Swing by cell and reference over the resistor corners, with the file's generator line."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# written by ") or not lines[0][len("# written by "):].strip():
+        raise DatasheetError(f"{path} does not name its generator on its first line")
+    rows = list(csv.reader(lines[1:]))
+    if not rows or tuple(rows[0]) != SPREAD_COLUMNS:
+        raise DatasheetError(f"{path} does not have the columns {', '.join(SPREAD_COLUMNS)}")
+    spread, corners = {}, set()
+    for number, row in enumerate(rows[1:], 3):
+        if len(row) != len(SPREAD_COLUMNS):
+            raise DatasheetError(f"{path}:{number}: {','.join(row)!r} is not a row of {len(SPREAD_COLUMNS)} fields")
+        cell, corner, reference, resistor, swing = row
+        try:
+            value = float(swing)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or reference not in REFERENCE_KINDS or resistor not in RESISTOR_CORNERS:
+            raise DatasheetError(f"{path}:{number}: {','.join(row)!r} is not a swing of a known reference and corner")
+        key = (cell, reference)
+        if resistor in spread.setdefault(key, {}):
+            raise DatasheetError(f"{path}:{number}: {cell} {reference} at {resistor} is given twice")
+        spread[key][resistor] = value
+        corners.add(corner)
+    if len(corners) != 1:
+        raise DatasheetError(f"{path} mixes corners {sorted(corners)}")
+    for (cell, reference), values in spread.items():
+        missing = [corner for corner in RESISTOR_CORNERS if corner not in values]
+        if missing:
+            raise DatasheetError(f"{path} has no {cell} {reference} swing at {', '.join(missing)}")
+    for cell in {cell for cell, _ in spread}:
+        for reference in REFERENCE_KINDS:
+            if (cell, reference) not in spread:
+                raise DatasheetError(f"{path} has no {cell} swing with the {REFERENCE_KINDS[reference]}")
+    return lines[0][len("# written by "):].strip(), corners.pop(), spread
+
+
+def shown(path):
+    try:
+        return Path(path).resolve().relative_to(ROOT)
+    except ValueError:
+        return path
+
+
+def reference_section(run, template=None):
+    t = template or slice_template.load()
+    res = t.devices["ref_res"]
+    generator, corner, spread = read_spread(run.spread_file)
+    lines = ["## Outside reference", "",
+             "The swing of every gate is IREF times this cell's rppd reference resistor. IREF must therefore "
+             f"be made as a voltage over an rppd resistor of the same construction ({res.legs} legs of "
+             f"{res.w:g} by {res.l:g} um in series) and mirrored into IREF. The swing is then that voltage "
+             "times a resistor ratio and follows neither the resistor corner nor the temperature. The benches "
+             f"and the signoff fixture use {t.data['reference']['vref']:g} V over such a resistor, which gives "
+             f"{run.iref_ua:g} uA at typical resistance and 25 C. The reference must be off while SLEEP is high, "
+             "and the cell clamps IREF to VSS then.", "",
+             f"The swing that a gate delivers at the {corner} corner from inputs at the worst levels of the output window, "
+             f"with this reference and with a plain constant current of {run.iref_ua:g} uA instead, on the "
+             f"schematic (`{shown(run.spread_file)}`, written by `{generator}`):", "",
+             "| Gate | IREF | bcs (V) | typ (V) | wcs (V) | Spread (mV) |", "|---|---|---|---|---|---|"]
+    for (cell, reference), values in spread.items():
+        swings = [values[corner] for corner in RESISTOR_CORNERS]
+        lines.append(f"| {cell} | {REFERENCE_KINDS[reference]} | " + " | ".join(f"{value:.4f}" for value in swings)
+                     + f" | {1000 * (max(swings) - min(swings)):.1f} |")
+    return lines
 
 
 # VIEWS
@@ -384,6 +460,8 @@ def datasheet(cell, schematic, lef, run):
     lines = [f"<!-- generated by {GENERATOR}; edit the generator, not this file -->", f"# {cell}", ""]
     lines += [FUNCTIONS.get(family(cell), ""), "", f"Figures are those of {run.label}.", ""]
     lines += port_rows(cell, ports, pins, lef, run)
+    if family(cell) == "mcml_sleepbias":
+        lines += [""] + reference_section(run)
 
     rows = rows_of(run.config, cell)
     levels = levels_of(run.config, cell, ports)

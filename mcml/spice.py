@@ -54,6 +54,18 @@ def set_params(lines, params, source):
     return lines
 
 
+def outside_reference(t):
+    """Lines of the outside reference's core: vref over an rppd of the ref_res construction, with the
+    0 V source vrsense carrying the reference current, for a mirror into IREF to copy."""
+    res = t.devices["ref_res"]
+    vref = t.data["reference"]["vref"]
+    nodes = ["RV"] + [f"RV{k}" for k in range(1, res.legs)] + ["RS"]
+    lines = [f"vrefv RV 0 {vref:g}"]
+    for k in range(res.legs):
+        lines.append(f"xrext{k + 1} {nodes[k]} {nodes[k + 1]} 0 {res.model} w={res.w:g}u l={res.l:g}u m=1 b=0")
+    return lines + ["vrsense RS 0 0"]
+
+
 def run(deck, folder, timeout=600):
     """Runs a deck with the kit's .spiceinit beside it, one thread, in its own folder; returns what it printed."""
     if not shutil.which("ngspice"):
@@ -64,7 +76,7 @@ def run(deck, folder, timeout=600):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
                                 timeout=timeout)

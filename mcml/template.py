@@ -193,6 +193,17 @@ def load(path=None):
     if len(set(columns.values())) != len(columns):
         raise TemplateError("two columns share a track")
 
+    # OUTPUT WINDOW
+    operating = _section(data, "operating")
+    high, low = _number(operating, "window_high", "operating"), _number(operating, "window_low", "operating")
+    if not 0 < high < low < _number(operating, "swing", "operating"):
+        raise TemplateError(f"operating window {high} / {low} V below VDD is not inside the swing")
+
+    # OUTSIDE REFERENCE
+    vref = _number(_section(data, "reference"), "vref", "reference")
+    if not 0 < vref < _number(operating, "vdd_slow", "operating"):
+        raise TemplateError(f"reference.vref = {vref} is not between 0 and the slow corner's VDD")
+
     # WIDTHS AND LATCH-UP
     max_slice = _number(latchup, "max_slice", "latchup")
     if max_slice > 2 * min(_number(latchup, "lu_a", "latchup"), _number(latchup, "lu_b", "latchup")) + 1e-9:

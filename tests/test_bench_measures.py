@@ -135,8 +135,9 @@ def levels(tmp_path_factory, cells):
 
 
 def test_reported_swing_matches_iref_times_reference(tmp_path, cells, levels):
-    """IREF * R cannot see how far a gate's tail current departs from the replica's, nor the OTA's offset,
-    which put the reported swings 1.4 % (x1) and 2.9 % (x2) above it in this test's run at typ."""
+    """IREF * R cannot see the share of the tail current that the window's worst input levels leave on the
+    high side, how far a gate's tail current departs from the replica's, or the OTA's offset. With the
+    inputs at the window's edges the reported swings sit 19 % (x1) and 18 % (x2) under it at typ."""
     expected = T.data["operating"]["iref"] * reference_ohms(tmp_path, cells)
     for name in ("swing_x1_v", "swing_x2_v"):
         assert agrees(figure(levels, name), expected), (name, figure(levels, name), expected)

@@ -397,6 +397,74 @@ def test_fault_patch_that_does_not_apply_fails(tmp_path, cells):
     assert not (tmp_path / "cells").exists()
 
 
+# OUTSIDE REFERENCE
+REFERENCE_LINE = re.compile(r"^(vrefv|xrext\d+|vrsense) ")
+
+
+def reference_lines(text):
+    return [line for line in text.splitlines() if REFERENCE_LINE.match(line)]
+
+
+@pytest.mark.parametrize("name", ["sleepbias.sp", "buf_levels.sp"])
+def test_bench_reference_is_the_template_reference(name):
+    assert reference_lines((ROOT / "benches" / name).read_text()) == spice.outside_reference(T)
+
+
+def test_fixture_reference_is_the_template_reference():
+    fixture = tomllib.loads((ROOT / "signoff" / "mcml.toml").read_text())["library"]["fixture"]
+    assert reference_lines(fixture) == spice.outside_reference(T)
+    assert "fref VDD IREF vrsense 1" in fixture.splitlines()
+
+
+def test_reference_lines_see_a_changed_voltage():
+    text = "\n".join(spice.outside_reference(T)).replace(f"vrefv RV 0 {T.data['reference']['vref']:g}",
+                                                          "vrefv RV 0 0.2966")
+    assert reference_lines(text) != spice.outside_reference(T)
+
+
+# The reference current is vref over the outside resistor, and the bias cell's swing is that current over
+# its own resistor of the same construction. A copy of the current through the inner resistor gives the
+# swing by hand, which must not move with the resistor corner or the temperature.
+REFERENCE_CONTROL = """fcopy 0 DROP vrsense 1
+{inner}
+.control
+set num_threads=1
+op
+let iref_ua = 1e6 * i(vrsense)
+let swing_v = v(DROP)
+echo "iref_ua = $&iref_ua"
+echo "swing_v = $&swing_v"
+.endc
+.end
+"""
+
+
+def reference_run(folder, res, temp):
+    net = Netlist(T)
+    legs = T.device("ref_res").legs
+    for k in range(legs):
+        net.resistor(f"IN{k + 1}", "ref_res", f"DROP{k}" if k else "DROP", f"DROP{k + 1}" if k + 1 < legs else "0",
+                     "0")
+    deck = "\n".join([f"* reference at res_{res}, {temp} C", f".lib cornerRES.lib res_{res}", f".temp {temp}",
+                      *spice.outside_reference(T), REFERENCE_CONTROL.format(inner="\n".join(net.lines))])
+    return figures(spice.run(deck, folder))
+
+
+def test_reference_gives_iref_at_typical_resistance(tmp_path):
+    found = reference_run(tmp_path, "typ", 25)
+    assert figure(found, "iref_ua") == pytest.approx(T.data["operating"]["iref"] * 1e6, rel=0.005), found
+
+
+@pytest.mark.parametrize("res, temp", [("bcs", 25), ("wcs", 25), ("typ", 125), ("typ", -40)])
+def test_reference_swing_is_a_resistor_ratio(tmp_path, res, temp):
+    """The hand value is vref itself, because both resistors are of one construction; it cannot see the
+    bias cell's own mirror and OTA errors."""
+    found = reference_run(tmp_path / f"{res}{temp}", res, temp)
+    typical = T.data["operating"]["iref"] * 1e6
+    assert abs(figure(found, "iref_ua") - typical) > 0.004 * typical, found
+    assert figure(found, "swing_v") == pytest.approx(T.data["reference"]["vref"], rel=0.001), found
+
+
 # BUFFER SWING AGAINST IB * RD
 def test_buffer_swing_matches_hand_calculation(tmp_path, cells):
     found = simulate(bench_body("buf_swing.sp"), tmp_path, cells)

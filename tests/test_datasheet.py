@@ -324,3 +324,46 @@ def test_port_table_matches_the_committed_views():
         ports, _ = datasheet.read_schematic(datasheet.view_path(config, cell, "schematic"))
         lef = datasheet.view_path(config, cell, "lef")
         datasheet.port_rows(cell, ports, datasheet.read_lef_pins(lef, cell), lef, given)
+
+
+# SWING SPREAD OF THE OUTSIDE REFERENCE
+SPREAD = f"{CASES}/spread"
+
+
+def test_spread_is_read_per_reference():
+    generator, corner, spread = datasheet.read_spread(f"{SPREAD}/good.csv")
+    assert generator == "python3 study/sizing/pair_sweep.py OUT" and corner == "ss"
+    assert spread[("buf_p075", "current")] == {"bcs": 0.2158, "typ": 0.2283, "wcs": 0.2409}
+
+
+def test_reference_section_gives_the_interface_and_spread():
+    given = run()
+    given.spread_file = f"{SPREAD}/good.csv"
+    text = "\n".join(datasheet.reference_section(given))
+    assert "voltage over an rppd resistor of the same construction (4 legs of 0.5 by 7.025 um" in text
+    assert "| buf_p075 | voltage over rppd | 0.2276 | 0.2261 | 0.2265 | 1.5 |" in text
+    assert "| buf_p075 | constant current | 0.2158 | 0.2283 | 0.2409 | 25.1 |" in text
+    assert "written by `python3 study/sizing/pair_sweep.py OUT`" in text
+
+
+@pytest.mark.parametrize("case, message", [
+    ("none.csv", "is missing"),
+    ("no_generator.csv", "does not name its generator"),
+    ("columns.csv", "does not have the columns"),
+    ("garbled.csv", "garbled.csv:7: .* is not a swing"),
+    ("unknown_reference.csv", "unknown_reference.csv:6: .* is not a swing"),
+    ("missing_corner.csv", "no buf_p075 current swing at wcs"),
+    ("missing_reference.csv", "no buf_p075 swing with the constant current"),
+    ("two_corners.csv", "mixes corners"),
+    ("twice.csv", "buf_p075 current at typ is given twice"),
+])
+def test_missing_or_garbled_spread_fails(case, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_spread(f"{SPREAD}/{case}")
+
+
+def test_sleepbias_sheet_needs_the_spread(tmp_path):
+    given = run()
+    given.spread_file = tmp_path / "none.csv"
+    with pytest.raises(DatasheetError, match="none.csv is missing"):
+        datasheet.reference_section(given)

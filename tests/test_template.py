@@ -212,3 +212,28 @@ def test_slice_bound_against_the_shorter_latchup_distance(tmp_path, short):
     assert inside.max_slice == t.max_slice
     with pytest.raises(TemplateError, match="twice the latch-up"):
         template.load(variants(tmp_path, far, (rf"^{short} = .*$", f"{short} = {number(half - t.grid)}")))
+
+
+# OUTPUT WINDOW AND OUTSIDE REFERENCE
+@pytest.mark.parametrize("pattern, replacement", [(r"^window_high = 0\.03", "window_high = 0.0"),
+                                                  (r"^window_low = 0\.24", "window_low = 0.03"),
+                                                  (r"^window_low = 0\.24", "window_low = 0.30")])
+def test_window_outside_the_swing_fails(tmp_path, pattern, replacement):
+    with pytest.raises(TemplateError, match="window"):
+        template.load(variant(tmp_path, pattern, replacement))
+
+
+def test_window_just_inside_the_swing_loads(tmp_path):
+    path = variant(tmp_path, r"^window_low = 0\.24", "window_low = 0.295")
+    assert template.load(path).data["operating"]["window_low"] == pytest.approx(0.295)
+
+
+@pytest.mark.parametrize("replacement, message", [("vref = 0.0", "not between"), ("vref = 1.08", "not between"),
+                                                  ("vref = \"0.3\"", "not a number"), ("volts = 0.3", "missing")])
+def test_bad_reference_voltage_fails(tmp_path, replacement, message):
+    with pytest.raises(TemplateError, match=message):
+        template.load(variant(tmp_path, r"^vref = 0\.2965", replacement))
+
+
+def test_reference_voltage_just_under_the_slow_supply_loads(tmp_path):
+    assert template.load(variant(tmp_path, r"^vref = 0\.2965", "vref = 1.075")).data["reference"]["vref"] == 1.075

@@ -71,6 +71,30 @@ aligned columns, at the same x in every row, at both ends of each row and never 
 them by hand, because `tapcell` can stagger the rows. `blocks/libtest/flow.tcl` does all of this
 for the test block and is the reference for a macro.
 
+### Bias reference
+
+The swing of every gate is IREF times the rppd reference resistor inside `mcml_sleepbias`. The macro
+therefore requires IREF to be made as a voltage over an rppd resistor of the same construction (four
+legs of 0.5 by 7.025 um in series), mirrored into the IREF pin and switched off while SLEEP is high.
+The swing is then that voltage times a resistor ratio, and it follows neither the resistor corner nor
+the temperature. The benches and the signoff fixture model the reference this way, with `vref` of
+`tech/slice.toml` (20 uA at typical resistance and 25 C), and `mcml.spice.outside_reference` writes
+the lines that `tests/test_benches.py` holds them to.
+
+A plain constant current gives a swing that follows the rppd corner instead. In the sizing sweep
+(`python3 study/sizing/pair_sweep.py OUT`, schematic, inputs at the worst levels of the output window)
+the swings at the slow corner are:
+
+| Gate | IREF | rppd bcs (V) | rppd typ (V) | rppd wcs (V) |
+|---|---|---|---|---|
+| `mcml_buf_1` | voltage over rppd | 0.2304 | 0.2290 | 0.2296 |
+| `mcml_buf_1` | constant 20 uA | 0.2183 | 0.2313 | 0.2445 |
+| two-level AND, 3.0 over 2.5 um pairs | voltage over rppd | 0.2214 | 0.2208 | 0.2219 |
+| two-level AND, 3.0 over 2.5 um pairs | constant 20 uA | 0.2104 | 0.2229 | 0.2356 |
+
+These are the swings that a gate restores from the weakest legal input, below the 0.30 V that the
+bias cell sets for fully switched inputs. The datasheet of `mcml_sleepbias` gives the same table.
+
 ## Tools
 
 The flow needs the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with its Python module, ngspice 45,

@@ -3,7 +3,7 @@
 
 Differential MCML buffer, X = A. Drive 2 doubles the tail current and every width.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 10:31 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 13:13 UTC (OPEN).
 
 ## Ports
 
@@ -31,10 +31,10 @@ Each CML input is driven at the low and high level below. Each output must reach
 
 | Port | Level | Set as | typ_1p20V_25C (V) | slow_1p08V_125C (V) |
 |---|---|---|---|---|
-| A | driven low | vdd - 0.3 | 0.9 | 0.78 |
-| A | driven high | vdd | 1.2 | 1.08 |
-| A_N | driven low | vdd - 0.3 | 0.9 | 0.78 |
-| A_N | driven high | vdd | 1.2 | 1.08 |
+| A | driven low | vdd - 0.24 | 0.96 | 0.84 |
+| A | driven high | vdd - 0.03 | 1.17 | 1.05 |
+| A_N | driven low | vdd - 0.24 | 0.96 | 0.84 |
+| A_N | driven high | vdd - 0.03 | 1.17 | 1.05 |
 | X | 0, at most | vdd - 0.24 | 0.96 | 0.84 |
 | X | 1, at least | vdd - 0.03 | 1.17 | 1.05 |
 | X_N | 0, at most | vdd - 0.24 | 0.96 | 0.84 |
@@ -46,8 +46,8 @@ Each row is a spec row of the run, simulated with its deck. The netlist `layout`
 
 | Figure | Unit | Limit | typ_1p20V_25C | slow_1p08V_125C | Netlist | At | Row | Deck |
 |---|---|---|---|---|---|---|---|---|
-| output swing of mcml_buf_1 on the real bias cell, the lesser of the two input states | V | recorded | 0.3006 | 0.299 | layout |  | buf_swing_x1 | benches/buf_levels.sp |
-| tail current of mcml_buf_1 on the real bias cell, from a supply of its own with A high | uA | recorded | 20.45 | 19.31 | layout |  | buf_tail_x1 | benches/buf_levels.sp |
+| output swing of mcml_buf_1 on the real bias cell with inputs at the window's worst levels, the lesser of the two input states | V | at least 0.21 | 0.2394 | 0.229 | layout |  | buf_swing_x1 | benches/buf_levels.sp |
+| tail current of mcml_buf_1 on the real bias cell, from a supply of its own with A high | uA | recorded | 20.07 | 18.64 | layout |  | buf_tail_x1 | benches/buf_levels.sp |
 
 ## Wiring
 
@@ -55,7 +55,7 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
-| Total wiring capacitance | 4.817 | fF | `pex` check (mcml_buf_1.wiring_fF) |
+| Total wiring capacitance | 4.736 | fF | `pex` check (mcml_buf_1.wiring_fF) |
 
 ## Size
 
@@ -70,6 +70,6 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 |---|---|---|---|---|---|
 | XMLX | sg13_lv_pmos | 0.5 | 0.2 | 1 | X VRFP VDD VDD |
 | XMLXN | sg13_lv_pmos | 0.5 | 0.2 | 1 | X_N VRFP VDD VDD |
-| XMPA | sg13_lv_nmos | 1 | 0.13 | 1 | X_N A TAIL VSS |
-| XMPAN | sg13_lv_nmos | 1 | 0.13 | 1 | X A_N TAIL VSS |
+| XMPA | sg13_lv_nmos | 0.75 | 0.13 | 1 | X_N A TAIL VSS |
+| XMPAN | sg13_lv_nmos | 0.75 | 0.13 | 1 | X A_N TAIL VSS |
 | XMT | sg13_lv_nmos | 2 | 0.5 | 2 | TAIL VRFN VSS VSS |

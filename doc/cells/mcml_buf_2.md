@@ -3,7 +3,7 @@
 
 Differential MCML buffer, X = A. Drive 2 doubles the tail current and every width.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 10:31 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 13:13 UTC (OPEN).
 
 ## Ports
 
@@ -31,10 +31,10 @@ Each CML input is driven at the low and high level below. Each output must reach
 
 | Port | Level | Set as | typ_1p20V_25C (V) | slow_1p08V_125C (V) |
 |---|---|---|---|---|
-| A | driven low | vdd - 0.3 | 0.9 | 0.78 |
-| A | driven high | vdd | 1.2 | 1.08 |
-| A_N | driven low | vdd - 0.3 | 0.9 | 0.78 |
-| A_N | driven high | vdd | 1.2 | 1.08 |
+| A | driven low | vdd - 0.24 | 0.96 | 0.84 |
+| A | driven high | vdd - 0.03 | 1.17 | 1.05 |
+| A_N | driven low | vdd - 0.24 | 0.96 | 0.84 |
+| A_N | driven high | vdd - 0.03 | 1.17 | 1.05 |
 | X | 0, at most | vdd - 0.24 | 0.96 | 0.84 |
 | X | 1, at least | vdd - 0.03 | 1.17 | 1.05 |
 | X_N | 0, at most | vdd - 0.24 | 0.96 | 0.84 |
@@ -46,8 +46,8 @@ Each row is a spec row of the run, simulated with its deck. The netlist `layout`
 
 | Figure | Unit | Limit | typ_1p20V_25C | slow_1p08V_125C | Netlist | At | Row | Deck |
 |---|---|---|---|---|---|---|---|---|
-| output swing of mcml_buf_2 on the real bias cell, the lesser of the two input states | V | recorded | 0.305 | 0.3037 | layout |  | buf_swing_x2 | benches/buf_levels.sp |
-| tail current of mcml_buf_2 on the real bias cell, from a supply of its own with A high | uA | recorded | 41.1 | 38.85 | layout |  | buf_tail_x2 | benches/buf_levels.sp |
+| output swing of mcml_buf_2 on the real bias cell with inputs at the window's worst levels, the lesser of the two input states | V | at least 0.21 | 0.244 | 0.2335 | layout |  | buf_swing_x2 | benches/buf_levels.sp |
+| tail current of mcml_buf_2 on the real bias cell, from a supply of its own with A high | uA | recorded | 40.35 | 37.52 | layout |  | buf_tail_x2 | benches/buf_levels.sp |
 
 ## Wiring
 
@@ -55,7 +55,7 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
-| Total wiring capacitance | 6.987 | fF | `pex` check (mcml_buf_2.wiring_fF) |
+| Total wiring capacitance | 6.813 | fF | `pex` check (mcml_buf_2.wiring_fF) |
 
 ## Size
 
@@ -70,6 +70,6 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 |---|---|---|---|---|---|
 | XMLX | sg13_lv_pmos | 1 | 0.2 | 2 | X VRFP VDD VDD |
 | XMLXN | sg13_lv_pmos | 1 | 0.2 | 2 | X_N VRFP VDD VDD |
-| XMPA | sg13_lv_nmos | 2 | 0.13 | 1 | X_N A TAIL VSS |
-| XMPAN | sg13_lv_nmos | 2 | 0.13 | 1 | X A_N TAIL VSS |
+| XMPA | sg13_lv_nmos | 1.5 | 0.13 | 1 | X_N A TAIL VSS |
+| XMPAN | sg13_lv_nmos | 1.5 | 0.13 | 1 | X A_N TAIL VSS |
 | XMT | sg13_lv_nmos | 4 | 0.5 | 4 | TAIL VRFN VSS VSS |

@@ -3,7 +3,7 @@
 
 Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, and in sleep pulls VRFN and VRFP to VSS and clamps IREF.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 10:31 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 13:13 UTC (OPEN).
 
 ## Ports
 
@@ -15,6 +15,19 @@ Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 10:31 UTC (OP
 | VRFN | inout | analog | tail gate line, joined by abutment |
 | VDD | inout | power | Metal1 rail |
 | VSS | inout | ground | Metal1 rail |
+
+## Outside reference
+
+The swing of every gate is IREF times this cell's rppd reference resistor. IREF must therefore be made as a voltage over an rppd resistor of the same construction (4 legs of 0.5 by 7.025 um in series) and mirrored into IREF. The swing is then that voltage times a resistor ratio and follows neither the resistor corner nor the temperature. The benches and the signoff fixture use 0.2965 V over such a resistor, which gives 20 uA at typical resistance and 25 C. The reference must be off while SLEEP is high, and the cell clamps IREF to VSS then.
+
+The swing that a gate delivers at the ss corner from inputs at the worst levels of the output window, with this reference and with a plain constant current of 20 uA instead, on the schematic (`study/sizing/swing_spread.csv`, written by `python3 study/sizing/pair_sweep.py OUT`):
+
+| Gate | IREF | bcs (V) | typ (V) | wcs (V) | Spread (mV) |
+|---|---|---|---|---|---|
+| mcml_buf_1, pair 0.75 um | voltage over rppd | 0.2304 | 0.2290 | 0.2296 | 1.4 |
+| mcml_buf_1, pair 0.75 um | constant current | 0.2183 | 0.2313 | 0.2445 | 26.2 |
+| two-level AND, pairs 3/2.5 um | voltage over rppd | 0.2214 | 0.2208 | 0.2219 | 1.1 |
+| two-level AND, pairs 3/2.5 um | constant current | 0.2104 | 0.2229 | 0.2356 | 25.2 |
 
 ## Corners
 
@@ -29,15 +42,15 @@ Each row is a spec row of the run, simulated with its deck. The netlist `layout`
 
 | Figure | Unit | Limit | typ_1p20V_25C | slow_1p08V_125C | Netlist | At | Row | Deck |
 |---|---|---|---|---|---|---|---|---|
-| supply current of the bias cell and reference in sleep over the active current of 30 x1 tails | % | at most 0.5 | 0.001849 | 0.02471 | layout |  | bias_standby | benches/sleepbias.sp |
-| tail line level while active | V | recorded | 0.4629 | 0.4895 | layout |  | bias_vrfn | benches/sleepbias.sp |
-| load gate line level while active | V | recorded | 0.3125 | 0.1436 | layout |  | bias_vrfp | benches/sleepbias.sp |
-| supply current with 30 x1 gates while active, reference included | uA | recorded | 703.2 | 659.5 | layout |  | bias_active | benches/sleepbias.sp |
-| supply current in sleep after 200 us, reference included | uA | recorded | 0.013 | 0.163 | layout |  | bias_sleep | benches/sleepbias.sp |
-| SLEEP falling to VRFN within 1 % of its active level | ns | recorded | 44.52 | 38.72 | layout | tlong=20u tmax=1n | bias_wake | benches/sleepbias.sp |
-| SLEEP falling to VRFP within 1 % of its active level | ns | recorded | 34.52 | 39.72 | layout | tlong=20u tmax=1n | bias_vrfp_wake | benches/sleepbias.sp |
+| supply current of the bias cell and reference in sleep over the active current of 30 x1 tails | % | at most 0.5 | 0.001858 | 0.02517 | layout |  | bias_standby | benches/sleepbias.sp |
+| tail line level while active | V | recorded | 0.4629 | 0.4874 | layout |  | bias_vrfn | benches/sleepbias.sp |
+| load gate line level while active | V | recorded | 0.3147 | 0.1492 | layout |  | bias_vrfp | benches/sleepbias.sp |
+| supply current with 30 x1 gates while active, reference included | uA | recorded | 695.3 | 641.4 | layout |  | bias_active | benches/sleepbias.sp |
+| supply current in sleep after 200 us, reference included | uA | recorded | 0.01292 | 0.1614 | layout |  | bias_sleep | benches/sleepbias.sp |
+| SLEEP falling to VRFN within 1 % of its active level | ns | recorded | 44.5 | 38.93 | layout | tlong=20u tmax=1n | bias_wake | benches/sleepbias.sp |
+| SLEEP falling to VRFP within 1 % of its active level | ns | recorded | 41.5 | 43.93 | layout | tlong=20u tmax=1n | bias_vrfp_wake | benches/sleepbias.sp |
 | VRFP held in sleep | V | recorded | 1.741e-06 | 2.645e-06 | layout |  | bias_vrfp_sleep | benches/sleepbias.sp |
-| distance of a gate output from VDD over the second half of a 200 us sleep | mV | at most 30 | 0.002155 | 0.04244 | layout |  | bias_out_sleep | benches/sleepbias.sp |
+| distance of a gate output from VDD over the second half of a 200 us sleep | mV | at most 30 | 0.002141 | 0.04206 | layout |  | bias_out_sleep | benches/sleepbias.sp |
 
 ## Wiring
 
@@ -45,7 +58,7 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
-| Total wiring capacitance | 51.17 | fF | `pex` check (mcml_sleepbias.wiring_fF) |
+| Total wiring capacitance | 53.93 | fF | `pex` check (mcml_sleepbias.wiring_fF) |
 
 ## Size
 
@@ -65,13 +78,13 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 | XMPASS | sg13_lv_pmos | 2 | 0.13 | 1 | VRFN SLEEP IREF VRFN |
 | XMVRFNOFF | sg13_lv_nmos | 0.5 | 0.13 | 1 | VRFN SLEEP VSS VSS |
 | XMRLOAD | sg13_lv_pmos | 0.5 | 0.2 | 1 | RLOW VRFP VDD VDD |
-| XMRPAIR | sg13_lv_nmos | 1 | 0.13 | 1 | RLOW SLEEP_N RTAIL VSS |
+| XMRPAIR | sg13_lv_nmos | 0.75 | 0.13 | 1 | RLOW SLEEP_N RTAIL VSS |
 | XMRTAIL | sg13_lv_nmos | 2 | 0.5 | 2 | RTAIL IREF VSS VSS |
 | XRREF1 | rppd | 0.5 | 7.025 |  | VDD REF1 VSS |
 | XRREF2 | rppd | 0.5 | 7.025 |  | REF1 REF2 VSS |
 | XRREF3 | rppd | 0.5 | 7.025 |  | REF2 REF3 VSS |
 | XRREF4 | rppd | 0.5 | 7.025 |  | REF3 VREF VSS |
-| XMFPAIR | sg13_lv_nmos | 1 | 0.13 | 1 | VREF SLEEP_N FTAIL VSS |
+| XMFPAIR | sg13_lv_nmos | 0.75 | 0.13 | 1 | VREF SLEEP_N FTAIL VSS |
 | XMFTAIL | sg13_lv_nmos | 2 | 0.5 | 2 | FTAIL IREF VSS VSS |
 | XMAIN | sg13_lv_nmos | 1 | 0.5 | 1 | AP1 RLOW ACS VSS |
 | XMAREF | sg13_lv_nmos | 1 | 0.5 | 1 | AP2 VREF ACS VSS |
