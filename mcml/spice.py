@@ -54,6 +54,33 @@ def set_params(lines, params, source):
     return lines
 
 
+def read_wave(path, wanted):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), keyed by lower-case vector name.
+    Every wanted column must be there, every row must hold one finite number a column, and time must rise."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    names = lines[0].lower().split() if lines else []
+    for name in ["time", *wanted]:
+        if name.lower() not in names:
+            raise SpiceError(f"{path} has no {name.lower()} column")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+            raise SpiceError(f"{path}:{number}: {line.strip()!r} is not a row of {len(names)} numbers")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    times = columns["time"]
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SpiceError(f"{path} has no rising time column")
+    return columns
+
+
 def outside_reference(t):
     """Lines of the outside reference's core: vref over an rppd of the ref_res construction, with the
     0 V source vrsense carrying the reference current, for a mirror into IREF to copy."""

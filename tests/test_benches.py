@@ -91,30 +91,7 @@ def wake_params():
     return rows[0]
 
 
-def read_wave(path, wanted=("time", "v(vrfn)", "v(vrfp)")):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), keyed by lower-case vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    names = lines[0].lower().split() if lines else []
-    for name in wanted:
-        if name not in names:
-            raise ValueError(f"{path} has no {name} column")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: {line.strip()!r} is not a row of {len(names)} numbers")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    times = columns["time"]
-    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError(f"{path} has no rising time column")
-    return columns
+WAVE_COLUMNS = ("v(vrfn)", "v(vrfp)")
 
 
 def settle_time(times, values, level, start, name, band=0.01):
@@ -355,7 +332,7 @@ def test_garbled_wave_fails_naming_the_file(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(ValueError, match=message) as error:
-        read_wave(path)
+        spice.read_wave(path, WAVE_COLUMNS)
     assert str(path) in str(error.value)
 
 
@@ -642,7 +619,7 @@ def wake_body():
 def fine_wake(cells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("wake")
     found = simulate(wake_body(), folder, cells)
-    wave = read_wave(folder / "wake.txt")
+    wave = spice.read_wave(folder / "wake.txt", WAVE_COLUMNS)
     step = max(later - earlier for earlier, later in zip(wave["time"], wave["time"][1:]))
     assert step <= figure(found, "tfine_s") * (1 + 1e-6), f"the fine run took a {step} s step"
     levels = {line: figure(found, f"{line.lower()}_v") for line in WAKE_FIGURES}

@@ -83,11 +83,12 @@ def test_short_waveform_is_undecided():
 
 
 # WAVEFORM FILES
-@pytest.mark.parametrize("case, message", [("garbled.txt", "line 4: '2.00000000e-13  1.1999.6470e+00"),
-                                           ("short_row.txt", "line 3: "),
-                                           ("wrong_vectors.txt", "header is not time v(s) v(s_n)"),
-                                           ("backwards.txt", "time runs backwards"),
-                                           ("absent.txt", "no waveform")])
+@pytest.mark.parametrize("case, message", [("garbled.txt", ":4: '2.00000000e-13  1.1999.6470e+00"),
+                                           ("short_row.txt", ":3: "),
+                                           ("wrong_vectors.txt", "has no v(s) column"),
+                                           ("backwards.txt", "has no rising time column"),
+                                           ("repeated_time.txt", "has no rising time column"),
+                                           ("absent.txt", "is missing")])
 def test_bad_waveform_file_fails(case, message):
     with pytest.raises(SpiceError) as error:
         divider.read_wave(CASES / case, ["S", "S_N"])

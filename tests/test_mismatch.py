@@ -29,7 +29,7 @@ def levels(voh=0.01, vol=0.28, **changes):
 
 # WINDOW EDGES
 # A level holds only by more than the solver's tolerance, RELTOL * VDD (1.08 mV at ss), past an edge.
-BAND = mismatch.RELTOL * VDD
+BAND = stage.RELTOL * VDD
 
 
 @pytest.mark.parametrize("voh, vol, holds", [

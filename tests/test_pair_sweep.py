@@ -44,7 +44,7 @@ def edit(condition, quantity, value, pool=(AND,)):
 # A figure passes a bar only by more than the solver's tolerance, RELTOL * VDD of the corner: 1.2 mV at tt
 # and 1.08 mV at ss. Each case sits 0.1 mV past or inside an edge of that band.
 def band(corner):
-    return pair_sweep.RELTOL * pair_sweep.CORNERS[corner][1]
+    return pair_sweep.stage.tolerance(corner)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

@@ -39,6 +39,12 @@ def test_header_refuses_what_it_cannot_run(args, message):
         stage.header(*args)
 
 
+def test_solver_tolerance_follows_the_corner_supply():
+    assert stage.tolerance("ss") == pytest.approx(1.08e-3) and stage.tolerance("ff") == pytest.approx(1.32e-3)
+    with pytest.raises(KeyError):
+        stage.tolerance("nokit")
+
+
 def test_references_of_both_kinds():
     t = stage.trial({})
     assert stage.reference("current", t) == "iref VDD IREF 2e-05"

@@ -107,29 +107,10 @@ def kit_deck(corner, period):
 
 # WAVEFORMS
 def read_wave(path, names):
-    """Time and one array per vector from a wrdata file with a single scale and vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path}: no waveform")
-    lines = path.read_text().splitlines()
-    expected = ["time"] + [f"v({name})".lower() for name in names]
-    if not lines or [word.lower() for word in lines[0].split()] != expected:
-        raise SpiceError(f"{path}: header is not {' '.join(expected)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != len(expected) or not all(math.isfinite(value) for value in row):
-            raise SpiceError(f"{path}, line {number}: {line.strip()!r} is not {len(expected)} numbers")
-        rows.append(row)
-    if len(rows) < 2:
-        raise SpiceError(f"{path}: fewer than two time points")
-    data = numpy.array(rows)
-    if numpy.any(numpy.diff(data[:, 0]) < 0):
-        raise SpiceError(f"{path}: time runs backwards")
-    return data[:, 0], [data[:, k] for k in range(1, len(expected))]
+    """Time and one array per vector of a wrdata file."""
+    vectors = [f"v({name})".lower() for name in names]
+    columns = spice.read_wave(path, vectors)
+    return numpy.array(columns["time"]), [numpy.array(columns[vector]) for vector in vectors]
 
 
 def crossings(time, difference):

@@ -18,9 +18,6 @@ REFERENCE = "rppd"
 WORKERS = 2
 TIMEOUT = 300
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-# ngspice stops an operating point within RELTOL times the node voltage of the solution, so a level
-# that close to a window edge is undecided, and an undecided sample does not hold.
-RELTOL = 1e-3
 
 # Top-level instance of each subcircuit in a sample
 INSTANCES = {"mcml_sleepbias": "xbias", "and2": "xand", "mcml_buf_1": "xbuf"}
@@ -285,7 +282,7 @@ def judge(results, vdd, seeds, edges):
         for name, _, high, low in STATES:
             voh, vol = vdd - found[high], vdd - found[low]
             verdict.levels[name] = {"voh": voh, "vol": vol, "swing": found[high] - found[low]}
-            band = RELTOL * vdd
+            band = stage.RELTOL * vdd
             for label, level, past in (("VOH", voh, voh - high_edge), ("VOL", vol, low_edge - vol)):
                 if past > -band:
                     undecided = " (within the solver's tolerance)" if past <= 0 else ""

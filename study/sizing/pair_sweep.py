@@ -26,11 +26,6 @@ VOL_BAR = stage.WINDOW_LOW              # low output at least this far below VDD
 MARGIN_BAR = 0.050                      # VDS - VDSAT of the conducting upper device and the tail
 DECIDING_REFERENCE = "rppd"
 
-# ngspice's default RELTOL lets an operating point stop with node voltages up to RELTOL * VDD from the
-# solution, so a figure that closely past a bar meets it only within the solver's tolerance. We count
-# it as undecided, which is a miss.
-RELTOL = 1e-3
-
 SPICE_RUNS = 2                          # ngspice runs at once
 SPICE_TIMEOUT = 900
 DIVIDER_CORNERS = ("tt", "ss")
@@ -286,7 +281,7 @@ def misses(table, candidate, bar):
                 if figures is None:
                     found.append(Miss(condition))
                     continue
-                tolerance = RELTOL * CORNERS[corner][1]
+                tolerance = stage.tolerance(corner)
                 for quantity, label, past in CHECKS[bar.kind]:
                     value = figures.get(quantity)
                     if value is None or not math.isfinite(value):

@@ -11,8 +11,18 @@ from run import CORNERS, SpiceError  # noqa: E402
 RESISTOR_CORNERS = ("typ", "bcs", "wcs")
 REFERENCES = ("rppd", "current")
 
-WINDOW_HIGH = template_module.load().data["operating"]["window_high"]
-WINDOW_LOW = template_module.load().data["operating"]["window_low"]
+OPERATING = template_module.load().data["operating"]
+WINDOW_HIGH, WINDOW_LOW = OPERATING["window_high"], OPERATING["window_low"]
+
+# ngspice's default RELTOL lets an operating point stop with node voltages up to RELTOL * VDD from the
+# solution, so a level that close past a bar meets it only within the solver's tolerance. The sweep
+# and the mismatch run count it as undecided, which is a miss.
+RELTOL = 1e-3
+
+
+def tolerance(corner):
+    """The solver's tolerance on a node voltage at a corner, in V."""
+    return RELTOL * CORNERS[corner][1]
 
 
 # TRIAL TEMPLATES
