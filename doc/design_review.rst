@@ -27,11 +27,14 @@ First review of the plan
    * - 2
      - high
      - Nets between slices had no vertical layer.
-     - Metal2 through columns for the clock pair, RST, SE, SLEEP, CE, SI, the counter's inter-slice
-       pairs and the five outputs, on the even Metal2 tracks of ``tech/slice.toml``. Cells keep those
-       tracks empty and the tiler draws the columns.
-     - ``tests/test_template.py`` (columns on even tracks, none shared) and ``tests/test_layouts.py`` (no
-       cell Metal2 on an even track). LVS of ``mcml_count10`` comes with step 7.
+     - Through columns for the clock pair, RST, SE, SLEEP, CE, SI, the counter's inter-slice pairs and
+       the five outputs, on the Metal4 tracks of ``[columns]`` in ``tech/slice.toml``, with the N column
+       of a pair next right of its P. The tiler draws them over the cells and joins each to its pin by
+       a Via3-Metal3-Via2 stack. This replaced the first scheme, Metal2 columns on even tracks kept
+       empty in every cell (finding 15).
+     - ``tests/test_template.py`` (columns on distinct tracks inside the widest slice, pairs on
+       neighbouring tracks, garbled entries) and ``tests/test_layouts.py`` (no cell draws Metal4 or
+       Via3). LVS of ``mcml_count10`` comes with step 7.
    * - 3
      - high
      - An ideal IREF source fed an open switch in sleep, so its node rose to about 7 V and 20 uA stayed in
@@ -130,10 +133,11 @@ probe named in its row. R2.3 and R2.5 have no part yet, and nothing was run for 
    * - R2.2
      - high
      - Full-height cell Metal2 columns short unrelated nets when OpenROAD places row cells freely.
-     - Cells draw Metal2 only on odd tracks and stop it 0.105 um inside the top and bottom edges; the
-       tiler draws the columns on even tracks. The tap's bias straps are the only full-height cell
-       Metal2, and taps are aligned.
-     - ``tests/test_layouts.py`` and the routed block.
+     - Cells may draw Metal2 on any track but stop it 0.105 um inside the top and bottom edges, and they
+       draw no Metal4. The through columns run on Metal4 (finding 15). The tap's bias straps are the
+       only full-height cell Metal2, and taps are aligned.
+     - ``tests/test_layouts.py`` (Metal2 one grid step past the inset, straps only on the tap's strap
+       tracks, a cell with Metal4 or Via3) and the routed block.
    * - R2.3
      - high
      - The wrapper has no power-up state, so READY can rise with the counter never reset.
@@ -162,7 +166,8 @@ Review of the built cells
 
 These are findings 13 to 21 of the shared review of the built cells and the plan change. Rows 13, 14,
 16, 17 and 19 were run in this step as the sweep, the mismatch run and the signoff runs named in
-them. Rows 15, 18, 20 and 21 have no part yet.
+them. Row 15 has its template and cell rules, held by the tests named in it, while the tiler that
+draws the columns is still to come. Rows 18, 20 and 21 have no part yet.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +200,18 @@ them. Rows 15, 18, 20 and 21 have no part yet.
    * - 15
      - medium
      - Cells keep the even Metal2 tracks empty for the macro's columns, which costs area in every cell.
-     - Through columns on Metal4 drawn by the tiler, joined to pins by Via3-Metal3-Via2 stacks.
-     - Step 1b (the next issue). Until then the cells keep the even tracks free.
+     - Through columns and the VDD and VSS stripes on Metal4 (``[metal4]`` and ``[columns]`` of
+       ``tech/slice.toml``), drawn by the tiler over the cells, each column joined to its pin by a
+       Via3-Metal3-Via2 stack. Cells use every Metal2 track, may be any number of sites wide and draw
+       no Metal4 or Via3. A stripe drops to the rails only on the tap's drop tracks or over a fill,
+       which keep those tracks free of Metal2 from edge to edge.
+     - ``tests/test_template.py`` (Metal4 pitch and width against the kit's tech LEF, columns distinct
+       and inside the widest slice, the N column next right of its P, strap and drop tracks inside the
+       tap, garbled and missing entries), ``tests/test_layouts.py`` (a cell with Metal4 or Via3 fails,
+       Metal2 on any track passes, the tap's drop tracks and every fill track stay free full height, a
+       pair whose N is not on the next track right fails) and ``tests/test_lef.py`` (pins on any track,
+       bias straps only on the tap's strap tracks). The columns and stripes come with the tiler, step 3
+       (pending ``brief:cell:mcml_stack4``).
    * - 16
      - high
      - The swing followed the rppd corner with a constant IREF, so a window fixed in volts failed at one
@@ -282,7 +297,8 @@ Findings of our own
      - ``pair_upper`` and ``pair_lower`` come from the sweep (3.0 and 2.5 um). Every candidate with a
        1.0 um upper pair fails to divide.
      - ``python3 study/sizing/divider.py DIR 1.0 1.0 ...`` and the toggle-rate columns of the sweep
-       (tables in ``study/sizing/README.md``). The latch itself and its ``levels`` come with step 1b.
+       (tables in ``study/sizing/README.md``). The ``logic`` check of ``mcml_dlat_1`` drives its clock
+       and data at the window's worst levels at typ and slow, and passed on the extracted cell.
    * - F.4
      - medium
      - With the chosen buffer pair in the bias cell's replica, the sweep's narrowest stage (3.0/2.0) met
@@ -301,6 +317,48 @@ Findings of our own
        the sweep's bars (4.0/4.0, buffer 2.0) with the 4x tail and load hold 25 of 30.
      - ``python3 study/sizing/mismatch.py DIR --attribute`` (tables in ``study/sizing/README.md``),
        pending ``brief:study:mismatch_window``.
+   * - F.6
+     - high
+     - The first generated buffers shorted A to A_N. Each gate head's Metal1 ran to the nearest free
+       track, which lay past the other head, and the placer's spacing check saw one merged shape and no
+       space to judge. LVS of ``mcml_buf_1`` and ``mcml_buf_2`` found it.
+     - A head's Metal1 must keep the Metal1 space to every head on its side, and the placer refuses a
+       unit in which one piece of Metal1 holds the Via1 of two nets.
+     - ``tests/test_stage_layout.py`` (two nets on one piece of Metal1 and the same pieces one space
+       apart) and ``lvs`` of every generated cell.
+   * - F.7
+     - high
+     - With every Metal2 track free, the router put Via2 pads on the first track, whose Metal3 came
+       0.095 um from the cell side. Two such cells side by side broke M3.b in the ``abutment`` check.
+     - Metal3 keeps half a space from both sides except on the VRFN and VRFP lines, which run across
+       every cell.
+     - ``tests/test_stage_layout.py`` (a Via2 pad exactly half a space from the side and one grid step
+       nearer) and ``abutment``.
+   * - F.8
+     - medium
+     - In a chain of four one-finger devices on separate gates, as the latch's sampling and hold pairs,
+       the inner heads sit 0.51 um apart and no Via1 pad fits beside them, so the quad did not place.
+       As two separate pairs the latch was 8.16 um wide.
+     - ``devices.mos`` takes ``head = "alternate"``, which puts the even fingers' heads on top and the
+       odd ones' below. Units of more than two fingers on separate gates use it, and the latch is
+       6.24 um wide.
+     - ``drc`` and ``lvs`` of ``mcml_dlat_1``.
+   * - F.9
+     - medium
+     - The generated ``mcml_buf_1`` is 3.36 um wide against 2.88 um drawn by hand, because every strip
+       and gate now has its own Via1 on a track and the nets cross on Metal2 and Metal3 instead of in
+       Metal1 between the pair and the loads. ``mcml_buf_2`` went from 4.80 to 4.32 um.
+     - Not fixed. A search over the unit columns and pin tracks of the description
+       (``build/lead8/bufsearch.py``, not committed) found nothing narrower at drive 1.
+     - The widths are in the datasheets; the ``area_um2`` figures of ``lvs``.
+   * - F.10
+     - medium
+     - The first latch model wiped its state to X on any illegal clock pair. Behind ``mcml_buf_1`` in
+       Icarus the clock pair is briefly equal at every edge, because X and X_N update in separate
+       zero-time steps, so the latch lost its state on every falling edge.
+     - The outputs are X while the clock pair is illegal, and the state changes only while CLK is 1
+       and CLK_N is 0.
+     - ``tests/test_verilog.py`` (``test_latch_keeps_its_state_behind_a_buffered_clock``).
 
 Review of the first cells' tests and set-up
 -------------------------------------------

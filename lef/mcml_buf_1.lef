@@ -7,7 +7,7 @@ MACRO mcml_buf_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN mcml_buf_1 0 0 ;
-  SIZE 2.880 BY 7.560 ;
+  SIZE 3.360 BY 7.560 ;
   SYMMETRY X Y ;
   SITE mcml_site ;
   PIN A
@@ -15,7 +15,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 2.185 0.820 3.415 ;
+        RECT 0.140 4.055 0.340 4.765 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 2.185 1.780 3.415 ;
+        RECT 0.620 4.055 0.820 4.765 ;
     END
   END A_N
   PIN X
@@ -31,7 +31,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 4.015 0.820 7.000 ;
+        RECT 1.100 4.055 1.300 4.765 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 3.625 1.780 7.000 ;
+        RECT 1.580 4.055 1.780 4.765 ;
     END
   END X_N
   PIN VRFP
@@ -47,7 +47,7 @@ MACRO mcml_buf_1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 6.620 2.880 6.820 ;
+        RECT 0.000 6.620 3.360 6.820 ;
     END
   END VRFP
   PIN VRFN
@@ -55,7 +55,7 @@ MACRO mcml_buf_1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 2.880 0.940 ;
+        RECT 0.000 0.740 3.360 0.940 ;
     END
   END VRFN
   PIN VDD
@@ -64,7 +64,7 @@ MACRO mcml_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 7.340 2.880 7.780 ;
+        RECT 0.000 7.340 3.360 7.780 ;
     END
   END VDD
   PIN VSS
@@ -73,39 +73,65 @@ MACRO mcml_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 2.880 0.220 ;
+        RECT 0.000 -0.220 3.360 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.600 0.220 1.760 1.340 ;
-      RECT 0.680 0.400 0.840 1.920 ;
-      RECT 2.520 0.400 2.680 1.920 ;
-      RECT 1.070 1.530 2.290 1.690 ;
-      RECT 1.535 1.690 1.825 1.740 ;
-      RECT 0.680 1.920 2.680 2.080 ;
-      RECT 1.120 2.080 1.280 2.860 ;
-      RECT 0.250 2.260 0.545 2.860 ;
-      RECT 1.855 2.260 2.165 2.860 ;
-      RECT 0.250 2.860 0.410 3.665 ;
-      RECT 2.005 2.860 2.165 4.055 ;
-      RECT 0.590 3.095 0.850 3.445 ;
-      RECT 1.550 3.095 1.810 3.445 ;
-      RECT 0.250 3.665 1.825 3.875 ;
-      RECT 0.575 4.055 2.165 4.265 ;
-      RECT 2.495 6.260 2.785 6.285 ;
-      RECT 0.780 6.285 2.785 6.445 ;
-      RECT 2.495 6.445 2.785 6.470 ;
-      RECT 0.540 6.725 0.700 6.750 ;
-      RECT 1.120 6.725 1.280 7.340 ;
-      RECT 1.700 6.725 1.860 6.750 ;
-      RECT 0.470 6.750 0.865 6.960 ;
-      RECT 1.535 6.750 1.930 6.960 ;
-      RECT 0.540 6.960 0.700 6.985 ;
-      RECT 1.700 6.960 1.860 6.985 ;
+      RECT 0.175 0.220 0.335 1.380 ;
+      RECT 1.935 0.220 2.095 1.380 ;
+      RECT 1.055 0.440 1.215 0.805 ;
+      RECT 1.055 0.805 1.345 1.015 ;
+      RECT 1.055 1.015 1.215 1.380 ;
+      RECT 0.565 1.570 1.705 1.780 ;
+      RECT 0.540 2.295 0.700 2.490 ;
+      RECT 1.050 2.295 1.210 2.490 ;
+      RECT 1.560 2.295 1.720 2.490 ;
+      RECT 0.540 2.490 0.865 2.700 ;
+      RECT 1.050 2.490 1.345 2.700 ;
+      RECT 1.535 2.490 1.825 2.700 ;
+      RECT 0.540 2.700 0.700 2.895 ;
+      RECT 1.050 2.700 1.210 2.895 ;
+      RECT 1.560 2.700 1.720 2.895 ;
+      RECT 0.745 3.130 1.005 3.200 ;
+      RECT 1.255 3.130 1.515 3.200 ;
+      RECT 0.095 3.200 1.005 3.410 ;
+      RECT 1.255 3.200 2.305 3.410 ;
+      RECT 0.745 3.410 1.005 3.480 ;
+      RECT 1.255 3.410 1.515 3.480 ;
+      RECT 0.780 6.065 1.620 6.275 ;
+      RECT 0.540 6.555 0.700 6.580 ;
+      RECT 1.120 6.555 1.280 7.340 ;
+      RECT 1.700 6.555 1.860 6.580 ;
+      RECT 0.540 6.580 0.865 6.790 ;
+      RECT 1.535 6.580 1.860 6.790 ;
+      RECT 0.540 6.790 0.700 7.120 ;
+      RECT 1.700 6.790 1.860 7.120 ;
     LAYER Metal2 ;
-      RECT 1.580 0.695 1.780 1.780 ;
-      RECT 2.540 6.220 2.740 6.940 ;
+      RECT 0.620 0.695 0.820 1.820 ;
+      RECT 1.100 0.765 1.300 2.740 ;
+      RECT 0.620 2.365 0.820 3.085 ;
+      RECT 1.580 2.450 1.780 3.505 ;
+      RECT 2.540 2.795 2.740 6.445 ;
+      RECT 0.140 3.160 0.340 4.055 ;
+      RECT 2.060 3.160 2.260 3.925 ;
+      RECT 1.100 3.215 1.300 4.055 ;
+      RECT 0.620 3.635 0.820 4.055 ;
+      RECT 1.580 4.045 1.780 4.055 ;
+      RECT 1.100 4.765 1.300 5.605 ;
+      RECT 1.580 4.765 1.780 5.185 ;
+      RECT 2.060 5.305 2.260 6.025 ;
+      RECT 1.580 5.735 1.780 6.830 ;
+      RECT 1.100 6.025 1.300 6.865 ;
+      RECT 0.620 6.110 0.820 6.830 ;
+    LAYER Metal3 ;
+      RECT 0.575 2.840 2.785 3.040 ;
+      RECT 1.055 3.260 1.825 3.460 ;
+      RECT 0.575 3.680 2.305 3.880 ;
+      RECT 1.535 4.940 2.785 5.140 ;
+      RECT 1.055 5.360 2.305 5.560 ;
+      RECT 1.535 5.780 2.305 5.980 ;
+      RECT 0.575 6.200 2.785 6.400 ;
   END
 END mcml_buf_1
 

@@ -7,7 +7,7 @@ MACRO mcml_buf_2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN mcml_buf_2 0 0 ;
-  SIZE 4.800 BY 7.560 ;
+  SIZE 4.320 BY 7.560 ;
   SYMMETRY X Y ;
   SITE mcml_site ;
   PIN A
@@ -15,7 +15,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 2.150 1.780 4.130 ;
+        RECT 0.140 3.635 0.340 4.345 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.540 2.150 2.740 4.130 ;
+        RECT 0.620 3.635 0.820 4.345 ;
     END
   END A_N
   PIN X
@@ -31,7 +31,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 4.730 1.780 7.000 ;
+        RECT 1.100 3.635 1.300 4.345 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.540 4.340 2.740 7.000 ;
+        RECT 1.580 3.635 1.780 4.345 ;
     END
   END X_N
   PIN VRFP
@@ -47,7 +47,7 @@ MACRO mcml_buf_2
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 6.620 4.800 6.820 ;
+        RECT 0.000 6.620 4.320 6.820 ;
     END
   END VRFP
   PIN VRFN
@@ -55,7 +55,7 @@ MACRO mcml_buf_2
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 4.800 0.940 ;
+        RECT 0.000 0.740 4.320 0.940 ;
     END
   END VRFN
   PIN VDD
@@ -64,7 +64,7 @@ MACRO mcml_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 7.340 4.800 7.780 ;
+        RECT 0.000 7.340 4.320 7.780 ;
     END
   END VDD
   PIN VSS
@@ -73,46 +73,72 @@ MACRO mcml_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 4.800 0.220 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.600 0.220 1.760 1.340 ;
-      RECT 3.520 0.220 3.680 1.340 ;
-      RECT 0.680 0.400 0.840 1.920 ;
-      RECT 2.560 0.400 2.720 1.920 ;
-      RECT 4.440 0.400 4.600 1.920 ;
-      RECT 1.070 1.530 2.290 1.690 ;
-      RECT 2.990 1.530 4.210 1.690 ;
-      RECT 1.535 1.690 1.825 1.740 ;
-      RECT 3.455 1.690 3.745 1.740 ;
-      RECT 0.680 1.920 4.600 2.080 ;
-      RECT 2.080 2.080 2.240 3.540 ;
-      RECT 1.210 2.260 1.505 3.540 ;
-      RECT 2.815 2.260 3.125 3.540 ;
-      RECT 1.210 3.540 1.370 4.380 ;
-      RECT 2.965 3.540 3.125 4.770 ;
-      RECT 1.550 3.810 1.810 4.160 ;
-      RECT 2.510 3.810 2.770 4.160 ;
-      RECT 1.210 4.380 2.785 4.590 ;
-      RECT 1.535 4.770 3.125 4.980 ;
-      RECT 4.415 6.260 4.705 6.285 ;
-      RECT 1.160 6.285 4.705 6.445 ;
-      RECT 4.415 6.445 4.705 6.470 ;
-      RECT 0.920 6.725 1.080 7.340 ;
-      RECT 1.500 6.725 1.660 6.750 ;
-      RECT 2.080 6.725 2.240 7.340 ;
-      RECT 2.660 6.725 2.820 6.750 ;
-      RECT 3.240 6.725 3.400 7.340 ;
-      RECT 1.430 6.750 1.825 6.960 ;
-      RECT 2.495 6.750 2.890 6.960 ;
-      RECT 1.500 6.960 1.660 6.985 ;
-      RECT 2.660 6.960 2.820 6.985 ;
+      RECT 0.225 0.220 0.385 1.380 ;
+      RECT 1.985 0.220 2.145 1.380 ;
+      RECT 3.745 0.220 3.905 1.380 ;
+      RECT 1.105 0.440 1.265 0.805 ;
+      RECT 2.865 0.440 3.025 0.805 ;
+      RECT 1.055 0.805 1.345 1.015 ;
+      RECT 2.865 0.805 3.265 1.015 ;
+      RECT 1.105 1.015 1.265 1.380 ;
+      RECT 2.865 1.015 3.025 1.380 ;
+      RECT 0.615 1.570 3.515 1.780 ;
+      RECT 0.540 2.330 0.700 2.865 ;
+      RECT 1.050 2.330 1.210 2.865 ;
+      RECT 1.560 2.330 1.720 2.865 ;
+      RECT 0.540 2.865 0.865 3.075 ;
+      RECT 1.050 2.865 1.345 3.075 ;
+      RECT 1.535 2.865 1.825 3.075 ;
+      RECT 0.540 3.075 0.700 3.610 ;
+      RECT 1.050 3.075 1.210 3.610 ;
+      RECT 1.560 3.075 1.720 3.610 ;
+      RECT 0.745 3.880 1.005 3.950 ;
+      RECT 1.255 3.880 1.515 3.950 ;
+      RECT 0.095 3.950 1.005 4.160 ;
+      RECT 1.255 3.950 2.305 4.160 ;
+      RECT 0.745 4.160 1.005 4.230 ;
+      RECT 1.255 4.160 1.515 4.230 ;
+      RECT 0.680 6.065 2.680 6.275 ;
+      RECT 0.440 6.555 0.600 7.340 ;
+      RECT 1.020 6.555 1.180 6.580 ;
+      RECT 1.600 6.555 1.760 7.340 ;
+      RECT 2.180 6.555 2.340 6.580 ;
+      RECT 2.760 6.555 2.920 7.340 ;
+      RECT 1.020 6.580 1.345 6.790 ;
+      RECT 2.015 6.580 2.340 6.790 ;
+      RECT 1.020 6.790 1.180 7.120 ;
+      RECT 2.180 6.790 2.340 7.120 ;
     LAYER Metal2 ;
-      RECT 1.580 0.695 1.780 1.780 ;
-      RECT 3.500 0.695 3.700 1.780 ;
-      RECT 4.460 6.220 4.660 6.940 ;
+      RECT 3.020 0.685 3.220 1.405 ;
+      RECT 2.060 0.695 2.260 1.820 ;
+      RECT 1.100 0.765 1.300 3.115 ;
+      RECT 0.620 2.375 0.820 3.115 ;
+      RECT 3.020 2.375 3.220 5.185 ;
+      RECT 1.580 2.395 1.780 3.115 ;
+      RECT 2.540 2.795 2.740 4.765 ;
+      RECT 2.060 3.215 2.260 4.200 ;
+      RECT 3.500 3.215 3.700 6.025 ;
+      RECT 0.140 3.625 0.340 3.635 ;
+      RECT 0.620 4.345 0.820 6.025 ;
+      RECT 1.100 4.345 1.300 4.765 ;
+      RECT 1.580 4.345 1.780 5.605 ;
+      RECT 2.060 4.475 2.260 6.830 ;
+      RECT 1.100 5.315 1.300 6.830 ;
+      RECT 1.580 6.025 1.780 6.865 ;
+    LAYER Metal3 ;
+      RECT 1.055 1.160 3.265 1.360 ;
+      RECT 0.575 2.420 3.265 2.620 ;
+      RECT 1.535 2.840 2.785 3.040 ;
+      RECT 2.015 3.260 3.745 3.460 ;
+      RECT 1.055 4.520 2.785 4.720 ;
+      RECT 1.535 4.940 3.265 5.140 ;
+      RECT 1.055 5.360 1.825 5.560 ;
+      RECT 0.575 5.780 3.745 5.980 ;
   END
 END mcml_buf_2
 

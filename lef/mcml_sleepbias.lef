@@ -7,7 +7,7 @@ MACRO mcml_sleepbias
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN mcml_sleepbias 0 0 ;
-  SIZE 22.080 BY 7.560 ;
+  SIZE 21.120 BY 7.560 ;
   SYMMETRY X Y ;
   SITE mcml_site ;
   PIN IREF
@@ -15,7 +15,7 @@ MACRO mcml_sleepbias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 12.140 2.785 12.340 6.025 ;
+        RECT 8.300 3.215 8.500 3.925 ;
     END
   END IREF
   PIN SLEEP
@@ -23,7 +23,7 @@ MACRO mcml_sleepbias
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.100 2.375 13.300 7.285 ;
+        RECT 11.180 3.215 11.380 3.925 ;
     END
   END SLEEP
   PIN VRFP
@@ -31,7 +31,7 @@ MACRO mcml_sleepbias
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 6.620 22.080 6.820 ;
+        RECT 0.000 6.620 21.120 6.820 ;
     END
   END VRFP
   PIN VRFN
@@ -39,7 +39,7 @@ MACRO mcml_sleepbias
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 22.080 0.940 ;
+        RECT 0.000 0.740 21.120 0.940 ;
     END
   END VRFN
   PIN VDD
@@ -48,7 +48,7 @@ MACRO mcml_sleepbias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 7.340 22.080 7.780 ;
+        RECT 0.000 7.340 21.120 7.780 ;
     END
   END VDD
   PIN VSS
@@ -57,225 +57,211 @@ MACRO mcml_sleepbias
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 22.080 0.220 ;
+        RECT 0.000 -0.220 21.120 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.520 0.220 4.680 1.380 ;
-      RECT 6.400 0.220 6.560 1.380 ;
-      RECT 8.320 0.220 8.480 1.380 ;
-      RECT 10.200 0.220 10.360 1.380 ;
-      RECT 10.780 0.220 10.940 1.005 ;
-      RECT 14.080 0.220 14.240 1.005 ;
-      RECT 16.960 0.220 17.120 1.005 ;
-      RECT 19.840 0.220 20.000 1.005 ;
-      RECT 5.440 0.440 5.600 0.805 ;
-      RECT 7.360 0.440 7.520 0.805 ;
-      RECT 9.280 0.440 9.440 0.805 ;
+      RECT 3.560 0.220 3.720 1.380 ;
+      RECT 5.440 0.220 5.600 1.380 ;
+      RECT 7.360 0.220 7.520 1.380 ;
+      RECT 9.240 0.220 9.400 1.380 ;
+      RECT 9.820 0.220 9.980 1.005 ;
+      RECT 13.120 0.220 13.280 1.005 ;
+      RECT 16.000 0.220 16.160 1.005 ;
+      RECT 18.880 0.220 19.040 1.005 ;
+      RECT 4.480 0.440 4.640 0.805 ;
+      RECT 6.400 0.440 6.560 0.805 ;
+      RECT 8.320 0.440 8.480 0.805 ;
+      RECT 11.200 0.440 11.360 0.770 ;
       RECT 12.160 0.440 12.320 0.770 ;
-      RECT 13.120 0.440 13.280 0.770 ;
+      RECT 14.080 0.440 14.240 0.770 ;
       RECT 15.040 0.440 15.200 0.770 ;
-      RECT 16.000 0.440 16.160 0.770 ;
+      RECT 16.960 0.440 17.120 0.770 ;
       RECT 17.920 0.440 18.080 0.770 ;
-      RECT 18.880 0.440 19.040 0.770 ;
-      RECT 20.800 0.440 20.960 0.770 ;
+      RECT 19.840 0.440 20.000 0.770 ;
+      RECT 11.135 0.770 11.425 0.980 ;
       RECT 12.095 0.770 12.385 0.980 ;
-      RECT 13.055 0.770 13.345 0.980 ;
+      RECT 14.015 0.770 14.305 0.980 ;
       RECT 14.975 0.770 15.265 0.980 ;
-      RECT 15.935 0.770 16.225 0.980 ;
+      RECT 16.895 0.770 17.185 0.980 ;
       RECT 17.855 0.770 18.145 0.980 ;
-      RECT 18.815 0.770 19.105 0.980 ;
-      RECT 20.735 0.770 21.025 0.980 ;
-      RECT 5.375 0.805 5.665 1.015 ;
-      RECT 7.295 0.805 7.585 1.015 ;
-      RECT 9.215 0.805 9.505 1.015 ;
+      RECT 19.775 0.770 20.065 0.980 ;
+      RECT 4.415 0.805 4.705 1.015 ;
+      RECT 6.335 0.805 6.625 1.015 ;
+      RECT 8.255 0.805 8.545 1.015 ;
+      RECT 11.200 0.980 11.360 1.005 ;
       RECT 12.160 0.980 12.320 1.005 ;
-      RECT 13.120 0.980 13.280 1.005 ;
+      RECT 14.080 0.980 14.240 1.005 ;
       RECT 15.040 0.980 15.200 1.005 ;
-      RECT 16.000 0.980 16.160 1.005 ;
+      RECT 16.960 0.980 17.120 1.005 ;
       RECT 17.920 0.980 18.080 1.005 ;
-      RECT 18.880 0.980 19.040 1.005 ;
-      RECT 20.800 0.980 20.960 1.005 ;
-      RECT 5.440 1.015 5.600 1.380 ;
-      RECT 7.360 1.015 7.520 1.380 ;
-      RECT 9.280 1.015 9.440 1.380 ;
-      RECT 1.900 1.230 2.060 2.105 ;
-      RECT 2.560 1.230 2.720 2.105 ;
-      RECT 3.070 1.230 3.230 2.105 ;
-      RECT 11.420 1.285 11.680 1.355 ;
-      RECT 13.510 1.285 14.810 1.495 ;
-      RECT 16.205 1.285 17.875 1.495 ;
-      RECT 19.085 1.285 20.755 1.495 ;
-      RECT 11.135 1.355 11.680 1.565 ;
-      RECT 11.420 1.565 11.680 1.635 ;
-      RECT 4.910 1.570 9.970 1.780 ;
-      RECT 1.900 2.105 2.785 2.315 ;
-      RECT 3.070 2.105 3.745 2.315 ;
-      RECT 8.320 2.230 8.480 2.595 ;
-      RECT 9.200 2.230 9.360 2.595 ;
-      RECT 10.080 2.230 10.240 2.595 ;
-      RECT 4.480 2.275 4.640 2.470 ;
-      RECT 4.990 2.275 5.150 2.470 ;
-      RECT 6.400 2.275 6.560 2.470 ;
-      RECT 6.910 2.275 7.070 2.470 ;
-      RECT 1.900 2.315 2.060 3.190 ;
-      RECT 2.560 2.315 2.720 3.190 ;
-      RECT 3.070 2.315 3.230 3.190 ;
-      RECT 4.415 2.470 4.705 2.680 ;
-      RECT 4.990 2.470 5.665 2.680 ;
-      RECT 6.335 2.470 6.625 2.680 ;
-      RECT 6.910 2.470 7.585 2.680 ;
-      RECT 11.150 2.485 11.410 2.555 ;
-      RECT 18.735 2.485 18.995 3.515 ;
-      RECT 11.135 2.555 11.425 2.765 ;
-      RECT 8.255 2.595 8.545 2.805 ;
-      RECT 9.200 2.595 9.505 2.805 ;
-      RECT 10.080 2.595 10.465 2.805 ;
-      RECT 4.480 2.680 4.640 2.875 ;
-      RECT 4.990 2.680 5.150 2.875 ;
-      RECT 6.400 2.680 6.560 2.875 ;
-      RECT 6.910 2.680 7.070 2.875 ;
-      RECT 11.150 2.765 11.410 2.835 ;
-      RECT 8.320 2.805 8.480 3.170 ;
-      RECT 9.200 2.805 9.360 3.170 ;
-      RECT 10.080 2.805 10.240 3.170 ;
-      RECT 4.685 3.110 4.945 3.180 ;
-      RECT 6.605 3.110 6.865 3.180 ;
-      RECT 11.150 3.165 11.410 4.195 ;
-      RECT 3.455 3.180 4.945 3.390 ;
-      RECT 5.375 3.180 6.865 3.390 ;
-      RECT 8.710 3.360 8.970 3.430 ;
-      RECT 9.590 3.360 9.850 3.430 ;
-      RECT 2.765 3.370 3.025 3.440 ;
-      RECT 4.685 3.390 4.945 3.460 ;
-      RECT 6.605 3.390 6.865 3.460 ;
-      RECT 7.295 3.430 8.970 3.640 ;
-      RECT 9.590 3.430 10.465 3.640 ;
-      RECT 1.535 3.440 3.025 3.650 ;
-      RECT 8.710 3.640 8.970 3.710 ;
-      RECT 9.590 3.640 9.850 3.710 ;
-      RECT 2.765 3.650 3.025 3.720 ;
-      RECT 18.735 3.845 18.995 4.875 ;
-      RECT 11.150 4.525 11.410 7.340 ;
-      RECT 14.720 5.735 19.360 5.945 ;
-      RECT 8.015 5.925 8.275 5.995 ;
-      RECT 9.900 5.925 10.160 5.995 ;
-      RECT 7.295 5.995 8.275 6.205 ;
-      RECT 9.215 5.995 10.160 6.205 ;
+      RECT 19.840 0.980 20.000 1.005 ;
+      RECT 4.480 1.015 4.640 1.380 ;
+      RECT 6.400 1.015 6.560 1.380 ;
+      RECT 8.320 1.015 8.480 1.380 ;
+      RECT 1.420 1.230 1.580 2.105 ;
+      RECT 2.080 1.230 2.240 2.105 ;
+      RECT 2.590 1.230 2.750 2.105 ;
+      RECT 10.460 1.285 10.720 1.355 ;
+      RECT 12.550 1.285 13.850 1.495 ;
+      RECT 15.245 1.285 16.915 1.495 ;
+      RECT 18.125 1.285 19.795 1.495 ;
+      RECT 10.460 1.355 10.945 1.565 ;
+      RECT 10.460 1.565 10.720 1.635 ;
+      RECT 3.950 1.570 9.010 1.780 ;
+      RECT 1.420 2.105 2.305 2.315 ;
+      RECT 2.495 2.105 2.785 2.315 ;
+      RECT 6.400 2.230 6.560 2.595 ;
+      RECT 7.280 2.230 7.440 2.595 ;
+      RECT 8.160 2.230 8.320 2.595 ;
+      RECT 3.520 2.275 3.680 2.470 ;
+      RECT 4.030 2.275 4.190 2.470 ;
+      RECT 4.960 2.275 5.120 2.470 ;
+      RECT 5.470 2.275 5.630 2.470 ;
+      RECT 1.420 2.315 1.580 3.190 ;
+      RECT 2.080 2.315 2.240 3.190 ;
+      RECT 2.590 2.315 2.750 3.190 ;
+      RECT 3.455 2.470 3.745 2.680 ;
+      RECT 3.935 2.470 4.225 2.680 ;
+      RECT 4.895 2.470 5.185 2.680 ;
+      RECT 5.375 2.470 5.665 2.680 ;
+      RECT 9.230 2.485 9.490 2.555 ;
+      RECT 16.815 2.485 17.075 3.515 ;
+      RECT 9.215 2.555 9.505 2.765 ;
+      RECT 6.335 2.595 6.625 2.805 ;
+      RECT 7.280 2.595 7.585 2.805 ;
+      RECT 8.160 2.595 8.545 2.805 ;
+      RECT 3.520 2.680 3.680 2.875 ;
+      RECT 4.030 2.680 4.190 2.875 ;
+      RECT 4.960 2.680 5.120 2.875 ;
+      RECT 5.470 2.680 5.630 2.875 ;
+      RECT 9.230 2.765 9.490 2.835 ;
+      RECT 6.400 2.805 6.560 3.170 ;
+      RECT 7.280 2.805 7.440 3.170 ;
+      RECT 8.160 2.805 8.320 3.170 ;
+      RECT 3.725 3.110 3.985 3.180 ;
+      RECT 5.165 3.110 5.425 3.180 ;
+      RECT 9.230 3.165 9.490 4.195 ;
+      RECT 3.725 3.180 4.705 3.390 ;
+      RECT 5.165 3.180 6.145 3.390 ;
+      RECT 6.790 3.360 7.050 3.430 ;
+      RECT 7.670 3.360 7.930 3.430 ;
+      RECT 2.285 3.370 2.545 3.440 ;
+      RECT 3.725 3.390 3.985 3.460 ;
+      RECT 5.165 3.390 5.425 3.460 ;
+      RECT 6.790 3.430 7.105 3.640 ;
+      RECT 7.670 3.430 8.065 3.640 ;
+      RECT 2.285 3.440 3.265 3.650 ;
+      RECT 6.790 3.640 7.050 3.710 ;
+      RECT 7.670 3.640 7.930 3.710 ;
+      RECT 2.285 3.650 2.545 3.720 ;
+      RECT 16.815 3.845 17.075 4.875 ;
+      RECT 9.230 4.525 9.490 7.340 ;
+      RECT 13.760 5.735 18.400 5.945 ;
+      RECT 7.535 5.925 7.795 5.995 ;
+      RECT 10.380 5.925 10.640 5.995 ;
+      RECT 7.295 5.995 7.795 6.205 ;
+      RECT 10.175 5.995 10.640 6.205 ;
       RECT 1.990 6.065 3.290 6.275 ;
       RECT 4.870 6.065 6.170 6.275 ;
-      RECT 12.580 6.135 12.740 7.340 ;
-      RECT 16.960 6.135 17.120 7.340 ;
-      RECT 21.340 6.135 21.500 7.340 ;
-      RECT 8.015 6.205 8.275 6.275 ;
-      RECT 9.900 6.205 10.160 6.275 ;
+      RECT 11.620 6.135 11.780 7.340 ;
+      RECT 16.000 6.135 16.160 7.340 ;
+      RECT 20.380 6.135 20.540 7.340 ;
+      RECT 7.535 6.205 7.795 6.275 ;
+      RECT 10.380 6.205 10.640 6.275 ;
       RECT 1.600 6.555 1.760 6.580 ;
       RECT 2.560 6.555 2.720 7.340 ;
       RECT 3.520 6.555 3.680 6.580 ;
       RECT 4.480 6.555 4.640 6.580 ;
       RECT 5.440 6.555 5.600 7.340 ;
       RECT 6.400 6.555 6.560 6.580 ;
-      RECT 7.810 6.555 7.970 7.340 ;
-      RECT 8.320 6.555 8.480 6.580 ;
-      RECT 9.660 6.555 9.820 7.340 ;
-      RECT 10.240 6.555 10.400 6.580 ;
+      RECT 7.330 6.555 7.490 7.340 ;
+      RECT 7.840 6.555 8.000 6.580 ;
+      RECT 10.140 6.555 10.300 7.340 ;
+      RECT 10.720 6.555 10.880 6.580 ;
       RECT 1.535 6.580 1.825 6.790 ;
       RECT 3.455 6.580 3.745 6.790 ;
       RECT 4.415 6.580 4.705 6.790 ;
       RECT 6.335 6.580 6.625 6.790 ;
-      RECT 8.255 6.580 8.545 6.790 ;
-      RECT 10.175 6.580 10.465 6.790 ;
+      RECT 7.775 6.580 8.065 6.790 ;
+      RECT 10.655 6.580 10.945 6.790 ;
       RECT 1.600 6.790 1.760 7.120 ;
       RECT 3.520 6.790 3.680 7.120 ;
       RECT 4.480 6.790 4.640 7.120 ;
       RECT 6.400 6.790 6.560 7.120 ;
-      RECT 8.320 6.790 8.480 7.120 ;
-      RECT 10.240 6.790 10.400 7.120 ;
+      RECT 7.840 6.790 8.000 7.120 ;
+      RECT 10.720 6.790 10.880 7.120 ;
       RECT 0.435 7.145 1.005 7.340 ;
     LAYER Metal2 ;
-      RECT 1.580 0.275 1.780 2.665 ;
-      RECT 9.260 0.275 9.460 1.055 ;
-      RECT 13.100 0.275 13.300 1.825 ;
-      RECT 14.060 0.275 14.260 1.535 ;
-      RECT 15.020 0.275 15.220 1.020 ;
-      RECT 20.780 0.275 20.980 6.865 ;
-      RECT 18.860 0.300 19.060 1.020 ;
-      RECT 5.420 0.335 5.620 1.405 ;
-      RECT 17.900 0.685 18.100 6.025 ;
-      RECT 2.540 0.695 2.740 2.355 ;
-      RECT 12.140 0.730 12.340 1.825 ;
-      RECT 15.980 0.730 16.180 4.765 ;
-      RECT 7.340 0.765 7.540 1.825 ;
-      RECT 16.940 0.815 17.140 1.825 ;
-      RECT 11.180 0.885 11.380 1.605 ;
-      RECT 6.380 1.100 6.580 1.820 ;
-      RECT 3.500 1.115 3.700 2.355 ;
-      RECT 19.820 1.245 20.020 2.665 ;
-      RECT 4.460 1.535 4.660 2.720 ;
-      RECT 9.260 1.535 9.460 2.845 ;
-      RECT 15.020 1.535 15.220 4.345 ;
-      RECT 0.620 1.955 0.820 3.925 ;
+      RECT 3.500 0.275 3.700 2.720 ;
+      RECT 6.380 0.275 6.580 1.055 ;
+      RECT 7.340 0.275 7.540 2.845 ;
+      RECT 11.180 0.275 11.380 1.020 ;
+      RECT 17.900 0.300 18.100 1.020 ;
+      RECT 4.460 0.685 4.660 1.405 ;
+      RECT 12.140 0.685 12.340 5.605 ;
+      RECT 19.820 0.685 20.020 1.405 ;
+      RECT 2.060 0.695 2.260 2.355 ;
+      RECT 14.060 0.730 14.260 6.865 ;
+      RECT 15.020 0.730 15.220 3.085 ;
+      RECT 16.940 0.730 17.140 1.825 ;
+      RECT 8.300 0.765 8.500 1.825 ;
+      RECT 13.100 0.815 13.300 1.535 ;
+      RECT 10.700 0.885 10.900 1.825 ;
+      RECT 6.860 1.100 7.060 1.820 ;
+      RECT 2.540 1.115 2.740 2.355 ;
+      RECT 8.780 1.115 8.980 4.345 ;
+      RECT 15.980 1.245 16.180 2.245 ;
+      RECT 18.860 1.245 19.060 2.245 ;
+      RECT 4.940 1.535 5.140 2.720 ;
       RECT 5.420 1.955 5.620 2.720 ;
-      RECT 10.220 1.955 10.420 2.845 ;
-      RECT 14.060 1.955 14.260 3.925 ;
-      RECT 6.380 2.030 6.580 2.750 ;
-      RECT 7.340 2.035 7.540 2.755 ;
-      RECT 11.180 2.085 11.380 4.345 ;
-      RECT 8.300 2.555 8.500 3.925 ;
-      RECT 5.420 2.930 5.620 4.765 ;
-      RECT 10.220 3.055 10.420 4.345 ;
-      RECT 3.500 3.140 3.700 4.765 ;
-      RECT 7.340 3.390 7.540 5.185 ;
-      RECT 1.580 3.400 1.780 5.185 ;
-      RECT 2.540 3.625 2.740 4.345 ;
-      RECT 6.380 3.635 6.580 5.185 ;
-      RECT 19.820 3.635 20.020 5.605 ;
-      RECT 16.940 4.055 17.140 5.185 ;
-      RECT 8.300 4.475 8.500 6.830 ;
-      RECT 0.620 4.895 0.820 7.285 ;
-      RECT 2.540 4.895 2.740 6.445 ;
-      RECT 10.220 4.895 10.420 6.830 ;
-      RECT 11.180 4.895 11.380 6.025 ;
-      RECT 5.420 5.315 5.620 6.315 ;
-      RECT 16.940 5.695 17.140 6.865 ;
-      RECT 4.460 5.735 4.660 6.830 ;
-      RECT 6.380 5.735 6.580 6.830 ;
-      RECT 7.340 5.955 7.540 7.285 ;
-      RECT 9.260 5.955 9.460 6.865 ;
+      RECT 7.820 1.955 8.020 3.680 ;
+      RECT 9.260 1.955 9.460 2.805 ;
+      RECT 11.180 1.955 11.380 3.215 ;
+      RECT 3.980 2.000 4.180 2.720 ;
+      RECT 8.300 2.125 8.500 2.845 ;
+      RECT 6.860 2.375 7.060 7.285 ;
+      RECT 9.740 2.375 9.940 5.185 ;
+      RECT 6.380 2.555 6.580 4.765 ;
+      RECT 4.460 2.710 4.660 3.430 ;
+      RECT 5.900 2.710 6.100 6.445 ;
+      RECT 8.300 3.205 8.500 3.215 ;
+      RECT 3.020 3.400 3.220 6.025 ;
+      RECT 8.300 3.925 8.500 4.345 ;
+      RECT 11.180 3.925 11.380 6.025 ;
+      RECT 2.540 4.475 2.740 6.445 ;
+      RECT 4.460 4.895 4.660 6.830 ;
+      RECT 5.420 4.895 5.620 6.315 ;
+      RECT 6.380 5.315 6.580 6.830 ;
+      RECT 7.340 5.525 7.540 6.245 ;
+      RECT 15.980 5.695 16.180 6.865 ;
+      RECT 10.220 5.955 10.420 6.865 ;
       RECT 1.580 6.110 1.780 6.830 ;
+      RECT 7.820 6.110 8.020 6.830 ;
       RECT 3.500 6.145 3.700 6.865 ;
+      RECT 10.700 6.540 10.900 7.285 ;
     LAYER Metal3 ;
-      RECT 1.535 0.320 9.505 0.520 ;
-      RECT 13.055 0.320 14.305 0.520 ;
-      RECT 14.975 0.320 21.025 0.520 ;
-      RECT 3.455 1.160 18.145 1.360 ;
-      RECT 4.415 1.580 7.585 1.780 ;
-      RECT 9.215 1.580 12.385 1.780 ;
-      RECT 13.055 1.580 15.265 1.780 ;
-      RECT 16.895 1.580 20.065 1.780 ;
-      RECT 0.575 2.000 5.665 2.200 ;
-      RECT 10.175 2.000 14.305 2.200 ;
-      RECT 1.535 2.420 6.625 2.620 ;
-      RECT 7.295 2.420 11.425 2.620 ;
-      RECT 13.055 2.420 20.065 2.620 ;
-      RECT 0.575 3.680 2.785 3.880 ;
-      RECT 6.335 3.680 8.545 3.880 ;
-      RECT 14.015 3.680 20.065 3.880 ;
-      RECT 2.495 4.100 7.585 4.300 ;
-      RECT 10.175 4.100 11.425 4.300 ;
-      RECT 14.975 4.100 17.185 4.300 ;
-      RECT 3.455 4.520 16.225 4.720 ;
-      RECT 0.575 4.940 1.825 5.140 ;
-      RECT 2.495 4.940 6.625 5.140 ;
-      RECT 7.295 4.940 10.465 5.140 ;
-      RECT 11.135 4.940 17.185 5.140 ;
-      RECT 5.375 5.360 20.065 5.560 ;
-      RECT 4.415 5.780 5.665 5.980 ;
-      RECT 6.335 5.780 11.425 5.980 ;
-      RECT 12.095 5.780 18.145 5.980 ;
+      RECT 3.455 0.320 6.625 0.520 ;
+      RECT 7.295 0.320 11.425 0.520 ;
+      RECT 2.495 1.160 10.945 1.360 ;
+      RECT 12.095 1.160 13.345 1.360 ;
+      RECT 14.015 1.160 20.065 1.360 ;
+      RECT 4.895 1.580 8.545 1.780 ;
+      RECT 10.655 1.580 17.185 1.780 ;
+      RECT 5.375 2.000 9.505 2.200 ;
+      RECT 11.135 2.000 19.105 2.200 ;
+      RECT 3.935 2.420 7.105 2.620 ;
+      RECT 8.255 2.420 9.985 2.620 ;
+      RECT 4.415 2.840 15.265 3.040 ;
+      RECT 8.255 4.100 9.025 4.300 ;
+      RECT 2.495 4.520 6.625 4.720 ;
+      RECT 4.415 4.940 9.985 5.140 ;
+      RECT 6.335 5.360 12.385 5.560 ;
+      RECT 2.975 5.780 11.425 5.980 ;
       RECT 1.535 6.200 2.785 6.400 ;
-      RECT 0.575 7.040 13.345 7.240 ;
+      RECT 5.855 6.200 8.065 6.400 ;
+      RECT 6.815 7.040 10.945 7.240 ;
   END
 END mcml_sleepbias
 

@@ -16,6 +16,8 @@ GENERATOR = "python3 -m mcml.datasheet"
 # CELL DESCRIPTIONS
 FUNCTIONS = {
     "mcml_buf": "Differential MCML buffer, X = A. Drive 2 doubles the tail current and every width.",
+    "mcml_dlat": ("Differential MCML D latch, Q follows D while CLK = 1 and holds while CLK = 0. The clock "
+                  "pair steers the tail between the data pair and a cross-coupled hold pair."),
     "mcml_sleepbias": ("Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, "
                        "and in sleep pulls VRFN and VRFP to VSS and clamps IREF."),
     "mcml_tap": "NWell and substrate ties with full-height Metal2 straps for VRFN and VRFP.",
@@ -28,6 +30,12 @@ PORTS = {
     "A_N": "CML",
     "X": "CML, pair with X_N",
     "X_N": "CML",
+    "D": "CML, pair with D_N",
+    "D_N": "CML",
+    "CLK": "CML, pair with CLK_N",
+    "CLK_N": "CML",
+    "Q": "CML, pair with Q_N",
+    "Q_N": "CML",
     "IREF": "reference current, {iref} uA into the cell",
     "SLEEP": "CMOS, high in sleep",
     "VRFP": "load gate line, joined by abutment",

@@ -305,8 +305,13 @@ def mos(cell, model, w, l, ng=1, at=(0.0, 0.0), head="top", joined=True, inner=N
     finger = check_size(model, w, l, ng)
     x, y = at
     check_grid(x, y)
-    if head not in ("top", "bottom", None):
+    if head not in ("top", "bottom", "alternate", None):
         raise DeviceError(f"head = {head!r}")
+    # Alternate heads put the even fingers' contacts on top and the odd ones' below, so that fingers on
+    # separate gates keep a whole finger pitch between the heads on each side.
+    alternate = head == "alternate"
+    if alternate and joined is not False:
+        raise DeviceError("alternate heads need a gate of its own on every finger")
     contact, enclosure, to_gate = rule("Cnt_a"), rule("Cnt_c"), rule("Cnt_f")
     end = enclosure + contact + to_gate
     least = 2 * to_gate + contact
@@ -319,8 +324,8 @@ def mos(cell, model, w, l, ng=1, at=(0.0, 0.0), head="top", joined=True, inner=N
     # Shapes are laid out with the head on top and mirrored for a bottom head.
     flip = head == "bottom"
 
-    def place(box):
-        if flip:
+    def place(box, flipped=None):
+        if flip if flipped is None else flipped:
             box = db.DBox(box.left, finger - box.top, box.right, finger - box.bottom)
         return db.DBox(snap(box.left + x), snap(box.bottom + y), snap(box.right + x), snap(box.top + y))
 
@@ -349,9 +354,9 @@ def mos(cell, model, w, l, ng=1, at=(0.0, 0.0), head="top", joined=True, inner=N
     pad_bottom = snap_up(pad_bottom)
     poly_enclosure = rule("Cnt_d")
     gates, heads, polys = [], [], []
-    for left in lefts:
+    for index, left in enumerate(lefts):
         top = finger + endcap if head is None else pad_bottom + contact + poly_enclosure
-        polys.append(draw(cell, "GatPoly", place(db.DBox(left, -endcap, left + l, top))))
+        polys.append(draw(cell, "GatPoly", place(db.DBox(left, -endcap, left + l, top), flip or alternate and index % 2 == 1)))
         gates.append(place(db.DBox(left, 0, left + l, finger)))
     if head is not None:
         size = ng if joined is True else max(1, int(joined))
@@ -360,20 +365,21 @@ def mos(cell, model, w, l, ng=1, at=(0.0, 0.0), head="top", joined=True, inner=N
         together = size > 1
         groups = [lefts[i:i + size] for i in range(0, ng, size)]
         pad_height = _head_pad_height()
-        for group in groups:
+        for number, group in enumerate(groups):
+            flipped = flip or alternate and number % 2 == 1
             cut_boxes = []
             for left in group:
                 cx = snap_down(left + l / 2 - contact / 2)
                 cut_boxes.append(db.DBox(cx, pad_bottom, cx + contact, pad_bottom + contact))
-                draw(cell, "Cont", place(cut_boxes[-1]))
+                draw(cell, "Cont", place(cut_boxes[-1], flipped))
             span = bounds(cut_boxes)
             poly = db.DBox(min(group[0], span.left - poly_enclosure), pad_bottom - poly_enclosure,
                            max(group[-1] + l, span.right + poly_enclosure), pad_bottom + contact + poly_enclosure)
-            polys.append(draw(cell, "GatPoly", place(poly)))
+            polys.append(draw(cell, "GatPoly", place(poly, flipped)))
             metal = db.DBox(span.left - rule("M1_c1"), pad_bottom, span.right + rule("M1_c1"), pad_bottom + contact)
             if not together:
                 metal = db.DBox(metal.left, pad_bottom, metal.right, pad_bottom + pad_height)
-            heads.append(draw(cell, "Metal1", place(metal)))
+            heads.append(draw(cell, "Metal1", place(metal, flipped)))
 
     device = Mos(model, w, l, ng, activ, regions, gates, heads, bounds(polys))
 
@@ -383,6 +389,7 @@ def mos(cell, model, w, l, ng=1, at=(0.0, 0.0), head="top", joined=True, inner=N
         if nwell:
             device.nwell = draw(cell, "NWell", grow(activ, rule("NW_c")))
     device.extent = bounds([activ, device.implant or activ, device.nwell or activ] + regions + heads
+                           + ([device.poly] if alternate else [])
                            + [place(db.DBox(0, -endcap, length, finger + endcap))])
     return device
 

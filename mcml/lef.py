@@ -101,13 +101,13 @@ def pin_kind(net):
 
 
 def _check_tracks(t, name, pins):
-    """Every signal pin on Metal2 sits on an odd track, every bias pin on its Metal3 line."""
+    """Every Metal2 pin sits on a track, every bias pin on its Metal3 line or on its strap in the tap."""
     for net, shapes in pins.items():
         for metal, box in shapes:
             if metal == "Metal2":
                 index = t.m2_index(round(box.center().x, 6))
-                if not t.free_track(index):
-                    raise LefError(f"{name}: pin {net} is on Metal2 track {index}, which the tiler keeps free")
+                if net in BIAS and (name != "mcml_tap" or index != t.tap_straps[net]):
+                    raise LefError(f"{name}: pin {net} is on Metal2 track {index}, not on the tap's {net} strap")
             if net in BIAS and metal == t.data["bias"]["layer"]:
                 want = t.vrfn_y if net == "VRFN" else t.vrfp_y
                 if abs(box.center().y - want) > 1e-6:

@@ -25,6 +25,12 @@ def _number(table, key, where):
     return float(value)
 
 
+def _track(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise TemplateError(f"{where} = {value!r} is not a track index")
+    return value
+
+
 def _section(data, name):
     if not isinstance(data.get(name), dict):
         raise TemplateError(f"section [{name}] is missing")
@@ -61,8 +67,13 @@ class Template:
     m2_offset: float
     m2_width: float
     m2_end_inset: float
-    column_parity: int
+    m4_layer: str
+    m4_pitch: float
+    m4_offset: float
+    m4_width: float
     columns: dict
+    tap_straps: dict                    # bias net -> Metal2 track of the tap
+    drop_tracks: tuple                  # tap tracks kept empty for the stripe drops
     width_multiple: int
     tap_sites: int
     fill_sites: tuple
@@ -82,9 +93,9 @@ class Template:
             raise TemplateError(f"x = {x} is off the Metal2 tracks")
         return round(index)
 
-    def free_track(self, index):
-        """Whether a cell may draw Metal2 on this track."""
-        return index % 2 != self.column_parity
+    def m4_x(self, index):
+        """Centre of a Metal4 track, counted from the left edge of a slice."""
+        return round(self.m4_offset + index * self.m4_pitch, 6)
 
     @property
     def first_row(self):
@@ -185,13 +196,6 @@ def load(path=None):
     m2_pitch = _number(metal2, "pitch", "metal2")
     if abs(m2_pitch - site_width) > 1e-9:
         raise TemplateError(f"metal2.pitch = {m2_pitch} differs from the site width {site_width}")
-    columns = data.get("columns", {})
-    parity = int(_number(metal2, "column_parity", "metal2"))
-    for name, track in columns.items():
-        if isinstance(track, bool) or not isinstance(track, int) or track < 0 or track % 2 != parity:
-            raise TemplateError(f"column {name} = {track!r} is not a column track")
-    if len(set(columns.values())) != len(columns):
-        raise TemplateError("two columns share a track")
 
     # OUTPUT WINDOW
     operating = _section(data, "operating")
@@ -208,6 +212,63 @@ def load(path=None):
     max_slice = _number(latchup, "max_slice", "latchup")
     if max_slice > 2 * min(_number(latchup, "lu_a", "latchup"), _number(latchup, "lu_b", "latchup")) + 1e-9:
         raise TemplateError(f"latchup.max_slice = {max_slice} is more than twice the latch-up distance")
+    tap_sites = int(_number(widths, "tap", "widths"))
+
+    # METAL4
+    metal4 = _section(data, "metal4")
+    if "layer" not in metal4:
+        raise TemplateError("metal4.layer is missing")
+    if metal4["layer"] != "Metal4":
+        raise TemplateError(f"metal4.layer = {metal4['layer']!r}, but the columns and stripes go on Metal4")
+    m4 = {key: _number(metal4, key, "metal4") for key in ("pitch", "offset", "width", "space")}
+    for key, value in m4.items():
+        if not _on(value, grid):
+            raise TemplateError(f"metal4.{key} = {value} is off the {grid} grid")
+    if m4["width"] <= 0 or m4["space"] <= 0:
+        raise TemplateError("metal4.width and metal4.space must be positive")
+    if m4["pitch"] < m4["width"] + m4["space"] - 1e-9:
+        raise TemplateError(f"metal4.pitch = {m4['pitch']} is under width + space")
+    if m4["offset"] < m4["width"] / 2 - 1e-9:
+        raise TemplateError(f"metal4.offset = {m4['offset']} puts track 0 past the left edge of the slice")
+
+    # THROUGH COLUMNS
+    columns = {name: _track(track, f"columns.{name}") for name, track in _section(data, "columns").items()}
+    owner = {}
+    for name, track in columns.items():
+        if track in owner:
+            raise TemplateError(f"columns {owner[track]} and {name} share track {track}")
+        owner[track] = name
+        right = m4["offset"] + track * m4["pitch"] + m4["width"] / 2
+        if math.ceil(right / site_width - 1e-9) * site_width > max_slice + 1e-9:
+            raise TemplateError(f"column {name} on track {track} lies outside a slice of at most {max_slice}")
+    for name, track in columns.items():
+        if not name.endswith("_N"):
+            continue
+        positive = name[:-2]
+        if positive not in columns:
+            raise TemplateError(f"column {name} has no column {positive}")
+        if track != columns[positive] + 1:
+            raise TemplateError(f"column {name} = {track} is not the next track right of {positive} = {columns[positive]}")
+
+    # TAP TRACKS
+    tap = _section(data, "tap")
+    straps = {}
+    for net in ("VRFN", "VRFP"):
+        key = f"{net.lower()}_strap"
+        if key not in tap:
+            raise TemplateError(f"tap.{key} is missing")
+        straps[net] = _track(tap[key], f"tap.{key}")
+    if not isinstance(tap.get("drop_tracks"), list) or not tap["drop_tracks"]:
+        raise TemplateError("tap.drop_tracks must list at least one track")
+    drops = tuple(_track(track, "tap.drop_tracks") for track in tap["drop_tracks"])
+    named = [(f"tap.{net.lower()}_strap", track) for net, track in straps.items()]
+    for where, track in named + [("tap.drop_tracks", track) for track in drops]:
+        if track >= tap_sites:
+            raise TemplateError(f"{where} = {track} is not a track of the {tap_sites}-site tap")
+    if straps["VRFN"] == straps["VRFP"]:
+        raise TemplateError("the VRFN and VRFP straps share a track")
+    if set(drops) & set(straps.values()):
+        raise TemplateError(f"tap.drop_tracks {list(drops)} takes a strap track")
 
     # DEVICES
     devices = {}
@@ -233,8 +294,9 @@ def load(path=None):
         nwell_private_space=_number(nwell, "private_space", "nwell"),
         bias_width=_number(bias, "width", "bias"), vrfn_track=vrfn, vrfp_track=vrfp,
         m2_pitch=m2_pitch, m2_offset=_number(metal2, "offset", "metal2"), m2_width=_number(metal2, "width", "metal2"),
-        m2_end_inset=_number(metal2, "end_inset", "metal2"), column_parity=parity, columns=dict(columns),
-        width_multiple=int(_number(widths, "multiple", "widths")), tap_sites=int(_number(widths, "tap", "widths")),
+        m2_end_inset=_number(metal2, "end_inset", "metal2"), m4_layer=metal4["layer"], m4_pitch=m4["pitch"],
+        m4_offset=m4["offset"], m4_width=m4["width"], columns=columns, tap_straps=straps, drop_tracks=drops,
+        width_multiple=int(_number(widths, "multiple", "widths")), tap_sites=tap_sites,
         fill_sites=tuple(int(n) for n in widths.get("fills", [])), max_slice=max_slice, devices=devices)
     template.check_cell_width(template.tap_sites * site_width)
     return template

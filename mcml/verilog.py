@@ -14,7 +14,9 @@ FUNCTIONS = {
     "mcml_fill_2": ("fill, no logic", {}),
     "mcml_fill_4": ("fill, no logic", {}),
     "mcml_sleepbias": ("bias and sleep cell, no logic", {}),
+    "mcml_dlat_1": ("latch, Q follows D while CLK = 1 and holds while CLK = 0", {"Q": "D"}),
 }
+LATCHES = {"mcml_dlat_1": "CLK"}        # the pair that makes the latch transparent while 1
 
 
 class VerilogError(ValueError):
@@ -50,17 +52,45 @@ def cml_body(cell, ports, outputs):
     return lines
 
 
+def latch_body(cell, ports, outputs, enable):
+    """A level-sensitive latch with no reset, so its state starts as X.
+
+    The state takes the data only while the enable pair is exactly 1 and 0, and X from an illegal data
+    pair then. The outputs are X while the enable pair is not complementary, but the state is kept,
+    because an enable pair driven by other cell models passes through equal or X levels for a delta
+    cycle at each edge.
+    """
+    inputs, driven = pairs(ports, "input"), pairs(ports, "output")
+    if enable not in inputs:
+        raise VerilogError(f"{cell}: the enable {enable} is not an input pair")
+    data = [name for name in inputs if name != enable]
+    if not data:
+        raise VerilogError(f"{cell}: no data pair besides the enable {enable}")
+    if len(driven) != 1 or sorted(outputs) != driven:
+        raise VerilogError(f"{cell}: functions for {sorted(outputs)}, output pairs {sorted(driven)}, not one")
+    name = driven[0]
+    terms = [f"({pair} ^ {pair}_N)" for pair in data]
+    data_legal = terms[0] if len(terms) == 1 else f"({' & '.join(terms)})"
+    return ["// STATE", "reg state;", "initial state = 1'bx;", "always @*",
+            f"  if ({enable} === 1'b1 && {enable}_N === 1'b0)",
+            f"    state = {data_legal} === 1'b1 ? {outputs[name]} : 1'bx;",
+            "// LEGAL ENABLE PAIR", f"wire legal = ({enable} ^ {enable}_N) === 1'b1;",
+            f"assign {name} = legal ? state : 1'bx;", f"assign {name}_N = legal ? ~state : 1'bx;"]
+
+
 def model(cell):
     if cell not in FUNCTIONS:
         raise VerilogError(f"unknown cell {cell!r}")
     summary, outputs = FUNCTIONS[cell]
-    return module(cell, summary, PORTS[cell], outputs)
+    return module(cell, summary, PORTS[cell], outputs, LATCHES.get(cell))
 
 
-def module(cell, summary, ports, outputs):
+def module(cell, summary, ports, outputs, enable=None):
     lines = [f"{GENERATOR}: {cell}, {summary}.", "`timescale 1ns/1ps", f"module {cell} ({', '.join(ports)});"]
     lines += [f"  {direction(port)} {port};" for port in ports]
-    if outputs:
+    if enable:
+        lines += [f"  {line}" for line in latch_body(cell, ports, outputs, enable)]
+    elif outputs:
         lines += [f"  {line}" for line in cml_body(cell, ports, outputs)]
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

@@ -106,6 +106,34 @@ def test_port_table_follows_the_lef(lef, row):
     assert row in section(sheet("cell_b", lef=f"{CASES}/{lef}"), "Ports")
 
 
+def latch_run():
+    config = datasheet.read_config(CONFIG)
+    config["cell"].append({"name": "cell_l", "levels": {"CLK": ["vdd - 0.3", "vdd"], "Q_N": ["vdd - 0.24", 1.0]}})
+    report = datasheet.read_report(f"{CASES}/run/report.json")
+    report["figures"].update({"cell_l.area_um2": 47.2, "cell_l.wiring_fF": 3.5})
+    return run(report=report, config=config)
+
+
+def test_latch_ports_are_pairs():
+    ports = section(sheet("cell_l", given=latch_run()), "Ports")
+    for pin, direction in (("D", "input"), ("CLK", "input"), ("Q", "output")):
+        assert f"| {pin} | {direction} | signal | CML, pair with {pin}_N |" in ports
+        assert f"| {pin}_N | {direction} | signal | CML |" in ports
+
+
+def test_latch_levels_follow_the_lef_directions():
+    levels = section(sheet("cell_l", given=latch_run()), "Levels")
+    assert "| CLK | driven low | vdd - 0.3 | 0.9 | 0.78 |" in levels
+    assert "| Q_N | 1, at least | 1.0 | 1 | 1 |" in levels
+
+
+def test_port_without_an_entry_fails():
+    pins = datasheet.read_lef_pins(f"{CASES}/cell_l.lef", "cell_l")
+    pins["EN"] = ("input", "signal")
+    with pytest.raises(DatasheetError, match="port EN of cell_l has no entry in the datasheet's port table"):
+        datasheet.port_rows("cell_l", ["D", "EN"], pins, f"{CASES}/cell_l.lef", run())
+
+
 def test_pin_missing_from_the_lef_fails():
     with pytest.raises(DatasheetError, match="cell_a has no PIN A"):
         sheet(lef=f"{CASES}/cell_a_without_a.lef")

@@ -4,7 +4,6 @@ import pytest
 from mcml import devices as d
 from mcml import layouts
 from mcml import template
-from mcml.layouts import buf
 from mcml.layouts.__main__ import main
 from mcml.layouts.frame import frame, new_layout
 
@@ -45,14 +44,51 @@ def test_width_is_whole_sites(name):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_metal2_keeps_to_odd_tracks_and_off_the_edges(name):
+def test_metal2_on_tracks_and_off_the_edges(name):
     layout = drawn(name)
     cell = layout.cell(name)
     assert layouts.faults(layout, cell, T) == []
+    straps = {T.m2_x(k) for k in T.tap_straps.values()} if name == "mcml_tap" else set()
     for box in metal2(layout, cell):
-        assert T.free_track(T.m2_index(round(box.center().x, 6)))
-        if name != "mcml_tap":
+        x = T.m2_x(T.m2_index(round(box.center().x, 6)))
+        if x not in straps:
             assert box.bottom >= T.m2_end_inset - 1e-9 and box.top <= T.height - T.m2_end_inset + 1e-9
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_no_cell_draws_metal4_or_via3(name):
+    layout = drawn(name)
+    cell = layout.cell(name)
+    for layer in (T.m4_layer, "Via3"):
+        number = d.LAYERS[layer][0]
+        assert all(cell.begin_shapes_rec(index).at_end() for index in layout.layer_indexes()
+                   if layout.get_info(index).layer == number), (name, layer)
+
+
+def free_full_height(layout, cell, track):
+    """Whether no Metal2 comes within a spacing of a wire on this track, from the bottom edge to the top."""
+    x, reach = T.m2_x(track), T.m2_width / 2 + T.data["metal2"]["space"]
+    band = db.Region(db.DBox(x - reach, 0, x + reach, T.height).to_itype(layout.dbu))
+    shapes = db.Region(cell.begin_shapes_rec(d.layer(layout, "Metal2")))
+    return shapes.interacting(band).is_empty()
+
+
+def test_tap_leaves_its_drop_tracks_free():
+    layout = drawn("mcml_tap")
+    cell = layout.cell("mcml_tap")
+    assert T.drop_tracks
+    for track in T.drop_tracks:
+        assert free_full_height(layout, cell, track), track
+    for track in T.tap_straps.values():
+        assert not free_full_height(layout, cell, track), track
+
+
+@pytest.mark.parametrize("sites", T.fill_sites)
+def test_every_fill_leaves_every_track_free(sites):
+    name = f"mcml_fill_{sites}"
+    layout = drawn(name)
+    for track in range(sites):
+        assert free_full_height(layout, layout.cell(name), track), (name, track)
 
 
 @pytest.mark.parametrize("name", ["mcml_buf_1", "mcml_buf_2"])
@@ -72,26 +108,6 @@ def activ(layout, cell):
     return sorted((p.bbox().to_dtype(layout.dbu) for p in shapes.each()), key=lambda box: box.bottom)
 
 
-def test_drive_two_grows_by_the_added_tail_fingers():
-    # Drive 2 adds as many tail fingers as drive 1 has, on the same whole-pitch spacing, while the pair
-    # grows in width and the loads stay narrower than the tail, so the tail sets the width at both
-    # drives and the cell grows by exactly the tail's added length.
-    width, tail = {}, {}
-    for drive in (1, 2):
-        name = f"mcml_buf_{drive}"
-        layout = drawn(name)
-        cell = layout.cell(name)
-        width[drive] = cell.dbbox_per_layer(d.layer(layout, "prBoundary")).width()
-        boxes = activ(layout, cell)
-        tail[drive] = boxes[0].width()                 # nearest VSS
-        assert tail[drive] == max(box.width() for box in boxes), name
-    added = T.device("tail", 2).ng - T.device("tail", 1).ng
-    finger = (tail[2] - tail[1]) / added
-    assert added > 0 and finger > 0
-    T.check_cell_width(round(finger, 6))
-    assert width[2] - width[1] == pytest.approx(added * finger, abs=1e-6)
-
-
 # THE CHECK ITSELF, JUST INSIDE AND JUST PAST EACH LIMIT
 def strip(sites, x, bottom, top, name="mcml_probe", widen=0.0):
     layout = new_layout(T)
@@ -109,16 +125,70 @@ def test_metal2_end_inset_limit():
 
 
 def test_tap_straps_may_reach_the_edges():
-    assert strip(4, T.m2_x(1), 0.0, T.height, name="mcml_tap") == []
+    for track in T.tap_straps.values():
+        assert strip(T.tap_sites, T.m2_x(track), 0.0, T.height, name="mcml_tap") == []
 
 
-def test_even_or_off_track_metal2_fails():
-    assert any("keeps for its columns" in f for f in strip(2, T.m2_x(0), 1.0, 3.0))
-    assert any("off the tracks" in f for f in strip(2, T.m2_x(1) + 0.005, 1.0, 3.0))
+def test_tap_with_metal2_on_a_drop_track_fails():
+    for track in T.drop_tracks:
+        for bottom, top in ((0.0, T.height), (1.0, 3.0)):
+            found = strip(T.tap_sites, T.m2_x(track), bottom, top, name="mcml_tap")
+            assert f"mcml_tap: Metal2 on track {track}, where a stripe drops to the rails" in found, (track, bottom)
 
 
-def test_odd_width_with_metal2_fails():
-    assert any("not a multiple" in f for f in strip(3, T.m2_x(1), 1.0, 3.0))
+def test_fill_with_metal2_fails():
+    name = f"mcml_fill_{max(T.fill_sites)}"
+    assert strip(max(T.fill_sites), T.m2_x(0), 1.0, 3.0, name=name) == [
+        f"{name}: Metal2 on track 0, where a stripe drops to the rails"]
+
+
+@pytest.mark.parametrize("track", [0, 1, 2])
+def test_metal2_on_any_track_passes(track):
+    assert strip(3, T.m2_x(track), 1.0, 3.0) == []
+
+
+def test_off_track_metal2_fails():
+    for shift in (-T.grid, T.grid):
+        assert any("off the tracks" in f for f in strip(2, T.m2_x(1) + shift, 1.0, 3.0)), shift
+
+
+def test_odd_width_with_metal2_passes_and_a_larger_multiple_still_binds(tmp_path):
+    assert strip(3, T.m2_x(1), 1.0, 3.0) == []
+    text = template.DEFAULT.read_text().replace("\nmultiple = 1 ", "\nmultiple = 2 ", 1)
+    assert "multiple = 2 " in text
+    path = tmp_path / "slice.toml"
+    path.write_text(text)
+    doubled = template.load(path)
+    layout = new_layout(doubled)
+    cell = frame(layout, "mcml_probe", 3, doubled).cell
+    d.rect(cell, "Metal2", T.m2_x(1) - T.m2_width / 2, 1.0, T.m2_x(1) + T.m2_width / 2, 3.0)
+    assert layouts.faults(layout, cell, doubled, ports=()) == ["mcml_probe: 3 sites with Metal2 is not a multiple of 2"]
+
+
+# METAL4 AND VIA3
+def drawing(layer, purpose=None, child=False):
+    layout = new_layout(T)
+    cell = frame(layout, "mcml_probe", 2, T).cell
+    target = cell
+    if child:
+        target = layout.create_cell("mcml_probe_part")
+        cell.insert(db.DCellInstArray(target.cell_index(), db.DTrans()))
+    number, datatype = d.LAYERS[layer]
+    box = db.DBox(T.m2_x(0) - 0.1, 1.0, T.m2_x(0) + 0.1, 1.3)
+    target.shapes(layout.layer(number, datatype if purpose is None else purpose)).insert(box)
+    return layouts.faults(layout, cell, T, ports=())
+
+
+@pytest.mark.parametrize("layer", ["Metal4", "Via3"])
+def test_a_cell_drawing_metal4_or_via3_fails(layer):
+    message = f"mcml_probe: draws {layer}, which only the tiler draws"
+    assert drawing(layer) == [message]
+    assert drawing(layer, purpose=d.PIN_PURPOSE) == [message]
+    assert drawing(layer, child=True) == [message]
+
+
+def test_metal3_below_the_columns_passes():
+    assert drawing("Metal3") == []
 
 
 def outline_cell(*boxes):
@@ -173,22 +243,11 @@ def test_access_tracks_edge():
 def test_a_pin_stub_short_of_two_free_tracks_fails():
     reach = d.snap(d.rule("Vn_a") / 2 + d.rule("Vn_c1"))
     bottom = T.track_y(5) - reach
-    assert pair_cell(T.m2_x(1), T.m2_x(3), T.track_y(6) + reach, T.track_y(6) + reach, bottom) == []
-    assert pair_cell(T.m2_x(1), T.m2_x(3), T.track_y(6) + reach - 0.005, T.track_y(6) + reach - 0.005, bottom)
+    assert pair_cell(T.m2_x(1), T.m2_x(2), T.track_y(6) + reach, T.track_y(6) + reach, bottom) == []
+    assert pair_cell(T.m2_x(1), T.m2_x(2), T.track_y(6) + reach - 0.005, T.track_y(6) + reach - 0.005, bottom)
 
 
 # GENERATOR LIMITS AND THE COMMAND
-def test_buffer_refuses_loads_that_do_not_fit(tmp_path):
-    text = template.DEFAULT.read_text()
-    start = text.index("[devices.load]")
-    end = text.index("\nw =", start)
-    line_end = text.index("\n", end + 1)
-    path = tmp_path / "slice.toml"
-    path.write_text(text[:end] + "\nw = 3.0" + text[line_end:])
-    with pytest.raises(buf.LayoutError):
-        layouts.build("mcml_buf_1", template.load(path))
-
-
 def test_main_writes_one_gds_per_cell(tmp_path):
     assert main([str(tmp_path), "mcml_tap", "mcml_fill_1"]) == 0
     for name in ("mcml_tap", "mcml_fill_1"):
@@ -215,17 +274,21 @@ def pair_cell(left, right, left_top, right_top, bottom=1.0, labels=("A", "A_N"),
 
 def test_pair_on_neighbouring_tracks_p_left_and_matched():
     pitch = T.data["pins"]["length_match_pitches"] * T.track_pitch
-    assert pair_cell(T.m2_x(1), T.m2_x(3), 3.0, 3.0) == []
-    assert pair_cell(T.m2_x(1), T.m2_x(3), 3.0, 3.0 + pitch) == []
-    assert pair_cell(T.m2_x(1), T.m2_x(3), 3.0, 3.0 + pitch + 0.005)
-    assert pair_cell(T.m2_x(3), T.m2_x(1), 3.0, 3.0)          # N left of P
-    assert pair_cell(T.m2_x(1), T.m2_x(5), 3.0, 3.0)          # a track between them
+    for left in (1, 2):
+        assert pair_cell(T.m2_x(left), T.m2_x(left + 1), 3.0, 3.0) == [], left
+    assert pair_cell(T.m2_x(1), T.m2_x(2), 3.0, 3.0 + pitch) == []
+    assert pair_cell(T.m2_x(1), T.m2_x(2), 3.0, 3.0 + pitch + 0.005)
+
+
+@pytest.mark.parametrize("negative, step", [(1, -1), (4, 2)])     # N one track left, N two tracks right
+def test_pair_not_on_the_next_track_right_fails(negative, step):
+    assert pair_cell(T.m2_x(2), T.m2_x(negative), 3.0, 3.0) == [f"mcml_probe: A_N is {step} tracks right of A, not 1"]
 
 
 def test_pair_lengths_either_wire_longer():
     pitch = T.data["pins"]["length_match_pitches"] * T.track_pitch
     step = T.grid
-    left, right = T.m2_x(1), T.m2_x(3)
+    left, right = T.m2_x(1), T.m2_x(2)
     for longer in ("P", "N"):
         for extra, clean in ((pitch, True), (pitch + step, False)):
             tops = (3.0 + extra, 3.0) if longer == "P" else (3.0, 3.0 + extra)
@@ -236,13 +299,13 @@ def test_pair_lengths_either_wire_longer():
 
 
 def test_pair_with_one_member_unlabelled_fails():
-    left, right = T.m2_x(1), T.m2_x(3)
+    left, right = T.m2_x(1), T.m2_x(2)
     assert pair_cell(left, right, 3.0, 3.0, labels=("A",)) == ["mcml_probe: pair A has no Metal2 pin labelled A_N"]
     assert pair_cell(left, right, 3.0, 3.0, labels=("A_N",)) == ["mcml_probe: pair A has no Metal2 pin labelled A"]
 
 
 def test_pairs_come_from_the_ports_not_the_labels():
-    left, right = T.m2_x(1), T.m2_x(5)
+    left, right = T.m2_x(1), T.m2_x(3)
     assert pair_cell(left, right, 3.0, 3.0, ports=("A", "A_N"))
     assert pair_cell(left, right, 3.0, 3.0, ports=("A",)) == []
 

@@ -52,7 +52,9 @@ def test_every_pin_sits_on_its_track(written):
             for layer, (x0, y0, x1, y1) in shapes:
                 if layer == "Metal2":
                     k = T.m2_index(round((x0 + x1) / 2, 6))
-                    assert k % 2 == 1, (path.stem, net, k)
+                    assert 0 <= k < round(width / T.site_width), (path.stem, net, k)
+                    if net in ("VRFN", "VRFP"):
+                        assert (path.stem, k) == ("mcml_tap", T.tap_straps[net]), (path.stem, net)
                 if net in ("VRFN", "VRFP") and layer == "Metal3":
                     want = T.vrfn_y if net == "VRFN" else T.vrfp_y
                     assert (y0 + y1) / 2 == pytest.approx(want), (path.stem, net)
@@ -134,15 +136,38 @@ def cell_with_stub(tmp_path, x, net="A", label=True):
     layout.write(str(tmp_path / "mcml_probe.gds"))
 
 
-def test_pin_on_an_odd_track_passes(tmp_path):
-    cell_with_stub(tmp_path, T.m2_x(1))
+@pytest.mark.parametrize("track", [0, 1])
+def test_pin_on_any_track_passes(tmp_path, track):
+    cell_with_stub(tmp_path, T.m2_x(track))
     lef.write(tmp_path, tmp_path / "out", T)
 
 
-def test_pin_on_an_even_track_fails(tmp_path):
-    cell_with_stub(tmp_path, T.m2_x(2))
-    with pytest.raises(lef.LefError, match="keeps free"):
+def test_bias_pin_on_metal2_outside_the_tap_fails(tmp_path):
+    cell_with_stub(tmp_path, T.m2_x(T.tap_straps["VRFN"]), net="VRFN")
+    with pytest.raises(lef.LefError, match="mcml_probe: pin VRFN is on Metal2 track .*, not on the tap's VRFN strap"):
         lef.write(tmp_path, tmp_path / "out", T)
+
+
+def tap_with_straps(tmp_path, tracks):
+    layout = new_layout(T)
+    cell = frame(layout, "mcml_tap", T.tap_sites, T).cell
+    for net, track in tracks.items():
+        x = T.m2_x(track)
+        d.pin(cell, "Metal2", d.rect(cell, "Metal2", x - T.m2_width / 2, 0, x + T.m2_width / 2, T.height), net)
+    layout.write(str(tmp_path / "mcml_tap.gds"))
+
+
+def test_tap_straps_on_their_tracks_pass(tmp_path):
+    tap_with_straps(tmp_path, T.tap_straps)
+    lef.write(tmp_path, tmp_path / "out", T)
+
+
+def test_tap_strap_one_track_off_or_swapped_fails(tmp_path):
+    vrfn, vrfp = T.tap_straps["VRFN"], T.tap_straps["VRFP"]
+    for tracks in ({"VRFN": vrfn - 1, "VRFP": vrfp}, {"VRFN": vrfn + 1, "VRFP": vrfp}, {"VRFN": vrfp, "VRFP": vrfn}):
+        tap_with_straps(tmp_path, tracks)
+        with pytest.raises(lef.LefError, match="mcml_tap: pin VRF. is on Metal2 track"):
+            lef.write(tmp_path, tmp_path / "out", T)
 
 
 def test_pin_off_the_tracks_fails(tmp_path):

@@ -59,8 +59,9 @@ CML_CELLS = [cell for cell in PORTS if cml_pins(cell)]
 
 
 def test_every_cml_cell_is_found():
-    assert {"mcml_buf_1", "mcml_buf_2"} <= set(CML_CELLS)
+    assert {"mcml_buf_1", "mcml_buf_2", "mcml_dlat_1"} <= set(CML_CELLS)
     assert cml_pins("mcml_buf_1") == ["A", "A_N", "X", "X_N"] and not cml_pins("mcml_sleepbias")
+    assert cml_pins("mcml_dlat_1") == ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N"]
 
 
 @pytest.mark.parametrize("cell", CML_CELLS)
@@ -75,6 +76,18 @@ def test_cml_cell_levels_are_the_window(cell):
 def test_level_off_the_window_fails(pin, pair):
     with pytest.raises(ValueError, match=f"mcml_buf_1 {pin} sits at"):
         check_levels(edited("mcml_buf_1", pin, pair), "mcml_buf_1")
+
+
+@pytest.mark.parametrize("pin, pair", [("CLK", ["vdd - 0.239", "vdd - 0.03"]), ("CLK_N", ["vdd - 0.24", "vdd - 0.031"]),
+                                       ("Q_N", ["vdd - 0.24", "vdd - 0.029"]), ("D", ["vdd - 0.241", "vdd - 0.03"])])
+def test_latch_level_off_the_window_fails(pin, pair):
+    with pytest.raises(ValueError, match=f"mcml_dlat_1 {pin} sits at"):
+        check_levels(edited("mcml_dlat_1", pin, pair), "mcml_dlat_1")
+
+
+def test_latch_without_clock_levels_fails():
+    with pytest.raises(ValueError, match="mcml_dlat_1 levels leave out CLK_N"):
+        check_levels(edited("mcml_dlat_1", "CLK_N", None), "mcml_dlat_1")
 
 
 @pytest.mark.parametrize("pair, message", [(None, "leave out A_N"), (["vdd - 0.24"], "not \\[low, high\\]"),

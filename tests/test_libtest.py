@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "blocks" / "libtest"
+CASES = ROOT / "tests" / "cases" / "libtest"
 
 
 def load_merge():
@@ -19,8 +20,8 @@ def load_merge():
     return module
 
 
-def instances():
-    text = re.sub(r"//.*", "", (BLOCK / "libtest.v").read_text())
+def instances(path=BLOCK / "libtest.v"):
+    text = re.sub(r"//.*", "", Path(path).read_text())
     found = {}
     for master, name, body in re.findall(r"^\s*(mcml_\w+)\s+(\w+)\s*\((.*?)\);", text, flags=re.M | re.S):
         found[name] = (master, dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", body)))
@@ -41,6 +42,98 @@ def test_every_row_cell_is_used():
     assert tap == config["tap"]
     assert sorted(fills) == sorted(cell for cell in config["cells"] if cell.startswith("mcml_fill"))
     assert set(config["cells"]) - set(fills) - {tap} <= masters
+
+
+def test_cell_lists_agree():
+    flow = (BLOCK / "flow.tcl").read_text()
+    read = re.search(r"^foreach cell \[list \$template\(site\) (.*?)\] \{", flow, flags=re.M).group(1).split()
+    make = re.search(r"^CELLS := (.*)$", (BLOCK / "Makefile").read_text(), flags=re.M).group(1).split()
+    fills = re.search(r"^filler_placement \{(.*)\}", flow, flags=re.M).group(1).split()
+    tap = re.search(r"findMaster (\w+)\]", flow).group(1)
+    placed = {master for master, _ in instances().values()} | set(fills) | {tap}
+    assert sorted(read) == sorted(make) == sorted(load_merge().CELLS)
+    assert set(read) == placed
+
+
+# PAIR WIRING
+def directions(master):
+    text = (ROOT / "verilog" / f"{master}.v").read_text()
+    return {name: kind for kind, name in re.findall(r"^\s*(input|output|inout)\s+(\w+)\s*;", text, flags=re.M)}
+
+
+def top_ports(path):
+    text = re.sub(r"//.*", "", Path(path).read_text())
+    body = re.search(r"^module\s+libtest\b.*?;(.*?)^endmodule", text, flags=re.M | re.S).group(1)
+    return {name: kind for kind, name in re.findall(r"^\s*(input|output|inout)\s+(\w+)\s*;", body, flags=re.M)}
+
+
+def pair_faults(path):
+    """Nets of a netlist that do not carry a CML pair from one driver, in one order."""
+    cells, ports = instances(path), top_ports(path)
+    drivers, loads = {}, {}
+    for name, kind in ports.items():
+        if kind == "input":
+            drivers.setdefault(name, []).append(("libtest", name))
+        elif kind == "output":
+            loads.setdefault(name, []).append(("libtest", name))
+    for instance, (master, pins) in cells.items():
+        for pin, kind in directions(master).items():
+            if pin in pins and kind == "output":
+                drivers.setdefault(pins[pin], []).append((instance, pin))
+            elif pin in pins and kind == "input":
+                loads.setdefault(pins[pin], []).append((instance, pin))
+
+    faults = []
+    for net in sorted(set(drivers) | set(loads)):
+        if len(drivers.get(net, [])) != 1:
+            faults.append(f"{net} has {len(drivers.get(net, []))} drivers")
+        if not loads.get(net):
+            faults.append(f"{net} drives nothing")
+    sinks = [(instance, pins, [pin for pin, kind in directions(master).items() if kind == "input"])
+             for instance, (master, pins) in cells.items()]
+    outputs = [name for name, kind in ports.items() if kind == "output"]
+    sinks.append(("libtest", {name: name for name in ports}, outputs))
+    for instance, pins, inputs in sinks:
+        for pin in inputs:
+            if f"{pin}_N" not in inputs or len(drivers.get(pins[pin], [])) != 1 \
+                    or len(drivers.get(pins[f"{pin}_N"], [])) != 1:
+                continue
+            source, source_pin = drivers[pins[pin]][0]
+            other, other_pin = drivers[pins[f"{pin}_N"]][0]
+            if (other, other_pin) != (source, f"{source_pin}_N"):
+                faults.append(f"{instance} {pin} and {pin}_N take {source} {source_pin} and {other} {other_pin}")
+    return faults
+
+
+def test_every_pair_comes_from_one_driver():
+    assert pair_faults(BLOCK / "libtest.v") == []
+
+
+@pytest.mark.parametrize("case, fault", [
+    ("swapped_clock.v", "latch CLK and CLK_N take libtest CLK_N and libtest CLK"),
+    ("split_data.v", "latch D and D_N take stage2 X and stage1 X_N"),
+    ("open_output.v", "q_n drives nothing"),
+])
+def test_pair_faults_are_found(case, fault):
+    assert fault in pair_faults(CASES / case)
+
+
+def test_block_follows_while_clk_is_high_and_holds_while_low(tmp_path):
+    steps = [(1, 1, "10"), (1, 0, "01"), (0, 0, "01"), (0, 1, "01"), (1, 1, "10"), (0, 1, "10"), (0, 0, "10")]
+    lines = ["module bench;", "  reg CLK, IN;", "  wire IREF, OUT, OUT_N;",
+             "  libtest block (.IREF(IREF), .SLEEP(1'b0), .CLK(CLK), .CLK_N(~CLK), .IN(IN), .IN_N(~IN),",
+             "                 .OUT(OUT), .OUT_N(OUT_N));", "  initial begin"]
+    for clock, data, _ in steps:
+        lines += [f"    CLK = {clock}; IN = {data};", '    #1 $display("OUT %b%b", OUT, OUT_N);']
+    lines += ["  end", "endmodule", ""]
+    (tmp_path / "bench.v").write_text("\n".join(lines))
+    models = [str(ROOT / "verilog" / f"{master}.v") for master in sorted({m for m, _ in instances().values()})]
+    build = subprocess.run(["iverilog", "-o", "bench.vvp", "bench.v", str(BLOCK / "libtest.v"), *models],
+                           cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert re.findall(r"^OUT (\S+)$", run.stdout, flags=re.M) == [out for _, _, out in steps]
 
 
 def test_bias_nets_are_shared():
@@ -72,9 +165,6 @@ def test_flow_fails_without_lef(tmp_path):
     assert run.returncode != 0
     assert "missing" in run.stdout + run.stderr
     assert not (tmp_path / "out" / "libtest.def").exists()
-
-
-CASES = ROOT / "tests" / "cases" / "libtest"
 
 
 def flow_home():
@@ -204,6 +294,9 @@ def views(tmp_path, monkeypatch):
     for path in (ROOT / "lef").glob("*.lef"):
         (lef_dir / path.name).write_text(path.read_text())
     merge = load_merge()
+    uncommitted = [cell for cell in merge.CELLS if not (lef_dir / f"{cell}.lef").is_file()]
+    if uncommitted:
+        pytest.fail(f"no committed LEF in lef/ for {', '.join(uncommitted)}, run make update")
     for cell in merge.CELLS:
         small_gds(gds_dir, cell)
     return merge, lef_dir, gds_dir

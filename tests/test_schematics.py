@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+from dataclasses import replace
 
 import pytest
 
@@ -17,6 +18,7 @@ CONTRACT = {
     "mcml_buf_1": "A A_N X X_N VRFP VRFN VDD VSS",
     "mcml_buf_2": "A A_N X X_N VRFP VRFN VDD VSS",
     "mcml_sleepbias": "IREF SLEEP VRFP VRFN VDD VSS",
+    "mcml_dlat_1": "D D_N CLK CLK_N Q Q_N VRFP VRFN VDD VSS",
 }
 MOS = re.compile(r"^(XM\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([\d.]+)u l=([\d.]+)u ng=(\d+) m=1$")
 RES = re.compile(r"^(XR\w+) (\S+) (\S+) (\S+) (rppd|rhigh) w=([\d.]+)u l=([\d.]+)u m=1 b=0$")
@@ -76,6 +78,46 @@ def test_buffer_sizes_come_from_the_template():
     assert float(found["XMT"]["w"]) == T.device("tail").w and float(found["XMT"]["l"]) == T.device("tail").l
     assert found["XMPA"]["d"] == "X_N" and found["XMPA"]["g"] == "A"
     assert found["XMLX"]["g"] == "VRFP" and found["XMT"]["g"] == "VRFN"
+
+
+# LATCH
+LATCH = {
+    "XMLQ": ("Q", "VRFP", "VDD", "VDD", "load"),
+    "XMLQN": ("Q_N", "VRFP", "VDD", "VDD", "load"),
+    "XMSD": ("Q_N", "D", "SAMPLE", "VSS", "pair_upper"),
+    "XMSDN": ("Q", "D_N", "SAMPLE", "VSS", "pair_upper"),
+    "XMHQ": ("Q_N", "Q", "HOLD", "VSS", "pair_upper"),
+    "XMHQN": ("Q", "Q_N", "HOLD", "VSS", "pair_upper"),
+    "XMCK": ("SAMPLE", "CLK", "TAIL", "VSS", "pair_lower"),
+    "XMCKN": ("HOLD", "CLK_N", "TAIL", "VSS", "pair_lower"),
+    "XMT": ("TAIL", "VRFN", "VSS", "VSS", "tail"),
+}
+
+
+def test_latch_devices():
+    found = mos(schematics.netlist("mcml_dlat_1", T))
+    assert found.keys() == LATCH.keys()
+    for name, (drain, gate, source, body, role) in LATCH.items():
+        device = T.device(role)
+        assert (found[name]["d"], found[name]["g"], found[name]["s"], found[name]["b"]) == (drain, gate, source, body), name
+        assert found[name]["model"] == device.model, name
+        assert (float(found[name]["w"]), float(found[name]["l"]), int(found[name]["ng"])) == (device.w, device.l, device.ng), name
+
+
+def test_latch_follows_a_resized_role():
+    devices = dict(T.devices)
+    devices["pair_upper"] = replace(devices["pair_upper"], w=devices["pair_upper"].w + T.grid)
+    found = mos(schematics.netlist("mcml_dlat_1", replace(T, devices=devices)))
+    for name in ("XMSD", "XMSDN", "XMHQ", "XMHQN"):
+        assert float(found[name]["w"]) == pytest.approx(T.device("pair_upper").w + T.grid)
+    assert float(found["XMCK"]["w"]) == T.device("pair_lower").w
+
+
+@pytest.mark.parametrize("role", ["pair_upper", "pair_lower"])
+def test_latch_without_its_pair_role_fails(role):
+    broken = replace(T, devices={name: device for name, device in T.devices.items() if name != role})
+    with pytest.raises(SchematicError, match=role):
+        schematics.netlist("mcml_dlat_1", broken)
 
 
 # BIAS CELL

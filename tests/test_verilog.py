@@ -18,9 +18,8 @@ TRUTH = {
 }
 
 
-def simulate(tmp_path, cell, text, inputs, outputs):
-    """Output levels of the model for every combination of 0, 1, X and Z on its inputs."""
-    vectors = list(itertools.product(LEVELS, repeat=len(inputs)))
+def run_bench(tmp_path, cell, text, inputs, outputs, vectors):
+    """Output levels of the model after each input vector in turn, one nanosecond apart."""
     steps = []
     for vector in vectors:
         steps += [f"    {port} = 1'b{level};" for port, level in zip(inputs, vector)]
@@ -41,7 +40,13 @@ def simulate(tmp_path, cell, text, inputs, outputs):
     assert run.returncode == 0, f"vvp failed on the {cell} model: {run.stderr}"
     rows = re.findall(r"^LEVELS (.*)$", run.stdout, flags=re.M)
     assert len(rows) == len(vectors), run.stdout
-    return {vector: dict(zip(outputs, row.split())) for vector, row in zip(vectors, rows)}
+    return [dict(zip(outputs, row.split())) for row in rows]
+
+
+def simulate(tmp_path, cell, text, inputs, outputs):
+    """Output levels of the model for every combination of 0, 1, X and Z on its inputs."""
+    vectors = list(itertools.product(LEVELS, repeat=len(inputs)))
+    return dict(zip(vectors, run_bench(tmp_path, cell, text, inputs, outputs, vectors)))
 
 
 def expected(inputs, truth, vector):
@@ -70,7 +75,8 @@ def check(tmp_path, cell, text, ports, truth):
 # MODELS OVER EVERY INPUT
 def test_every_logic_cell_has_a_truth():
     logic = {cell for cell, (_, outputs) in verilog.FUNCTIONS.items() if outputs}
-    assert logic == set(TRUTH)
+    assert logic == set(TRUTH) | set(verilog.LATCHES)
+    assert verilog.LATCHES == {"mcml_dlat_1": "CLK"}
 
 
 @pytest.mark.parametrize("cell", sorted(TRUTH))
@@ -92,6 +98,92 @@ def test_two_pair_rule_holds_for_a_gate_to_come(tmp_path):
     assert levels[("0", "0", "0", "1")] == {"X": "x", "X_N": "x"}
 
 
+# LATCH
+LATCH_INPUTS = ["D", "D_N", "CLK", "CLK_N"]
+LATCH_OUTPUTS = ["Q", "Q_N"]
+LOAD = {"0": ("0", "1", "1", "0"), "1": ("1", "0", "1", "0"), "x": ("1", "1", "1", "0")}
+HOLD = ("0", "1", "0", "1")
+
+
+def latch_next(state, vector):
+    """The stored state after a vector and the outputs during it. The state takes D while CLK = 1 (X from
+    an illegal D pair) and is kept otherwise. The outputs are X while the clock pair is illegal."""
+    d, d_n, clk, clk_n = vector
+    if (clk, clk_n) == ("1", "0"):
+        state = d if {d, d_n} == {"0", "1"} else "x"
+    shown = state if {clk, clk_n} == {"0", "1"} else "x"
+    return state, pair_levels(shown)
+
+
+def latch_run(tmp_path, vectors):
+    return run_bench(tmp_path, "mcml_dlat_1", verilog.model("mcml_dlat_1"), LATCH_INPUTS, LATCH_OUTPUTS, vectors)
+
+
+def pair_levels(state):
+    return {"Q": state, "Q_N": {"0": "1", "1": "0", "x": "x"}[state]}
+
+
+def test_latch_from_every_state_over_every_input(tmp_path):
+    # Each case loads a state through the open latch, applies one vector of 0, 1, X and Z on the four
+    # inputs, and then holds with a legal clock to show the state that the vector left.
+    cases = [(state, vector) for state in LOAD for vector in itertools.product(LEVELS, repeat=4)]
+    vectors = [step for state, vector in cases for step in (LOAD[state], vector, HOLD)]
+    found = latch_run(tmp_path, vectors)
+    wrong = []
+    for k, (state, vector) in enumerate(cases):
+        stored, during = latch_next(state, vector)
+        want = [pair_levels(state), during, pair_levels(stored)]
+        if found[3 * k:3 * k + 3] != want:
+            wrong.append((state, vector, found[3 * k:3 * k + 3]))
+    assert not wrong, f"{len(wrong)} of {len(cases)} cases differ, e.g. {wrong[0]}"
+
+
+def test_latch_sequence(tmp_path):
+    steps = [
+        ("0", "1", "0", "1"),       # power-up in hold: no reset, so X
+        ("1", "0", "1", "0"),       # transparent, Q = 1
+        ("0", "1", "1", "0"),       # transparent, Q follows D to 0
+        ("1", "0", "0", "1"),       # hold 0 while D goes to 1
+        ("1", "1", "0", "1"),       # illegal D in hold leaves Q alone
+        ("z", "x", "0", "1"),
+        ("1", "0", "1", "0"),       # transparent again, Q = 1
+        ("1", "1", "1", "0"),       # illegal D while transparent
+        ("0", "1", "1", "0"),       # legal D restores Q
+        ("1", "0", "1", "1"),       # illegal clock
+        ("1", "0", "1", "0"),       # legal data through the open latch after the X
+        ("0", "1", "z", "1"),       # clock pair at Z, then at X
+        ("0", "1", "x", "0"),
+        ("0", "1", "0", "1"),       # hold: the state from before the bad clock
+    ]
+    want = ["x", "1", "0", "0", "0", "0", "1", "x", "0", "x", "1", "x", "x", "1"]
+    assert latch_run(tmp_path, steps) == [pair_levels(state) for state in want]
+
+
+def test_latch_holds_either_level_against_illegal_data(tmp_path):
+    steps, want = [], []
+    for state, other in (("0", "1"), ("1", "0"), ("0", "1")):
+        held = [LOAD[state], (other, state, "0", "1"), ("x", "x", "0", "1"), ("1", "1", "0", "1"), ("0", "0", "0", "1")]
+        steps += held
+        want += [pair_levels(state)] * len(held)
+    assert latch_run(tmp_path, steps) == want
+
+
+def test_latch_keeps_its_state_behind_a_buffered_clock(tmp_path):
+    # Two buffer models before the clock pair make it pass through equal and X levels for a delta cycle
+    # at each edge, as in a netlist of these models.
+    wrapper = "\n".join([
+        "module clocked (D, D_N, A, A_N, Q, Q_N);", "  input D, D_N, A, A_N;", "  output Q, Q_N;",
+        "  wire B, B_N, CLK, CLK_N;", "  mcml_buf_1 first (.A(A), .A_N(A_N), .X(B), .X_N(B_N));",
+        "  mcml_buf_1 second (.A(B), .A_N(B_N), .X(CLK), .X_N(CLK_N));",
+        "  mcml_dlat_1 latch (.D(D), .D_N(D_N), .CLK(CLK), .CLK_N(CLK_N), .Q(Q), .Q_N(Q_N));",
+        "endmodule", ""])
+    text = verilog.model("mcml_buf_1") + verilog.model("mcml_dlat_1") + wrapper
+    steps = [("1", "0", "1", "0"), ("1", "0", "0", "1"), ("0", "1", "0", "1"),
+             ("0", "1", "1", "0"), ("0", "1", "0", "1"), ("1", "0", "0", "1")]
+    found = run_bench(tmp_path, "clocked", text, ["D", "D_N", "A", "A_N"], LATCH_OUTPUTS, steps)
+    assert found == [pair_levels(state) for state in ("1", "1", "1", "0", "0", "0")]
+
+
 # GENERATOR LIMITS
 def test_unknown_cell_fails():
     with pytest.raises(verilog.VerilogError, match="unknown cell"):
@@ -103,6 +195,28 @@ def test_function_for_a_missing_output_pair_fails():
         verilog.module("mcml_probe", "probe", ["A", "A_N", "X", "X_N"], {"Y": "A"})
     with pytest.raises(verilog.VerilogError, match="output pairs"):
         verilog.module("mcml_probe", "probe", ["A", "A_N", "X"], {"X": "A"})
+
+
+LATCH_PORTS = ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VRFP", "VRFN", "VDD", "VSS"]
+
+
+def test_latch_enable_that_is_no_input_pair_fails():
+    with pytest.raises(verilog.VerilogError, match="enable EN is not an input pair"):
+        verilog.module("mcml_probe", "probe", LATCH_PORTS, {"Q": "D"}, "EN")
+    with pytest.raises(verilog.VerilogError, match="enable CLK is not an input pair"):
+        verilog.module("mcml_probe", "probe", ["D", "D_N", "CLK", "Q", "Q_N"], {"Q": "D"}, "CLK")
+
+
+def test_latch_without_a_data_pair_fails():
+    with pytest.raises(verilog.VerilogError, match="no data pair"):
+        verilog.module("mcml_probe", "probe", ["CLK", "CLK_N", "Q", "Q_N"], {"Q": "CLK"}, "CLK")
+
+
+def test_latch_with_other_than_one_output_pair_fails():
+    with pytest.raises(verilog.VerilogError, match="not one"):
+        verilog.module("mcml_probe", "probe", LATCH_PORTS[:6] + ["X", "X_N"], {"Q": "D", "X": "D"}, "CLK")
+    with pytest.raises(verilog.VerilogError, match="not one"):
+        verilog.module("mcml_probe", "probe", LATCH_PORTS, {"X": "D"}, "CLK")
 
 
 def test_outputs_with_no_input_pair_fail():
@@ -119,12 +233,12 @@ def verilog_directions(text):
     return {name: way for way, name in re.findall(r"^\s*(input|output|inout) (\w+);", text, flags=re.M)}
 
 
-def test_committed_lef_and_verilog_agree_on_directions():
-    for cell, ports in PORTS.items():
-        pins = lef_directions((ROOT / "lef" / f"{cell}.lef").read_text())
-        model = verilog_directions((ROOT / "verilog" / f"{cell}.v").read_text())
-        assert list(model) == ports, cell
-        assert pins == model, cell
+@pytest.mark.parametrize("cell", list(PORTS))
+def test_committed_lef_and_verilog_agree_on_directions(cell):
+    pins = lef_directions((ROOT / "lef" / f"{cell}.lef").read_text())
+    model = verilog_directions((ROOT / "verilog" / f"{cell}.v").read_text())
+    assert list(model) == PORTS[cell], cell
+    assert pins == model, cell
 
 
 def test_analog_pins_are_inout_and_sleep_is_an_input():

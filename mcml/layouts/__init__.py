@@ -72,10 +72,21 @@ def faults(layout, cell, template=None, ports=None):
         sites = t.check_cell_width(width)
     except slice_template.TemplateError as error:
         return found + [f"{cell.name}: {error}"]
+
+    # METAL4 AND VIA3
+    # Every purpose counts, so that a pin or label on these layers is caught as well.
+    for name in (t.m4_layer, "Via3"):
+        number = d.LAYERS[name][0]
+        for index in layout.layer_indexes():
+            if layout.get_info(index).layer == number and not cell.begin_shapes_rec(index).at_end():
+                found.append(f"{cell.name}: draws {name}, which only the tiler draws")
+                break
+
+    # METAL2
     metal2 = [shape.to_dtype(layout.dbu) for shape in db.Region(cell.begin_shapes_rec(layout.layer(*d.LAYERS["Metal2"]))).merged().each()]
     if metal2 and sites % t.width_multiple:
         found.append(f"{cell.name}: {sites} sites with Metal2 is not a multiple of {t.width_multiple}")
-    straps = cell.name == "mcml_tap"
+    tap, fill = cell.name == "mcml_tap", cell.name.startswith("mcml_fill_")
     for polygon in metal2:
         shape = polygon.bbox()
         centre = round(shape.center().x, 6)
@@ -86,13 +97,13 @@ def faults(layout, cell, template=None, ports=None):
         except slice_template.TemplateError:
             found.append(f"{cell.name}: Metal2 at x = {centre} is off the tracks")
             continue
-        if not t.free_track(index):
-            found.append(f"{cell.name}: Metal2 on track {index}, which the tiler keeps for its columns")
-        if not straps and (shape.bottom < t.m2_end_inset - 1e-9 or shape.top > t.height - t.m2_end_inset + 1e-9):
+        if fill or (tap and index in t.drop_tracks):
+            found.append(f"{cell.name}: Metal2 on track {index}, where a stripe drops to the rails")
+        strap = tap and index in t.tap_straps.values()
+        if not strap and (shape.bottom < t.m2_end_inset - 1e-9 or shape.top > t.height - t.m2_end_inset + 1e-9):
             found.append(f"{cell.name}: Metal2 on track {index} comes within {t.m2_end_inset} of the top or bottom edge")
 
     # PAIRS
-    # P and N of a pair sit on neighbouring odd tracks, P on the left, with lengths within one pitch.
     pins = {}
     number = d.LAYERS["Metal2"][0]
     shapes = db.Region(cell.shapes(layout.layer(number, d.PIN_PURPOSE)))

@@ -5,8 +5,8 @@ from mcml.layouts.frame import frame
 
 # Activ and pSD keep these distances from every cell edge, half the kit's spacing, so that any
 # neighbour in any flip stays clean.
-ACTIV_INSET = 0.105
-IMPLANT_INSET = 0.155
+ACTIV_INSET = d.snap_up(d.rule("Act_b") / 2)
+IMPLANT_INSET = d.snap_up(d.rule("pSD_b") / 2)
 
 
 def tap(layout, t):
@@ -14,13 +14,11 @@ def tap(layout, t):
     cell, width, height = f.cell, f.width, f.height
 
     # BIAS STRAPS
-    # The straps run the full height, so that taps stacked in a column join their bias lines.
-    odd = [k for k in range(t.tap_sites) if t.free_track(k)]
-    if len(odd) < 2:
-        raise ValueError("mcml_tap needs two free Metal2 tracks for the bias straps")
+    # The straps run the full height, so that taps stacked in a column join their bias lines. The drop
+    # tracks stay empty for the stripes.
     half = t.m2_width / 2
-    for net, track, y in (("VRFN", odd[0], t.vrfn_y), ("VRFP", odd[1], t.vrfp_y)):
-        x = t.m2_x(track)
+    for net, y in (("VRFN", t.vrfn_y), ("VRFP", t.vrfp_y)):
+        x = t.m2_x(t.tap_straps[net])
         strap = d.rect(cell, "Metal2", x - half, 0, x + half, height)
         d.pin(cell, "Metal2", strap, net)
         d.via2(cell, x, y)

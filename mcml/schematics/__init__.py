@@ -1,6 +1,7 @@
 from mcml import template as template_module
 from mcml import write_views
 from mcml.schematics.bias import sleepbias
+from mcml.schematics.latch import latch
 from mcml.schematics.netlist import Netlist, SchematicError
 
 GENERATOR = "* written by mcml.schematics from tech/slice.toml"
@@ -13,6 +14,7 @@ PORTS = {
     "mcml_buf_1": ["A", "A_N", "X", "X_N"] + SUPPLIES,
     "mcml_buf_2": ["A", "A_N", "X", "X_N"] + SUPPLIES,
     "mcml_sleepbias": ["IREF", "SLEEP"] + SUPPLIES,
+    "mcml_dlat_1": ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N"] + SUPPLIES,
 }
 CELLS = list(PORTS)
 __all__ = ["CELLS", "PORTS", "SchematicError", "netlist", "write"]
@@ -39,6 +41,7 @@ BUILDERS = {
     "mcml_buf_1": (buffer, 1),
     "mcml_buf_2": (buffer, 2),
     "mcml_sleepbias": (sleepbias, 1),
+    "mcml_dlat_1": (latch, 1),
 }
 
 

@@ -1,0 +1,197 @@
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from mcml import devices as d
+from mcml import layouts
+from mcml import template
+from mcml.layouts import gates, place, route, stage
+from mcml.layouts.frame import new_layout
+from mcml.layouts.place import Drawing, LayoutError, Part
+from mcml.layouts.stage import Stage, Unit
+from mcml.layouts.tap import ACTIV_INSET
+
+T = template.load()
+BUFFER = gates.buffer(1)
+LATCH = gates.latch()
+
+
+def drawn(description):
+    layout = new_layout(T)
+    return layout, stage.draw(layout, T, description)
+
+
+def refused(description, match):
+    layout = new_layout(T)
+    with pytest.raises(LayoutError, match=match) as error:
+        stage.draw(layout, T, description)
+    assert "\n" not in str(error.value)
+    return str(error.value)
+
+
+# DESCRIPTION
+def test_two_nets_on_one_metal2_track_fail():
+    pins = dict(BUFFER.pins, A_N=BUFFER.pins["A"])
+    refused(dataclasses.replace(BUFFER, pins=pins), "nets A and A_N are both on Metal2 track")
+
+
+def test_two_nets_on_one_metal3_track_fail():
+    refused(dataclasses.replace(BUFFER, rows={"TAIL": 9, "X": 9}), "nets TAIL and X are both on Metal3 track 9")
+
+
+@pytest.mark.parametrize("row", [0, T.vrfn_track, T.vrfp_track, T.tracks])
+def test_row_on_a_rail_or_bias_line_fails(row):
+    refused(dataclasses.replace(BUFFER, rows={"TAIL": row}), "a rail or a bias line")
+
+
+@pytest.mark.parametrize("row", [1, T.vrfn_track + 1, T.vrfp_track - 1, T.tracks - 1])
+def test_row_just_off_a_rail_or_bias_line_passes_the_check(row):
+    stage.check(dataclasses.replace(BUFFER, rows={"TAIL": row}), T)
+
+
+def test_pin_on_a_garbled_track_fails():
+    refused(dataclasses.replace(BUFFER, pins=dict(BUFFER.pins, A="two")), "is on Metal2 track 'two'")
+
+
+def test_pin_net_that_reaches_no_device_fails():
+    refused(dataclasses.replace(BUFFER, pins=dict(BUFFER.pins, B=7)), "net B reaches no device")
+
+
+def test_device_left_out_or_placed_twice_fails():
+    units = BUFFER.units
+    refused(dataclasses.replace(BUFFER, units=units[:2]), "LX, LXN is not placed exactly once")
+    refused(dataclasses.replace(BUFFER, units=units + (Unit(("T",), 6),)), "T is not placed exactly once")
+
+
+def test_unit_standing_on_a_later_unit_fails():
+    units = (BUFFER.units[1], BUFFER.units[0], BUFFER.units[2])
+    refused(dataclasses.replace(BUFFER, units=units), "stands on")
+
+
+def test_unit_that_cannot_fit_the_row_fails():
+    # The upper pairs are too tall to stand on the tail under the NWell band.
+    units = (LATCH.units[0], Unit(("SD", "SDN", "HQN", "HQ"), 5, over=(("T",),))) + LATCH.units[1:2] + LATCH.units[3:]
+    message = refused(dataclasses.replace(LATCH, units=units), "does not fit at track 5")
+    assert message.startswith("mcml_dlat_1: SD+SDN+HQN+HQ")
+
+
+def test_unit_over_the_left_edge_fails():
+    units = (Unit(("T",), 0),) + BUFFER.units[1:]
+    refused(dataclasses.replace(BUFFER, units=units), "T does not fit at track 0: .*left edge")
+
+
+# PLACEMENT LIMITS
+def probe_drawing():
+    layout = new_layout(T)
+    return layout, Drawing(layout, T, "mcml_probe")
+
+
+def activ_trial(layout, left, bottom, top):
+    cell = layout.create_cell("mcml_probe_trial")
+    d.rect(cell, "Activ", left, bottom, left + 1.0, top)
+    return cell
+
+
+@pytest.mark.parametrize("step, ok", [(0, True), (-1, False)])
+def test_activ_at_the_left_inset_limit(step, ok):
+    layout, drawing = probe_drawing()
+    trial = activ_trial(layout, round(ACTIV_INSET + step * T.grid, 6), 1.0, 2.0)
+    assert ("Activ near the left edge" not in drawing.clashes(trial)) is ok
+
+
+@pytest.mark.parametrize("step, ok", [(0, True), (1, False)])
+def test_nactiv_at_the_nwell_band_limit(step, ok):
+    layout, drawing = probe_drawing()
+    top = round(T.nwell_bottom - d.rule("NW_d") + step * T.grid, 6)
+    assert ("N+ Activ near the NWell band" not in drawing.clashes(activ_trial(layout, 1.0, 1.0, top))) is ok
+
+
+def test_shift_is_symmetric_and_leftmost_first():
+    near = stage._near(T, 3)
+    assert near[0] == pytest.approx(T.m2_x(3) - stage.SHIFT) and near[-1] == pytest.approx(T.m2_x(3) + stage.SHIFT)
+    assert near == sorted(near) and len(near) == 2 * round(stage.SHIFT / T.grid) + 1
+
+
+# METAL1 BETWEEN NETS
+@pytest.mark.parametrize("gap, ok", [(d.rule("M1_b"), True), (0.0, False)])
+def test_metal1_joining_two_nets_fails(gap, ok):
+    layout = new_layout(T)
+    cell = layout.create_cell("mcml_probe")
+    d.rect(cell, "Metal1", 0.0, 0.0, 1.0, 0.3)
+    d.rect(cell, "Metal1", 1.0 + gap, 0.0, 2.0 + gap, 0.3)
+    accesses = [("A", 0.5, 0.15), ("B", 1.5 + gap, 0.15)]
+    if ok:
+        place.joined_nets(cell, accesses, "probe")
+    else:
+        with pytest.raises(LayoutError, match="Metal1 joins A and B"):
+            place.joined_nets(cell, accesses, "probe")
+
+
+# UNIT NETS
+def parts(*rows):
+    return [Part(name, "pair_upper", drain, gate, source, "VSS") for name, drain, gate, source in rows]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_chain_of_one_finger_devices_shares_strips(order):
+    chain = parts(("SD", "Q_N", "D", "S"), ("SDN", "Q", "D_N", "S"), ("HQN", "Q", "Q_N", "H"), ("HQ", "Q_N", "Q", "H"))
+    chain = chain if order == 0 else chain[::-1]
+    regions, gates_ = place.unit_nets(chain, T.device("pair_upper"))
+    assert len(regions) == 5 and regions[0] == regions[-1] == "Q_N" and len(gates_) == 4
+
+
+def test_chain_that_shares_no_strip_fails():
+    chain = parts(("SD", "Q_N", "D", "S"), ("HQ", "Q", "Q_N", "H"))
+    with pytest.raises(LayoutError, match="SD and HQ share no strip"):
+        place.unit_nets(chain, T.device("pair_upper"))
+
+
+# ROUTER EDGE
+@pytest.mark.parametrize("step, ok", [(0, True), (-1, False)])
+def test_via2_at_the_left_edge_limit(step, ok):
+    x = round(d.rule("Mn_b") / 2 + route.HALF_PAD + step * T.grid, 6)
+    grid = route.Grid(T, [x], [5], {"VRFN": T.vrfn_track}, 10.0)
+    stops = {x: [T.track_y(5), T.track_y(T.vrfn_track)]}
+    steps = [after for after, *_ in route._neighbours(grid, ("2", x, T.track_y(5)), stops, {5})]
+    assert (("3", x, 5) in steps) is ok
+    lines = [after for after, *_ in route._neighbours(grid, ("2", x, T.track_y(T.vrfn_track)), stops, {T.vrfn_track})]
+    assert ("3", x, T.vrfn_track) in lines
+
+
+# DRAWN CELLS
+@pytest.mark.parametrize("description", gates.STAGES, ids=lambda s: s.name)
+def test_every_description_draws_clean(description):
+    layout, cell = drawn(description)
+    assert layouts.faults(layout, cell, T) == []
+    pins = db.Region(cell.shapes(layout.layer(d.LAYERS["Metal2"][0], d.PIN_PURPOSE)))
+    assert pins.count() == len(description.pins)
+    assert len({round(p.bbox().height()) for p in pins.each()}) == 1
+
+
+def test_drive_two_doubles_the_tail_fingers():
+    one, two = T.device("tail", 1), T.device("tail", 2)
+    assert two.ng == 2 * one.ng and two.w == pytest.approx(2 * one.w)
+    layout, cell = drawn(gates.buffer(2))
+    poly = db.Region(cell.begin_shapes_rec(d.layer(layout, "GatPoly")))
+    activ = db.Region(cell.begin_shapes_rec(d.layer(layout, "Activ")))
+    long = [g for g in (poly & activ).each() if abs(g.bbox().to_dtype(layout.dbu).width() - one.l) < 1e-6]
+    assert len(long) == two.ng
+
+
+def test_loads_too_wide_for_the_band_fail(tmp_path):
+    text = template.DEFAULT.read_text()
+    old = '[devices.load]\nmodel = "sg13_lv_pmos"        # triode, gate at VRFP\nw = 0.5'
+    assert old in text
+    path = tmp_path / "slice.toml"
+    path.write_text(text.replace(old, old.replace("w = 0.5", "w = 2.0")))
+    wide = template.load(path)
+    with pytest.raises(LayoutError, match="do not fit in the NWell band"):
+        stage.draw(new_layout(wide), wide, BUFFER)
+
+
+def test_net_on_its_own_metal3_track_gets_a_trunk_there():
+    layout, cell = drawn(dataclasses.replace(BUFFER, rows={"TAIL": 3}))
+    assert layouts.faults(layout, cell, T) == []
+    assert 3 in layouts.metal3_tracks(layout, cell, T)
+    assert 3 not in layouts.metal3_tracks(*drawn(BUFFER), T)

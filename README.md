@@ -13,6 +13,7 @@ is in the shared architecture notes and our review table is `doc/design_review.r
 | Cell (GDS and LEF) | PCell in `MCML` | Function | Ports |
 |---|---|---|---|
 | `mcml_buf_1`, `mcml_buf_2` | `mcml_buf`, drive = 1 or 2 | X = A, differential | A A_N X X_N VRFP VRFN VDD VSS |
+| `mcml_dlat_1` | `mcml_dlat_1` | latch, Q follows D while CLK = 1 and holds while CLK = 0 | D D_N CLK CLK_N Q Q_N VRFP VRFN VDD VSS |
 | `mcml_sleepbias` | `mcml_sleepbias` | VRFP and the sleep-gated tail line VRFN | IREF SLEEP VRFP VRFN VDD VSS |
 | `mcml_tap` | `mcml_tap` | NWell and substrate ties, VRFN and VRFP straps | VRFP VRFN VDD VSS |
 | `mcml_fill_1`, `_2`, `_4` | `mcml_fill_1`, `mcml_fill_2`, `mcml_fill_4` | rails, NWell band and bias lines | VRFP VRFN VDD VSS |
@@ -60,6 +61,30 @@ the ties, the vias and every row cell. Place them through `pcells.create()`, whi
 size instead of leaving an error cell. Its message lists the library's cells for an unknown name,
 the cell's parameters for an unknown parameter and the drawn drives for a refused `drive`.
 
+### Drawing a cell
+
+Every CML logic cell is one stage, described in `mcml/layouts/gates.py` and drawn by
+`mcml/layouts/stage.py`. A description lists the devices with their nets as the schematic wires them,
+the units in their columns and the pin nets on their tracks:
+
+| Item | Meaning |
+|---|---|
+| `Part` | one device: name, template role, drain, gate, source and body |
+| `Unit` | devices on one Activ in strip order, neighbours sharing a strip, with the first strip off the rail on a Metal2 track; `over` names the units it stands on |
+| `pins` | the Metal2 track of each pin's stub, P and N of a pair on neighbouring tracks |
+| `rows` | optional Metal3 tracks that a net keeps to itself |
+
+The placer (`mcml/layouts/place.py`) draws each unit at its column, shifted by at most 0.1 um to the
+left or right, and refuses it with one line when it breaks a kit space to the units already placed,
+comes near the left edge, a rail or the NWell band, or joins two nets in Metal1. Units of more than two
+fingers on separate gates alternate their gate contacts above and below the Activ. The router
+(`mcml/layouts/route.py`) joins the Via1 of every strip and gate on Metal2 and Metal3, with the pin
+stubs across two Metal3 tracks that it keeps free; it tries up to two sites more than the placement
+needs. The bias cell uses the same placer and router with its own units. The schematics stay written by
+hand in `mcml/schematics/`, so LVS compares two independent views.
+
+Each cell's width is in its LEF and datasheet.
+
 ### Placing the cells
 
 Rows alternate R0 and MX from `rows.first` in `tech/slice.toml`, so that neighbouring rows share a
@@ -70,6 +95,14 @@ aligned columns, at the same x in every row, at both ends of each row and never 
 `latchup.max_slice` apart, so that the straps of one column meet at the shared row edges. Place
 them by hand, because `tapcell` can stagger the rows. `blocks/libtest/flow.tcl` does all of this
 for the test block and is the reference for a macro.
+
+Cells use every Metal2 track and may be any whole number of sites wide. Their Metal2 stops half a
+spacing inside the top and bottom edges, except for the tap's bias straps, and no cell draws Metal4
+or Via3. The macro's through columns and its VDD and VSS stripes run on Metal4 over the cells, and
+each column is joined to its pin by a Via3-Metal3-Via2 stack. The column tracks are `[columns]` of
+`tech/slice.toml`, with the N column of a pair next right of its P. A stripe drops to the Metal1 rails
+only over a fill or on one of the tap's drop tracks (`[tap]`), because other cells may have Metal2
+within half a spacing of the rail. A tap must therefore stand where its drop tracks miss the columns.
 
 ### Bias reference
 
