@@ -133,8 +133,8 @@ probe named in its row. R2.3 and R2.5 have no part yet, and nothing was run for 
    * - R2.2
      - high
      - Full-height cell Metal2 columns short unrelated nets when OpenROAD places row cells freely.
-     - Cells may draw Metal2 on any track but stop it 0.105 um inside the top and bottom edges, and they
-       draw no Metal4. The through columns run on Metal4 (finding 15). The tap's bias straps are the
+     - Cells may draw Metal2 on any track but stop it a full Metal2 space (``metal2.end_inset``) inside
+       the top and bottom edges, and they draw no Metal4 (F.11). The through columns run on Metal4 (finding 15). The tap's bias straps are the
        only full-height cell Metal2, and taps are aligned.
      - ``tests/test_layouts.py`` (Metal2 one grid step past the inset, straps only on the tap's strap
        tracks, a cell with Metal4 or Via3) and the routed block.
@@ -330,10 +330,14 @@ Findings of our own
      - high
      - With every Metal2 track free, the router put Via2 pads on the first track, whose Metal3 came
        0.095 um from the cell side. Two such cells side by side broke M3.b in the ``abutment`` check.
+       The first fix, no Metal3 on the side tracks, left ``mcml_buf_1`` at 3.36 um.
      - Metal3 keeps half a space from both sides except on the VRFN and VRFP lines, which run across
-       every cell.
-     - ``tests/test_stage_layout.py`` (a Via2 pad exactly half a space from the side and one grid step
-       nearer) and ``abutment``.
+       every cell. On a side track the Via2 pad stands across its row (0.2 um wide), on even rows only
+       and never beside a bias line, and the rows beside it stay clear of Metal3 of any net there. Two
+       such pads a row apart broke M3.b in ``drc`` of ``mcml_dlat_1`` before the even-row rule.
+     - ``tests/test_stage_layout.py`` (pads at and one grid step past each side limit, odd rows and the
+       rows beside a bias line refused, the rows beside a pad blocked for every net) and ``drc`` and
+       ``abutment``.
    * - F.8
      - medium
      - In a chain of four one-finger devices on separate gates, as the latch's sampling and hold pairs,
@@ -345,12 +349,20 @@ Findings of our own
      - ``drc`` and ``lvs`` of ``mcml_dlat_1``.
    * - F.9
      - medium
-     - The generated ``mcml_buf_1`` is 3.36 um wide against 2.88 um drawn by hand, because every strip
-       and gate now has its own Via1 on a track and the nets cross on Metal2 and Metal3 instead of in
-       Metal1 between the pair and the loads. ``mcml_buf_2`` went from 4.80 to 4.32 um.
-     - Not fixed. A search over the unit columns and pin tracks of the description
-       (``build/lead8/bufsearch.py``, not committed) found nothing narrower at drive 1.
-     - The widths are in the datasheets; the ``area_um2`` figures of ``lvs``.
+     - The first generated ``mcml_buf_1`` was 3.36 um wide against 2.88 um drawn by hand, because every
+       strip and gate has its own Via1 on a track and the nets cross on Metal2 and Metal3 instead of in
+       Metal1 between the pair and the loads.
+     - Pads across the row on the side tracks (F.7), and unit columns and pin tracks taken from a search
+       over the description (a scratch script, not committed). ``mcml_buf_1`` is 2.40 um and ``mcml_buf_2``
+       4.32 um (4.80 um drawn by hand).
+     - The LEF outlines and the ``area_um2`` figures of ``lvs``.
+   * - F.11
+     - high
+     - Cell Metal2 at the half-space end inset (0.105 um) met a tap strap, which runs to the edge, in
+       the row above or below: M2.b in the ``abutment`` check with ``mcml_dlat_1``. Taps in a macro stand
+       in aligned columns, but a freely placed block can put any cell next to a tap vertically.
+     - ``metal2.end_inset`` is a full Metal2 space, checked on every cell.
+     - ``tests/test_layouts.py`` (the inset and one grid step past it) and ``abutment``.
    * - F.10
      - medium
      - The first latch model wiped its state to X on any illegal clock pair. Behind ``mcml_buf_1`` in

@@ -31,7 +31,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.100 3.635 1.300 4.345 ;
+        RECT 2.060 3.635 2.260 4.345 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 3.635 1.780 4.345 ;
+        RECT 2.540 3.635 2.740 4.345 ;
     END
   END X_N
   PIN VRFP
@@ -88,21 +88,21 @@ MACRO mcml_buf_2
       RECT 1.105 1.015 1.265 1.380 ;
       RECT 2.865 1.015 3.025 1.380 ;
       RECT 0.615 1.570 3.515 1.780 ;
-      RECT 0.540 2.330 0.700 2.865 ;
-      RECT 1.050 2.330 1.210 2.865 ;
-      RECT 1.560 2.330 1.720 2.865 ;
-      RECT 0.540 2.865 0.865 3.075 ;
-      RECT 1.050 2.865 1.345 3.075 ;
-      RECT 1.535 2.865 1.825 3.075 ;
-      RECT 0.540 3.075 0.700 3.610 ;
-      RECT 1.050 3.075 1.210 3.610 ;
-      RECT 1.560 3.075 1.720 3.610 ;
-      RECT 0.745 3.880 1.005 3.950 ;
-      RECT 1.255 3.880 1.515 3.950 ;
-      RECT 0.095 3.950 1.005 4.160 ;
-      RECT 1.255 3.950 2.305 4.160 ;
-      RECT 0.745 4.160 1.005 4.230 ;
-      RECT 1.255 4.160 1.515 4.230 ;
+      RECT 0.175 2.330 0.335 2.865 ;
+      RECT 0.685 2.330 0.845 2.865 ;
+      RECT 1.195 2.330 1.355 2.865 ;
+      RECT 0.095 2.865 0.385 3.075 ;
+      RECT 0.575 2.865 0.865 3.075 ;
+      RECT 1.055 2.865 1.355 3.075 ;
+      RECT 0.175 3.075 0.335 3.610 ;
+      RECT 0.685 3.075 0.845 3.610 ;
+      RECT 1.195 3.075 1.355 3.610 ;
+      RECT 0.380 3.880 0.640 3.950 ;
+      RECT 0.890 3.880 1.150 3.950 ;
+      RECT 0.095 3.950 0.640 4.160 ;
+      RECT 0.890 3.950 1.825 4.160 ;
+      RECT 0.380 4.160 0.640 4.230 ;
+      RECT 0.890 4.160 1.150 4.230 ;
       RECT 0.680 6.065 2.680 6.275 ;
       RECT 0.440 6.555 0.600 7.340 ;
       RECT 1.020 6.555 1.180 6.580 ;
@@ -114,31 +114,29 @@ MACRO mcml_buf_2
       RECT 1.020 6.790 1.180 7.120 ;
       RECT 2.180 6.790 2.340 7.120 ;
     LAYER Metal2 ;
+      RECT 1.100 0.685 1.300 1.405 ;
       RECT 3.020 0.685 3.220 1.405 ;
       RECT 2.060 0.695 2.260 1.820 ;
-      RECT 1.100 0.765 1.300 3.115 ;
-      RECT 0.620 2.375 0.820 3.115 ;
-      RECT 3.020 2.375 3.220 5.185 ;
-      RECT 1.580 2.395 1.780 3.115 ;
-      RECT 2.540 2.795 2.740 4.765 ;
-      RECT 2.060 3.215 2.260 4.200 ;
-      RECT 3.500 3.215 3.700 6.025 ;
+      RECT 0.620 1.115 0.820 3.115 ;
+      RECT 0.140 2.375 0.340 3.115 ;
+      RECT 2.540 2.375 2.740 3.635 ;
+      RECT 1.100 2.785 1.300 3.505 ;
+      RECT 2.060 3.215 2.260 3.635 ;
       RECT 0.140 3.625 0.340 3.635 ;
-      RECT 0.620 4.345 0.820 6.025 ;
-      RECT 1.100 4.345 1.300 4.765 ;
-      RECT 1.580 4.345 1.780 5.605 ;
-      RECT 2.060 4.475 2.260 6.830 ;
-      RECT 1.100 5.315 1.300 6.830 ;
+      RECT 1.580 3.910 1.780 4.765 ;
+      RECT 0.620 4.345 0.820 4.765 ;
+      RECT 2.060 4.345 2.260 6.830 ;
+      RECT 2.540 4.345 2.740 6.445 ;
       RECT 1.580 6.025 1.780 6.865 ;
+      RECT 1.100 6.110 1.300 6.830 ;
     LAYER Metal3 ;
-      RECT 1.055 1.160 3.265 1.360 ;
-      RECT 0.575 2.420 3.265 2.620 ;
-      RECT 1.535 2.840 2.785 3.040 ;
-      RECT 2.015 3.260 3.745 3.460 ;
-      RECT 1.055 4.520 2.785 4.720 ;
-      RECT 1.535 4.940 3.265 5.140 ;
-      RECT 1.055 5.360 1.825 5.560 ;
-      RECT 0.575 5.780 3.745 5.980 ;
+      RECT 0.575 1.160 3.265 1.360 ;
+      RECT 0.140 2.375 0.340 2.420 ;
+      RECT 0.140 2.420 2.785 2.620 ;
+      RECT 0.140 2.620 0.340 2.665 ;
+      RECT 1.055 3.260 2.305 3.460 ;
+      RECT 0.575 4.520 1.825 4.720 ;
+      RECT 1.055 6.200 2.785 6.400 ;
   END
 END mcml_buf_2
 

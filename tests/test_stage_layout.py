@@ -1,4 +1,8 @@
 import dataclasses
+import os
+import shutil
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -191,7 +195,76 @@ def test_loads_too_wide_for_the_band_fail(tmp_path):
 
 
 def test_net_on_its_own_metal3_track_gets_a_trunk_there():
-    layout, cell = drawn(dataclasses.replace(BUFFER, rows={"TAIL": 3}))
+    layout, cell = drawn(dataclasses.replace(BUFFER, rows={"TAIL": 5}))
     assert layouts.faults(layout, cell, T) == []
-    assert 3 in layouts.metal3_tracks(layout, cell, T)
-    assert 3 not in layouts.metal3_tracks(*drawn(BUFFER), T)
+    assert 5 in layouts.metal3_tracks(layout, cell, T)
+    assert 5 not in layouts.metal3_tracks(*drawn(BUFFER), T)
+
+
+# PADS ACROSS THE ROW
+def edge_grid(fixed=None):
+    return route.Grid(T, [T.m2_x(0), T.m2_x(1)], list(range(3, 15)), fixed or {"VRFN": T.vrfn_track}, 10.0)
+
+
+@pytest.mark.parametrize("step, half", [(0, route.NARROW), (-1, None)])
+def test_pad_across_the_row_at_its_side_limit(step, half):
+    grid = edge_grid()
+    x = round(d.rule("Mn_b") / 2 + route.NARROW + step * T.grid, 6)
+    assert grid.reach(x) == half
+    assert grid.reach(round(d.rule("Mn_b") / 2 + route.HALF_PAD, 6)) == route.HALF_PAD
+
+
+def test_pad_across_the_row_takes_even_rows_off_the_bias_lines():
+    grid = edge_grid({"VRFN": T.vrfn_track, "LINE": 9})
+    x = T.m2_x(0)
+    lines = {T.vrfn_track, 9}
+    assert route._pad(grid, x, 4, lines) is not None
+    assert route._pad(grid, x, 5, lines) is None
+    assert route._pad(grid, x, 8, lines) is None and route._pad(grid, x, 10, lines) is None
+    assert route._pad(grid, T.m2_x(1), 5, lines) is not None
+
+
+def test_pad_across_the_row_blocks_the_rows_beside_it_for_every_net():
+    grid = edge_grid()
+    x = T.m2_x(0)
+    route._commit(grid, "A", [("2", x, T.track_y(6)), ("3", x, 6)])
+    for row in (5, 7):
+        assert grid.blocked(grid.m3, row, x, x + 0.5, "B") == (True, set())
+        assert grid.blocked(grid.m3, row, x, x + 0.5, "A") == (True, set())
+    assert grid.blocked(grid.m3, 6, x + 0.1 + d.rule("Mn_b"), x + 0.5, "B") == (False, set())
+    grid.unroute("A")
+    assert grid.blocked(grid.m3, 5, x, x + 0.5, "B") == (False, set())
+
+
+def test_strict_check_counts_the_net_itself():
+    grid = edge_grid()
+    grid.m3.setdefault(5, []).append((1.0, 2.0, "A", False))
+    assert grid.blocked(grid.m3, 5, 0.5, 0.9, "A") == (False, set())
+    assert grid.blocked(grid.m3, 5, 0.5, 0.9, "A", strict=True) == (True, set())
+    assert grid.blocked(grid.m3, 5, 0.5, 0.9, "B") == (False, {"A"})
+
+
+# PLANTED LATCH FAULT
+def test_latch_q_swap_applies_and_draws_a_latch_that_only_lvs_can_catch(tmp_path):
+    # The planted bug must still apply to the description and give a latch that the layout rules pass,
+    # so that signoff's faults check judges it by lvs alone.
+    patch = template.ROOT / "tests" / "faults" / "latch_q_swap.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    tree = tmp_path / "tree"
+    shutil.copytree(template.ROOT / "mcml", tree / "mcml", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(template.ROOT / "tech", tree / "tech")
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(tree), "-i", str(patch)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    script = ("from mcml import layouts; from mcml.layouts import gates; "
+              "layout = layouts.build('mcml_dlat_1'); cell = layout.cell('mcml_dlat_1'); "
+              "print(layouts.faults(layout, cell)); "
+              "print(sorted((p.name, p.drain) for p in gates.latch().parts if p.role != 'pair_lower' and p.role != 'tail'))")
+    result = subprocess.run([sys.executable, "-c", script], cwd=tree, env=dict(os.environ, PYTHONPATH=str(tree)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    faults, drains = result.stdout.splitlines()
+    assert faults == "[]"
+    good = sorted((p.name, p.drain) for p in LATCH.parts if p.role not in ("pair_lower", "tail"))
+    swap = {"Q": "Q_N", "Q_N": "Q"}
+    assert drains == str(sorted((name, swap[drain]) for name, drain in good))

@@ -4,7 +4,9 @@ from mcml.layouts.stage import Stage, Unit
 
 
 # BUFFER
-LOAD_COLUMN = {1: 1, 2: 2}              # drive 2's loads have two fingers a side
+# Drive 2's loads have two fingers a side, so they and the output pins sit one track further right.
+LOAD_COLUMN = {1: 1, 2: 2}
+OUTPUT_TRACK = {1: 3, 2: 4}
 
 
 def buffer(drive):
@@ -20,10 +22,10 @@ def buffer(drive):
         ),
         units=(
             Unit(("T",), 2),
-            Unit(("PA", "PAN"), 1, over=(("T",),)),
+            Unit(("PA", "PAN"), 0, over=(("T",),)),
             Unit(("LXN", "LX"), LOAD_COLUMN[drive]),
         ),
-        pins={"A": 0, "A_N": 1, "X": 2, "X_N": 3},
+        pins={"A": 0, "A_N": 1, "X": OUTPUT_TRACK[drive], "X_N": OUTPUT_TRACK[drive] + 1},
     )
 
 
@@ -50,7 +52,7 @@ def latch():
             Unit(("SD", "SDN", "HQN", "HQ"), 5),
             Unit(("LQN", "LQ"), 1),
         ),
-        pins={"CLK": 0, "CLK_N": 1, "D": 2, "D_N": 3, "Q": 5, "Q_N": 6},
+        pins={"CLK": 0, "CLK_N": 1, "D": 2, "D_N": 3, "Q": 6, "Q_N": 7},
     )
 
 

@@ -9,7 +9,10 @@ from mcml import devices as d
 from mcml.layouts.place import VIA_HALF as HALF_PAD
 from mcml.layouts.place import LayoutError, tracks
 
+NARROW = d.snap(d.rule("Vn_a") / 2 + d.rule("Mn_c"))     # half width of a Via2's Metal3 pad drawn across the row
+
 # SETTINGS
+PAD = " pad"                            # marks the rows beside a pad across its row, kept clear for any net
 ATTEMPTS = 4                            # net orders tried for each choice of pin rows
 PIN_ROW_CHOICES = 4                     # pin row pairs tried, from the middle of the cell outward
 RIPS = 60                               # rip-ups allowed in one routing pass
@@ -32,10 +35,18 @@ class Grid:
     history: dict = field(default_factory=dict)     # metal bucket -> times it was fought over
     trunks: dict = field(default_factory=dict)      # net -> own Metal3 track that the router draws
 
-    def inside(self, x):
+    def inside(self, x, half=HALF_PAD):
         """Whether a Via2 pad on this track keeps its Metal3 half a space from both sides."""
         space = d.rule("Mn_b") / 2
-        return space - 1e-9 <= x - HALF_PAD and x + HALF_PAD <= self.width - space + 1e-9
+        return space - 1e-9 <= x - half and x + half <= self.width - space + 1e-9
+
+    def reach(self, x):
+        """Half width of Metal3 at a track: a pad along the row, or one across it near a side, or None."""
+        return HALF_PAD if self.inside(x) else NARROW if self.inside(x, NARROW) else None
+
+    def beside(self, row, x):
+        """The Metal3 that a pad across the row at a side track keeps clear on the rows next to it."""
+        return [(self.m3, other, x - NARROW, x + NARROW) for other in (row - 1, row + 1)]
 
     def buckets(self, table, key, low, high):
         layer = "2" if table is self.m2 else "3"
@@ -45,14 +56,15 @@ class Grid:
     def penalty(self, table, key, low, high):
         return sum(self.history.get(bucket, 0) for bucket in self.buckets(table, key, low, high))
 
-    def blocked(self, table, key, low, high, net):
-        """Whether a locked piece of another net is too close, and which routed nets are."""
+    def blocked(self, table, key, low, high, net, strict=False):
+        """Whether a locked piece of another net is too close, and which routed nets are. Strict counts
+        the net's own metal too, and a pad across a row blocks every net on the rows beside it."""
         gap = d.rule("Mn_b")
         hard, soft = False, set()
         for first, last, other, locked in table.get(key, []):
-            if other == net or high + gap <= first + 1e-9 or last + gap <= low + 1e-9:
+            if (other == net and not strict) or high + gap <= first + 1e-9 or last + gap <= low + 1e-9:
                 continue
-            if locked:
+            if locked or other == net or other.endswith(PAD):
                 hard = True
             else:
                 soft.add(other)
@@ -64,7 +76,7 @@ class Grid:
     def unroute(self, net):
         for table in (self.m2, self.m3):
             for key in table:
-                table[key] = [entry for entry in table[key] if entry[3] or entry[2] != net]
+                table[key] = [entry for entry in table[key] if entry[3] or entry[2] not in (net, net + PAD)]
         self.wires = [wire for wire in self.wires if wire[-1] or wire[1] != net]
 
 
@@ -122,29 +134,59 @@ def _route_net(grid, net, points, soft):
 
 
 def _neighbours(grid, node, stops, rows):
-    """Next nodes, each with its step length (None for a Via2) and the metal interval the step takes."""
+    """Next nodes, each with its step length (None for a Via2) and the metal the step takes, as
+    (table, key, low, high, strict) spans."""
     t = grid.t
     layer, x, where = node
+    lines = {row for net, row in grid.fixed.items() if net not in grid.trunks}
     if layer == "2":
         levels = stops[x]
         i = levels.index(where)
         for j in (i - 1, i + 1):
             if 0 <= j < len(levels):
                 low, high = sorted((where, levels[j]))
-                yield ("2", x, levels[j]), high - low, (grid.m2, x, low - HALF_PAD, high + HALF_PAD)
-        # Metal3 keeps half a space from the cell's sides, except on the bias lines that run across.
-        lines = {row for net, row in grid.fixed.items() if net not in grid.trunks}
+                yield ("2", x, levels[j]), high - low, [(grid.m2, x, low - HALF_PAD, high + HALF_PAD, False)]
+        # Metal3 keeps half a space from the cell's sides, except on the bias lines that run across. Near
+        # a side the pad stands across its row, and the rows beside it stay clear there.
         for row in rows:
-            if (grid.inside(x) or row in lines) and abs(t.track_y(row) - where) < 1e-6:
-                yield ("3", x, row), None, (grid.m3, row, x - HALF_PAD, x + HALF_PAD)
+            if abs(t.track_y(row) - where) > 1e-6:
+                continue
+            if row in lines:
+                yield ("3", x, row), None, [(grid.m3, row, x - HALF_PAD, x + HALF_PAD, False)]
+            elif _pad(grid, x, row, lines):
+                yield ("3", x, row), None, _pad(grid, x, row, lines)
     else:
         i = grid.columns.index(x)
+        here = grid.reach(x) or HALF_PAD
         for j in (i - 1, i + 1):
-            if 0 <= j < len(grid.columns) and grid.inside(grid.columns[j]):
-                left, right = sorted((x, grid.columns[j]))
-                yield ("3", grid.columns[j], where), right - left, (grid.m3, where, left - HALF_PAD, right + HALF_PAD)
+            if 0 <= j < len(grid.columns) and grid.reach(grid.columns[j]):
+                there = grid.reach(grid.columns[j])
+                left, right = sorted(((x, here), (grid.columns[j], there)))
+                yield (("3", grid.columns[j], where), right[0] - left[0],
+                       [(grid.m3, where, left[0] - left[1], right[0] + right[1], False)])
         y = t.track_y(where)
-        yield ("2", x, y), None, (grid.m2, x, y - HALF_PAD, y + HALF_PAD)
+        spans = [(grid.m2, x, y - HALF_PAD, y + HALF_PAD, False)]
+        if where not in lines:
+            pad = _pad(grid, x, where, lines)
+            if not pad:
+                return
+            spans += pad[1:]
+        yield ("2", x, y), None, spans
+
+
+def _pad(grid, x, row, lines):
+    """The Metal3 of a Via2 pad off the bias lines, or None where none fits.
+
+    A pad across its row stays off the rows beside a bias line, which no interval records, and takes
+    even rows only, so that one path never stacks two such pads a row apart on one track.
+    """
+    half = grid.reach(x)
+    if half is None or half == NARROW and ({row - 1, row + 1} & lines or row % 2):
+        return None
+    spans = [(grid.m3, row, x - half, x + half, False)]
+    if half == NARROW:
+        spans += [(table, key, low, high, True) for table, key, low, high in grid.beside(row, x)]
+    return spans
 
 
 def _search(grid, net, tree, targets, stops, rows, soft):
@@ -162,23 +204,30 @@ def _search(grid, net, tree, targets, stops, rows, soft):
             while path[-1] in parent:
                 path.append(parent[path[-1]])
             return path, set(hits[node]), list(trails[node])
-        for after, step, (table, key, low, high) in _neighbours(grid, node, stops, rows):
-            hard, others = grid.blocked(table, key, low, high, net)
+        for after, step, spans in _neighbours(grid, node, stops, rows):
+            hard, others, penalty, fought = False, set(), 0.0, ()
+            for table, key, low, high, strict in spans:
+                stop, near = grid.blocked(table, key, low, high, net, strict)
+                hard = hard or stop
+                others |= near
+                penalty += grid.penalty(table, key, low, high)
+                fought += ((table, key, low, high),) if near else ()
             if hard or (others and not soft):
                 continue
             weight = VIA_COST if step is None else step * (METAL3_COST if after[0] == "3" else METAL2_COST)
-            total = cost + weight + RIP_COST * len(others - hits[node]) + HISTORY_COST * grid.penalty(table, key, low, high)
+            total = cost + weight + RIP_COST * len(others - hits[node]) + HISTORY_COST * penalty
             if total < best.get(after, 1e9) - 1e-12:
                 best[after] = total
                 parent[after] = node
                 hits[after] = hits[node] | others
-                trails[after] = trails[node] + (((table, key, low, high),) if others else ())
+                trails[after] = trails[node] + fought
                 count += 1
                 heapq.heappush(queue, (total, count, after))
     return None
 
 
 def _commit(grid, net, path):
+    lines = {row for other, row in grid.fixed.items() if other not in grid.trunks}
     for a, b in zip(path, path[1:]):
         if a[0] == b[0] == "2":
             low, high = sorted((a[2], b[2]))
@@ -186,13 +235,18 @@ def _commit(grid, net, path):
             grid.wires.append(("Metal2", net, a[1], low, high, False))
         elif a[0] == b[0] == "3":
             left, right = sorted((a[1], b[1]))
-            grid.m3.setdefault(a[2], []).append((left - HALF_PAD, right + HALF_PAD, net, False))
+            grid.m3.setdefault(a[2], []).append((left - grid.reach(left), right + grid.reach(right), net, False))
             grid.wires.append(("Metal3", net, a[2], left, right, False))
         else:
             lower, upper = (a, b) if a[0] == "2" else (b, a)
-            grid.m2.setdefault(lower[1], []).append((lower[2] - HALF_PAD, lower[2] + HALF_PAD, net, False))
-            grid.m3.setdefault(upper[2], []).append((lower[1] - HALF_PAD, lower[1] + HALF_PAD, net, False))
-            grid.wires.append(("Via2", net, lower[1], lower[2], upper[2], False))
+            x, row = lower[1], upper[2]
+            half = HALF_PAD if row in lines else grid.reach(x)
+            grid.m2.setdefault(x, []).append((lower[2] - HALF_PAD, lower[2] + HALF_PAD, net, False))
+            grid.m3.setdefault(row, []).append((x - half, x + half, net, False))
+            if half == NARROW:
+                for table, key, low, high in grid.beside(row, x):
+                    table.setdefault(key, []).append((low, high, net + PAD, False))
+            grid.wires.append(("Via2", net, x, lower[2], row, False))
 
 
 def _merge(spans):
@@ -307,6 +361,7 @@ def route_cell(t, accesses, width, pins, places=None, rows=None):
 def draw_routes(cell, t, grid, accesses, pins):
     half = t.m2_width / 2
     spans, trunks = {}, {}
+    lines = {row for net, row in grid.fixed.items() if net not in grid.trunks}
     for net, x, y in accesses:
         spans.setdefault((net, x), []).append((y - HALF_PAD, y + HALF_PAD))
     for kind, net, key, first, last, _ in grid.wires:
@@ -314,9 +369,10 @@ def draw_routes(cell, t, grid, accesses, pins):
             spans.setdefault((net, key), []).append((first - HALF_PAD, last + HALF_PAD))
         elif kind == "Metal3":
             y = t.track_y(key)
-            d.rect(cell, "Metal3", first - HALF_PAD, y - half, last + HALF_PAD, y + half)
+            d.rect(cell, "Metal3", first - grid.reach(first), y - half, last + grid.reach(last), y + half)
         else:
-            d.via2(cell, key, first)
+            across = last not in lines and grid.reach(key) == NARROW
+            d.via2(cell, key, first, m3="v" if across else "h")
             spans.setdefault((net, key), []).append((first - HALF_PAD, first + HALF_PAD))
             if net in grid.trunks:
                 trunks.setdefault(net, []).append(key)

@@ -3,7 +3,7 @@
 
 Differential MCML buffer, X = A. Drive 2 doubles the tail current and every width.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 13:13 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 14:48 UTC (OPEN).
 
 ## Ports
 
@@ -55,14 +55,14 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
-| Total wiring capacitance | 4.736 | fF | `pex` check (mcml_buf_1.wiring_fF) |
+| Total wiring capacitance | 6.332 | fF | `pex` check (mcml_buf_1.wiring_fF) |
 
 ## Size
 
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
-| 2.88 | 7.56 | 21.77 | LEF outline |
-| | | 21.77 | `lvs` check (mcml_buf_1.area_um2) |
+| 2.4 | 7.56 | 18.14 | LEF outline |
+| | | 18.14 | `lvs` check (mcml_buf_1.area_um2) |
 
 ## Devices
 

@@ -3,7 +3,7 @@
 
 Differential MCML buffer, X = A. Drive 2 doubles the tail current and every width.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 13:13 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 14:48 UTC (OPEN).
 
 ## Ports
 
@@ -55,14 +55,14 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
-| Total wiring capacitance | 6.813 | fF | `pex` check (mcml_buf_2.wiring_fF) |
+| Total wiring capacitance | 7.768 | fF | `pex` check (mcml_buf_2.wiring_fF) |
 
 ## Size
 
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
-| 4.8 | 7.56 | 36.29 | LEF outline |
-| | | 36.29 | `lvs` check (mcml_buf_2.area_um2) |
+| 4.32 | 7.56 | 32.66 | LEF outline |
+| | | 32.66 | `lvs` check (mcml_buf_2.area_um2) |
 
 ## Devices
 
