@@ -67,8 +67,8 @@ def test_and2_puts_a_on_the_upper_pair_and_b_on_the_lower():
 
 def test_latch_samples_on_clk_and_holds_on_clk_n():
     found = {words[0]: words for words in devices(stage.cells(stage.trial({})), "dlat")}
-    assert found["XMCK"][1:4] == ["SS", "CLK", "TAIL"] and found["XMCKN"][1:4] == ["SH", "CLK_N", "TAIL"]
-    assert found["XMHQ"][1:4] == ["Q_N", "Q", "SH"] and found["XMHQN"][1:4] == ["Q", "Q_N", "SH"]
+    assert found["XMCK"][1:4] == ["SAMPLE", "CLK", "TAIL"] and found["XMCKN"][1:4] == ["HOLD", "CLK_N", "TAIL"]
+    assert found["XMHQ"][1:4] == ["Q_N", "Q", "HOLD"] and found["XMHQN"][1:4] == ["Q", "Q_N", "HOLD"]
 
 
 # The AND at typ on the real bias cell, driven at full levels: Y must follow A.B in every state.

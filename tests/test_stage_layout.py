@@ -268,3 +268,19 @@ def test_latch_q_swap_applies_and_draws_a_latch_that_only_lvs_can_catch(tmp_path
     good = sorted((p.name, p.drain) for p in LATCH.parts if p.role not in ("pair_lower", "tail"))
     swap = {"Q": "Q_N", "Q_N": "Q"}
     assert drains == str(sorted((name, swap[drain]) for name, drain in good))
+
+
+# WIDTH LIMIT
+@pytest.mark.parametrize("short, ok", [(route.WIDER, True), (route.WIDER + 1, False)])
+def test_router_widens_the_cell_by_at_most_wider_sites(monkeypatch, short, ok):
+    # The placement of mcml_buf_1 routes at its own width, so starting short of it by WIDER sites still
+    # reaches that width and one site more does not.
+    def narrower(layout, t, name, drawing, sites, *rest):
+        return route.finish(layout, t, name, drawing, sites - short, *rest)
+
+    monkeypatch.setattr(stage, "finish", narrower)
+    if ok:
+        layout, cell = drawn(BUFFER)
+        assert layouts.faults(layout, cell, T) == []
+    else:
+        refused(BUFFER, f"mcml_buf_1 does not route within {route.WIDER} sites more")

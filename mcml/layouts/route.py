@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from mcml import devices as d
+from mcml.layouts import access_tracks, metal3_tracks
+from mcml.layouts.frame import frame
 from mcml.layouts.place import VIA_HALF as HALF_PAD
 from mcml.layouts.place import LayoutError, tracks
 
@@ -16,6 +18,7 @@ PAD = " pad"                            # marks the rows beside a pad across its
 ATTEMPTS = 4                            # net orders tried for each choice of pin rows
 PIN_ROW_CHOICES = 4                     # pin row pairs tried, from the middle of the cell outward
 RIPS = 60                               # rip-ups allowed in one routing pass
+WIDER = 2                               # sites tried past the placement's width when the nets do not route
 VIA_COST, METAL2_COST, METAL3_COST, RIP_COST, HISTORY_COST = 0.6, 1.2, 1.0, 8.0, 1.0
 
 
@@ -396,3 +399,33 @@ def draw_routes(cell, t, grid, accesses, pins):
     # added to either.
     for net, (x, low, high) in pins.items():
         d.pin(cell, "Metal2", db.DBox(x - half, d.snap(low - HALF_PAD), x + half, d.snap(high + HALF_PAD)), net)
+
+
+# CELL
+def finish(layout, t, name, drawing, sites, pins, places=None, rows=None):
+    """Route the placed units at the least width that routes, up to WIDER sites past the given one, and
+    draw the cell with its frame, units, routes and pin stubs."""
+    failure = None
+    for extra in range(WIDER + 1):
+        width = round((sites + extra) * t.site_width, 6)
+        try:
+            grid, stubs = route_cell(t, drawing.accesses, width, pins, places, rows)
+        except LayoutError as error:
+            failure = error
+            continue
+        break
+    else:
+        raise LayoutError(f"{name} does not route within {WIDER} sites more: {failure}")
+
+    cell = frame(layout, name, sites + extra, t).cell
+    cell.copy_shapes(drawing.cell)
+    layout.delete_cell(drawing.cell.cell_index())
+    draw_routes(cell, t, grid, drawing.accesses, stubs)
+
+    # PIN ACCESS
+    used = metal3_tracks(layout, cell, t)
+    for net, (x, low, high) in stubs.items():
+        stub = db.DBox(x - t.m2_width / 2, low - HALF_PAD, x + t.m2_width / 2, high + HALF_PAD)
+        if len(access_tracks(t, stub, used)) < t.data["pins"]["min_access"]:
+            raise LayoutError(f"{name}: the pin {net} crosses too few free Metal3 tracks")
+    return cell

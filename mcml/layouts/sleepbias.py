@@ -2,11 +2,9 @@ import klayout.db as db
 
 from mcml import devices as d
 from mcml import resistor
-from mcml.layouts import access_tracks, metal3_tracks
-from mcml.layouts.frame import frame
 from mcml.layouts.place import Drawing, LayoutError, Part, head_access, mos_unit, role_device, spread
 from mcml.layouts.place import gate_column, pad_half, strip_access, tracks, well_tie_unit
-from mcml.layouts.route import HALF_PAD, draw_routes, route_cell
+from mcml.layouts.route import finish
 
 NAME = "mcml_sleepbias"
 
@@ -219,31 +217,7 @@ def _sleepbias(layout, t, divider_last, corner):
     sites = t.sites_for(right)
 
     # ROUTES
-    # The narrowest width that routes wins; each step adds one free track on the right.
-    for extra in range(0, 3 * t.width_multiple, t.width_multiple):
-        width = round((sites + extra) * t.site_width, 6)
-        try:
-            grid, pins = route_cell(t, drawing.accesses, width, PIN_NETS)
-        except LayoutError as error:
-            failure = error
-            continue
-        sites += extra
-        break
-    else:
-        raise LayoutError(f"{NAME} does not route: {failure}")
-
-    cell = frame(layout, NAME, sites, t).cell
-    cell.copy_shapes(drawing.cell)
-    layout.delete_cell(drawing.cell.cell_index())
-    draw_routes(cell, t, grid, drawing.accesses, pins)
-
-    # PIN ACCESS
-    used = metal3_tracks(layout, cell, t)
-    for net, (x, low, high) in pins.items():
-        stub = db.DBox(x - t.m2_width / 2, low - HALF_PAD, x + t.m2_width / 2, high + HALF_PAD)
-        if len(access_tracks(t, stub, used)) < t.data["pins"]["min_access"]:
-            raise LayoutError(f"the pin {net} crosses too few free Metal3 tracks")
-    return cell
+    return finish(layout, t, NAME, drawing, sites, PIN_NETS)
 
 
 def cells(template):

@@ -3,12 +3,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from mcml import devices as d
-from mcml.layouts import access_tracks, metal3_tracks
-from mcml.layouts.frame import frame
 from mcml.layouts.place import Drawing, LayoutError, mos_unit
-from mcml.layouts.route import HALF_PAD, draw_routes, route_cell
+from mcml.layouts.route import finish
 
-WIDER = 2                               # sites tried past the placement's width when the nets do not route
 SHIFT = 0.1                             # farthest a unit's first strip sits off its track, left first
 
 
@@ -100,32 +97,8 @@ def draw(layout, t, stage):
     sites = max(sites, t.sites_for(t.m2_x(last) + t.m2_pitch / 2))
 
     # ROUTES
-    failure = None
-    for extra in range(WIDER + 1):
-        width = round((sites + extra) * t.site_width, 6)
-        try:
-            grid, pins = route_cell(t, drawing.accesses, width, list(stage.pins),
-                                    {net: None if k is None else t.m2_x(k) for net, k in stage.pins.items()}, stage.rows)
-        except LayoutError as error:
-            failure = error
-            continue
-        sites += extra
-        break
-    else:
-        raise LayoutError(f"{stage.name} does not route within {WIDER} sites more: {failure}")
-
-    cell = frame(layout, stage.name, sites, t).cell
-    cell.copy_shapes(drawing.cell)
-    layout.delete_cell(drawing.cell.cell_index())
-    draw_routes(cell, t, grid, drawing.accesses, pins)
-
-    # PIN ACCESS
-    used = metal3_tracks(layout, cell, t)
-    for net, (x, low, high) in pins.items():
-        stub = db.DBox(x - t.m2_width / 2, low - HALF_PAD, x + t.m2_width / 2, high + HALF_PAD)
-        if len(access_tracks(t, stub, used)) < t.data["pins"]["min_access"]:
-            raise LayoutError(f"{stage.name}: the pin {net} crosses too few free Metal3 tracks")
-    return cell
+    places = {net: None if k is None else t.m2_x(k) for net, k in stage.pins.items()}
+    return finish(layout, t, stage.name, drawing, sites, list(stage.pins), places, stage.rows)
 
 
 def _unit_top(drawing, what):

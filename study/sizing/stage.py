@@ -5,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from mcml import schematics, spice, template as template_module  # noqa: E402
+from mcml.schematics.latch import latch as dlat  # noqa: E402
 from mcml.schematics.netlist import Netlist  # noqa: E402
 from run import CORNERS, SpiceError  # noqa: E402
 
@@ -86,19 +87,6 @@ def and2(net):
     net.mos("UAN", "pair_upper", "Y", "A_N", "S", "VSS")
     net.mos("LB", "pair_lower", "S", "B", "TAIL", "VSS")
     net.mos("LBN", "pair_lower", "Y", "B_N", "TAIL", "VSS")
-    net.mos("T", "tail", "TAIL", "VRFN", "VSS", "VSS")
-
-
-def dlat(net):
-    """Q follows D while CLK is high: CLK on the lower pair, sampling and hold pairs above it."""
-    net.mos("LQ", "load", "Q", "VRFP", "VDD", "VDD")
-    net.mos("LQN", "load", "Q_N", "VRFP", "VDD", "VDD")
-    net.mos("SD", "pair_upper", "Q_N", "D", "SS", "VSS")
-    net.mos("SDN", "pair_upper", "Q", "D_N", "SS", "VSS")
-    net.mos("HQ", "pair_upper", "Q_N", "Q", "SH", "VSS")
-    net.mos("HQN", "pair_upper", "Q", "Q_N", "SH", "VSS")
-    net.mos("CK", "pair_lower", "SS", "CLK", "TAIL", "VSS")
-    net.mos("CKN", "pair_lower", "SH", "CLK_N", "TAIL", "VSS")
     net.mos("T", "tail", "TAIL", "VRFN", "VSS", "VSS")
 
 

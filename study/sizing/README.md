@@ -6,7 +6,8 @@ Every script runs ngspice 45 with the kit's `cornerMOSlv.lib` sections at tt (25
 given. A script stops with one line when a bench is given a parameter that it does not define, or when
 ngspice prints a figure line that does not hold one finite number. `stage.py` writes the trial netlists
 that the pair sweep, the divider and the mismatch run share: templates with resized roles, the two kinds
-of outside reference, a two-level AND stage (`and2`) and a latch (`dlat`), all on the real bias cell.
+of outside reference, a two-level AND stage (`and2`) and a latch (`dlat`, the schematic of
+`mcml_dlat_1` from `mcml/schematics/latch.py`), all on the real bias cell.
 `review_probes.py` holds the probes that `doc/design_review.rst` quotes.
 
 Unless a table says otherwise, the outside reference is the one of the benches and of the signoff
