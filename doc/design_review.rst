@@ -134,8 +134,8 @@ probe named in its row. R2.3 and R2.5 have no part yet, and nothing was run for 
      - high
      - Full-height cell Metal2 columns short unrelated nets when OpenROAD places row cells freely.
      - Cells may draw Metal2 on any track but stop it a full Metal2 space (``metal2.end_inset``) inside
-       the top and bottom edges, and they draw no Metal4 (F.11). The through columns run on Metal4 (finding 15). The tap's bias straps are the
-       only full-height cell Metal2, and taps are aligned.
+       the top and bottom edges, and they draw no Metal4 (F.11). The through columns run on Metal4
+       (finding 15). The tap's bias straps are the only full-height cell Metal2, and taps are aligned.
      - ``tests/test_layouts.py`` (Metal2 one grid step past the inset, straps only on the tap's strap
        tracks, a cell with Metal4 or Via3) and the routed block.
    * - R2.3
@@ -344,8 +344,8 @@ Findings of our own
        the inner heads sit 0.51 um apart and no Via1 pad fits beside them, so the quad did not place.
        As two separate pairs the latch was 8.16 um wide.
      - ``devices.mos`` takes ``head = "alternate"``, which puts the even fingers' heads on top and the
-       odd ones' below. Units of more than two fingers on separate gates use it, and the latch is
-       6.24 um wide.
+       odd ones' below. Units of more than two fingers on separate gates use it, and their heads may
+       take a strip's track, which is free beside the Activ. The latch is 5.28 um wide (11 sites).
      - ``drc`` and ``lvs`` of ``mcml_dlat_1``.
    * - F.9
      - medium
@@ -356,13 +356,6 @@ Findings of our own
        over the description (a scratch script, not committed). ``mcml_buf_1`` is 2.40 um and ``mcml_buf_2``
        4.32 um (4.80 um drawn by hand).
      - The LEF outlines and the ``area_um2`` figures of ``lvs``.
-   * - F.11
-     - high
-     - Cell Metal2 at the half-space end inset (0.105 um) met a tap strap, which runs to the edge, in
-       the row above or below: M2.b in the ``abutment`` check with ``mcml_dlat_1``. Taps in a macro stand
-       in aligned columns, but a freely placed block can put any cell next to a tap vertically.
-     - ``metal2.end_inset`` is a full Metal2 space, checked on every cell.
-     - ``tests/test_layouts.py`` (the inset and one grid step past it) and ``abutment``.
    * - F.10
      - medium
      - The first latch model wiped its state to X on any illegal clock pair. Behind ``mcml_buf_1`` in
@@ -371,6 +364,22 @@ Findings of our own
      - The outputs are X while the clock pair is illegal, and the state changes only while CLK is 1
        and CLK_N is 0.
      - ``tests/test_verilog.py`` (``test_latch_keeps_its_state_behind_a_buffered_clock``).
+   * - F.11
+     - high
+     - Cell Metal2 at the half-space end inset (0.105 um) met a tap strap, which runs to the edge, in
+       the row above or below: M2.b in the ``abutment`` check with ``mcml_dlat_1``. Taps in a macro stand
+       in aligned columns, but a freely placed block can put any cell next to a tap vertically.
+     - ``metal2.end_inset`` is a full Metal2 space, checked on every cell.
+     - ``tests/test_layouts.py`` (the inset and one grid step past it) and ``abutment``.
+   * - F.12
+     - medium
+     - Once the latch was 11 sites wide, the planted ``latch_q_swap`` no longer routed: with Q and Q_N
+       exchanged, every pair of pin rows among the four tried held a Via1 of the other output on a pin
+       track. The fault's build failed, which the ``faults`` check counts as no catch.
+     - The router tries eight pairs of pin rows. The committed cells come out the same, because each
+       routes within the first four.
+     - ``tests/test_stage_layout.py`` applies the patch to a copy and draws the latch clean, and
+       ``faults``.
 
 Review of the first cells' tests and set-up
 -------------------------------------------

@@ -7,7 +7,7 @@ MACRO mcml_dlat_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN mcml_dlat_1 0 0 ;
-  SIZE 5.760 BY 7.560 ;
+  SIZE 5.280 BY 7.560 ;
   SYMMETRY X Y ;
   SITE mcml_site ;
   PIN CLK
@@ -63,7 +63,7 @@ MACRO mcml_dlat_1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 6.620 5.760 6.820 ;
+        RECT 0.000 6.620 5.280 6.820 ;
     END
   END VRFP
   PIN VRFN
@@ -71,7 +71,7 @@ MACRO mcml_dlat_1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 5.760 0.940 ;
+        RECT 0.000 0.740 5.280 0.940 ;
     END
   END VRFN
   PIN VDD
@@ -80,7 +80,7 @@ MACRO mcml_dlat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 7.340 5.760 7.780 ;
+        RECT 0.000 7.340 5.280 7.780 ;
     END
   END VDD
   PIN VSS
@@ -89,7 +89,7 @@ MACRO mcml_dlat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 5.760 0.220 ;
+        RECT 0.000 -0.220 5.280 0.220 ;
     END
   END VSS
   OBS
@@ -100,7 +100,7 @@ MACRO mcml_dlat_1
       RECT 3.175 0.440 3.435 0.510 ;
       RECT 4.195 0.440 4.455 0.510 ;
       RECT 2.975 0.510 3.435 0.720 ;
-      RECT 4.195 0.510 5.665 0.720 ;
+      RECT 4.195 0.510 4.705 0.720 ;
       RECT 3.175 0.720 3.435 0.790 ;
       RECT 4.195 0.720 4.455 0.790 ;
       RECT 1.055 0.805 1.345 1.015 ;
@@ -132,8 +132,8 @@ MACRO mcml_dlat_1
       RECT 1.560 3.575 1.720 4.620 ;
       RECT 2.665 4.110 2.925 4.180 ;
       RECT 3.685 4.110 3.945 4.180 ;
-      RECT 2.015 4.180 2.925 4.390 ;
-      RECT 3.685 4.180 5.185 4.390 ;
+      RECT 2.495 4.180 2.925 4.390 ;
+      RECT 3.455 4.180 3.945 4.390 ;
       RECT 2.665 4.390 2.925 4.460 ;
       RECT 3.685 4.390 3.945 4.460 ;
       RECT 0.745 4.880 1.005 4.950 ;
@@ -151,53 +151,49 @@ MACRO mcml_dlat_1
       RECT 0.540 6.790 0.700 7.120 ;
       RECT 1.700 6.790 1.860 7.120 ;
     LAYER Metal2 ;
-      RECT 2.540 0.275 2.740 7.285 ;
-      RECT 4.460 0.275 4.660 2.595 ;
-      RECT 3.020 0.470 3.220 1.405 ;
-      RECT 5.420 0.470 5.620 6.025 ;
+      RECT 3.020 0.470 3.220 1.825 ;
+      RECT 4.460 0.470 4.660 1.405 ;
       RECT 0.620 0.695 0.820 1.820 ;
       RECT 1.100 0.765 1.300 3.615 ;
-      RECT 2.060 1.115 2.260 2.245 ;
-      RECT 3.500 1.535 3.700 2.595 ;
-      RECT 3.020 1.945 3.220 2.665 ;
-      RECT 4.940 1.955 5.140 3.925 ;
-      RECT 3.980 2.305 4.180 3.085 ;
+      RECT 3.500 1.115 3.700 3.085 ;
+      RECT 4.940 1.535 5.140 6.025 ;
+      RECT 3.980 1.875 4.180 2.595 ;
+      RECT 1.580 1.955 1.780 3.615 ;
+      RECT 3.020 2.035 3.220 2.755 ;
+      RECT 2.540 2.305 2.740 3.925 ;
+      RECT 4.460 2.305 4.660 3.925 ;
       RECT 0.620 2.375 0.820 3.615 ;
-      RECT 1.580 2.795 1.780 3.615 ;
-      RECT 2.060 3.215 2.260 4.430 ;
-      RECT 4.460 3.215 4.660 5.605 ;
-      RECT 3.980 3.635 4.180 5.185 ;
-      RECT 3.500 4.045 3.700 4.055 ;
-      RECT 4.940 4.140 5.140 7.285 ;
+      RECT 2.060 2.785 2.260 3.505 ;
+      RECT 3.020 3.215 3.220 4.055 ;
+      RECT 3.500 3.635 3.700 4.055 ;
+      RECT 2.540 4.140 2.740 5.185 ;
       RECT 0.140 4.765 0.340 5.200 ;
-      RECT 0.620 4.765 0.820 6.025 ;
-      RECT 1.100 4.765 1.300 5.605 ;
-      RECT 1.580 4.765 1.780 5.185 ;
-      RECT 3.020 4.765 3.220 6.445 ;
-      RECT 3.500 4.765 3.700 7.285 ;
-      RECT 2.060 4.910 2.260 6.025 ;
+      RECT 0.620 4.765 0.820 5.605 ;
+      RECT 1.100 4.765 1.300 5.185 ;
+      RECT 1.580 4.765 1.780 6.025 ;
+      RECT 3.020 4.765 3.220 7.285 ;
+      RECT 3.500 4.765 3.700 6.445 ;
+      RECT 2.060 4.885 2.260 5.605 ;
       RECT 1.100 6.025 1.300 6.865 ;
-      RECT 1.580 6.110 1.780 6.830 ;
-      RECT 0.620 6.540 0.820 7.285 ;
+      RECT 0.620 6.110 0.820 6.830 ;
+      RECT 1.580 6.540 1.780 7.285 ;
     LAYER Metal3 ;
-      RECT 2.495 0.320 4.705 0.520 ;
-      RECT 2.015 1.160 3.265 1.360 ;
-      RECT 5.420 1.535 5.620 1.580 ;
-      RECT 3.455 1.580 5.620 1.780 ;
-      RECT 5.420 1.780 5.620 1.825 ;
-      RECT 2.015 2.000 5.185 2.200 ;
+      RECT 3.455 1.160 4.705 1.360 ;
+      RECT 4.940 1.535 5.140 1.580 ;
+      RECT 2.975 1.580 5.140 1.780 ;
+      RECT 4.940 1.780 5.140 1.825 ;
+      RECT 1.535 2.000 4.225 2.200 ;
       RECT 0.575 2.420 3.265 2.620 ;
-      RECT 1.535 2.840 4.225 3.040 ;
-      RECT 2.015 3.260 4.705 3.460 ;
-      RECT 3.935 3.680 5.185 3.880 ;
-      RECT 1.535 4.940 4.225 5.140 ;
-      RECT 1.055 5.360 4.705 5.560 ;
-      RECT 5.420 5.735 5.620 5.780 ;
-      RECT 0.575 5.780 2.305 5.980 ;
-      RECT 2.975 5.780 5.620 5.980 ;
-      RECT 5.420 5.980 5.620 6.025 ;
-      RECT 1.535 6.200 3.265 6.400 ;
-      RECT 0.575 7.040 5.185 7.240 ;
+      RECT 2.015 2.840 3.745 3.040 ;
+      RECT 2.015 3.260 3.265 3.460 ;
+      RECT 2.495 3.680 4.705 3.880 ;
+      RECT 1.055 4.940 2.785 5.140 ;
+      RECT 0.575 5.360 2.305 5.560 ;
+      RECT 4.940 5.735 5.140 5.780 ;
+      RECT 1.535 5.780 5.140 5.980 ;
+      RECT 4.940 5.980 5.140 6.025 ;
+      RECT 0.575 6.200 3.745 6.400 ;
+      RECT 1.535 7.040 3.265 7.240 ;
   END
 END mcml_dlat_1
 

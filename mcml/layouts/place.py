@@ -304,7 +304,7 @@ def mos_unit(t, parts, floor=0.0, pitch=None, drive=1):
 
         # GATES
         # A head's Metal1 runs to its track and must stay clear of the heads beside it.
-        taken = set(used)
+        taken, heads = set(used), set()
         long, short = pad_half()
         spans = [(pad.left, pad.right) for pad in mos.heads]
         for index, (pad, net) in enumerate(zip(mos.heads, gates)):
@@ -316,7 +316,9 @@ def mos_unit(t, parts, floor=0.0, pitch=None, drive=1):
                 return all(right + d.rule("M1_b") <= first + 1e-9 or last + d.rule("M1_b") <= left + 1e-9
                            for first, last in others)
 
-            column = gate_column(t, pad, taken | {x for x in tracks(t) if not clear(x)})
+            # Alternate heads stand beside the Activ, so a strip's track is free at their height.
+            blocked = (heads if head == "alternate" else taken) | {x for x in tracks(t) if not clear(x)}
+            column = gate_column(t, pad, blocked)
             if column is None and len(mos.heads) == 1:
                 column = min(taken, key=lambda x: abs(x - pad.center().x))
             elif column is None:
@@ -327,6 +329,7 @@ def mos_unit(t, parts, floor=0.0, pitch=None, drive=1):
                     raise LayoutError(f"{names}: gate {net} finds no track clear of the heads beside it")
                 column = min(near, key=lambda x: abs(x - pad.center().x))
             taken.add(column)
+            heads.add(column)
             spans[index] = (min(pad.left, column - long), max(pad.right, column + long))
             above = pad.center().y > mos.activ.center().y
             flush = ("bottom" if above else "top") if pad.height() < short * 2 else None

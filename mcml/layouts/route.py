@@ -16,7 +16,7 @@ NARROW = d.snap(d.rule("Vn_a") / 2 + d.rule("Mn_c"))     # half width of a Via2'
 # SETTINGS
 PAD = " pad"                            # marks the rows beside a pad across its row, kept clear for any net
 ATTEMPTS = 4                            # net orders tried for each choice of pin rows
-PIN_ROW_CHOICES = 4                     # pin row pairs tried, from the middle of the cell outward
+PIN_ROW_CHOICES = 8                     # pin row pairs tried, from the middle of the cell outward
 RIPS = 60                               # rip-ups allowed in one routing pass
 WIDER = 2                               # sites tried past the placement's width when the nets do not route
 VIA_COST, METAL2_COST, METAL3_COST, RIP_COST, HISTORY_COST = 0.6, 1.2, 1.0, 8.0, 1.0

@@ -98,8 +98,9 @@ for the test block and is the reference for a macro.
 
 Cells use every Metal2 track and may be any whole number of sites wide. Their Metal2 stops a full
 spacing inside the top and bottom edges, except for the tap's bias straps, which run to the edges and
-may meet any cell in the row above or below. No cell draws Metal4 or Via3. The macro's through columns and its VDD and VSS stripes run on Metal4 over the cells, and
-each column is joined to its pin by a Via3-Metal3-Via2 stack. The column tracks are `[columns]` of
+may meet any cell in the row above or below. No cell draws Metal4 or Via3. The macro's through
+columns and its VDD and VSS stripes run on Metal4 over the cells, and each column is joined to its pin
+by a Via3-Metal3-Via2 stack. The column tracks are `[columns]` of
 `tech/slice.toml`, with the N column of a pair next right of its P. A stripe drops to the Metal1 rails
 only over a fill or on one of the tap's drop tracks (`[tap]`), because other cells may have Metal2
 within a spacing of the rail. A tap must therefore stand where its drop tracks miss the columns.

@@ -3,7 +3,7 @@
 
 Differential MCML D latch, Q follows D while CLK = 1 and holds while CLK = 0. The clock pair steers the tail between the data pair and a cross-coupled hold pair.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 14:48 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 15:07 UTC (OPEN).
 
 ## Ports
 
@@ -52,14 +52,14 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
-| Total wiring capacitance | 19.86 | fF | `pex` check (mcml_dlat_1.wiring_fF) |
+| Total wiring capacitance | 15.65 | fF | `pex` check (mcml_dlat_1.wiring_fF) |
 
 ## Size
 
 | Width (um) | Height (um) | Area (um2) | Source |
 |---|---|---|---|
-| 5.76 | 7.56 | 43.55 | LEF outline |
-| | | 43.55 | `lvs` check (mcml_dlat_1.area_um2) |
+| 5.28 | 7.56 | 39.92 | LEF outline |
+| | | 39.92 | `lvs` check (mcml_dlat_1.area_um2) |
 
 ## Devices
 

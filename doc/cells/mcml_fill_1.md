@@ -3,7 +3,7 @@
 
 Fill with rails, NWell band and the two bias lines.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 14:48 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 15:07 UTC (OPEN).
 
 ## Ports
 
