@@ -324,8 +324,8 @@ def mos(cell, model, w, l, ng=1, at=(0.0, 0.0), head="top", joined=True, inner=N
     # Shapes are laid out with the head on top and mirrored for a bottom head.
     flip = head == "bottom"
 
-    def place(box, flipped=None):
-        if flip if flipped is None else flipped:
+    def place(box, flipped=flip):
+        if flipped:
             box = db.DBox(box.left, finger - box.top, box.right, finger - box.bottom)
         return db.DBox(snap(box.left + x), snap(box.bottom + y), snap(box.right + x), snap(box.top + y))
 
@@ -341,6 +341,8 @@ def mos(cell, model, w, l, ng=1, at=(0.0, 0.0), head="top", joined=True, inner=N
                       contact, rule("Cnt_b"))
         strip = enclose(bounds(column), rule("M1_c"), rule("M1_c1"), "v")
         if stretch and strip.area() < rule("M1_d") - 1e-9:
+            if alternate:
+                raise DeviceError(f"finger width {finger:g} needs longer strips, which alternate heads leave no room for")
             extra = snap_up(rule("M1_d") / strip.width() - strip.height())
             if head == "bottom":
                 strip = db.DBox(strip.left, strip.bottom, strip.right, strip.top + extra)

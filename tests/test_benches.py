@@ -138,16 +138,24 @@ def last_line(text):
     return lines[-1] if lines else "no output"
 
 
-def apply_fault(patch, folder, cells):
-    """Schematics written by a copy of mcml/ with a patch from tests/faults applied; the tree is not touched."""
+def patched_copy(patch, folder, parts=("mcml",)):
+    """A copy of these folders of the project with a patch from tests/faults applied; the tree is not touched."""
     patch, folder = Path(patch), Path(folder).resolve()
     assert patch.is_file(), f"the fault patch {patch} is missing"
     assert shutil.which("patch"), "patch is not on PATH"
     tree = folder / "tree"
-    shutil.copytree(ROOT / "mcml", tree / "mcml", ignore=shutil.ignore_patterns("__pycache__"))
+    for part in parts:
+        shutil.copytree(ROOT / part, tree / part, ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(tree), "-i",
                              str(patch.resolve())], capture_output=True, text=True)
     assert result.returncode == 0, f"{patch.name} does not apply to mcml/: {last_line(result.stdout + result.stderr)}"
+    return tree
+
+
+def apply_fault(patch, folder, cells):
+    """Schematics written by a copy of mcml/ with a patch from tests/faults applied; the tree is not touched."""
+    tree = patched_copy(patch, folder)
+    folder = Path(folder).resolve()
 
     # The copy must shadow the tree's package, so it runs from its own folder.
     outdir = folder / "cells"

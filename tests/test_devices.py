@@ -49,6 +49,25 @@ def test_separate_and_grouped_heads():
         d.mos(cell, "sg13_lv_nmos", 3.0, 0.5, 3, at=(10.0, 0.0), joined=2)
 
 
+@pytest.mark.parametrize("fingers", [3, 4])
+def test_alternate_heads_sit_above_for_even_fingers_and_below_for_odd(fingers):
+    layout, cell = fresh()
+    mos = d.mos(cell, "sg13_lv_nmos", 3.0 * fingers, 0.13, fingers, joined=False, head="alternate")
+    assert [head.bottom >= mos.activ.top for head in mos.heads] == [i % 2 == 0 for i in range(fingers)]
+    assert [head.top <= mos.activ.bottom for head in mos.heads] == [i % 2 == 1 for i in range(fingers)]
+    assert mos.extent.bottom <= min(head.bottom for head in mos.heads)
+
+
+def test_alternate_heads_refuse_a_shared_gate_and_short_strips():
+    layout, cell = fresh()
+    with pytest.raises(DeviceError, match="gate of its own"):
+        d.mos(cell, "sg13_lv_nmos", 6.0, 0.13, 2, head="alternate")
+    # A 0.3 um finger needs its strips stretched to the Metal1 minimum area, a 1 um finger does not.
+    d.mos(cell, "sg13_lv_nmos", 2.0, 0.13, 2, joined=False, head="alternate")
+    with pytest.raises(DeviceError, match="alternate heads"):
+        d.mos(cell, "sg13_lv_nmos", 0.6, 0.13, 2, at=(5.0, 0.0), joined=False, head="alternate")
+
+
 # SIZES THE GENERATORS REFUSE
 @pytest.mark.parametrize("w, l, ng, match", [
     (1.003, 0.13, 1, "off the"),                 # width off the 0.005 grid

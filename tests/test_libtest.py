@@ -109,13 +109,18 @@ def test_every_pair_comes_from_one_driver():
     assert pair_faults(BLOCK / "libtest.v") == []
 
 
-@pytest.mark.parametrize("case, fault", [
-    ("swapped_clock.v", "latch CLK and CLK_N take libtest CLK_N and libtest CLK"),
-    ("split_data.v", "latch D and D_N take stage2 X and stage1 X_N"),
-    ("open_output.v", "q_n drives nothing"),
+# Each case is the block's netlist with one connection changed, so that it follows the block.
+@pytest.mark.parametrize("old, new, fault", [
+    (".CLK(CLK), .CLK_N(CLK_N)", ".CLK(CLK_N), .CLK_N(CLK)", "latch CLK and CLK_N take libtest CLK_N and libtest CLK"),
+    (".D(s2), .D_N(s2_n)", ".D(s2), .D_N(s1_n)", "latch D and D_N take stage2 X and stage1 X_N"),
+    (".A(q), .A_N(q_n)", ".A(q), .A_N(s2_n)", "q_n drives nothing"),
 ])
-def test_pair_faults_are_found(case, fault):
-    assert fault in pair_faults(CASES / case)
+def test_pair_faults_are_found(tmp_path, old, new, fault):
+    text = (BLOCK / "libtest.v").read_text()
+    assert text.count(old) == 1, old
+    case = tmp_path / "libtest.v"
+    case.write_text(text.replace(old, new))
+    assert fault in pair_faults(case)
 
 
 def test_block_follows_while_clk_is_high_and_holds_while_low(tmp_path):

@@ -1,6 +1,5 @@
 import dataclasses
 import os
-import shutil
 import subprocess
 import sys
 
@@ -13,8 +12,9 @@ from mcml import template
 from mcml.layouts import gates, place, route, stage
 from mcml.layouts.frame import new_layout
 from mcml.layouts.place import Drawing, LayoutError, Part
-from mcml.layouts.stage import Stage, Unit
+from mcml.layouts.stage import Unit
 from mcml.layouts.tap import ACTIV_INSET
+from test_benches import patched_copy
 
 T = template.load()
 BUFFER = gates.buffer(1)
@@ -40,22 +40,13 @@ def test_two_nets_on_one_metal2_track_fail():
     refused(dataclasses.replace(BUFFER, pins=pins), "nets A and A_N are both on Metal2 track")
 
 
-def test_two_nets_on_one_metal3_track_fail():
-    refused(dataclasses.replace(BUFFER, rows={"TAIL": 9, "X": 9}), "nets TAIL and X are both on Metal3 track 9")
-
-
-@pytest.mark.parametrize("row", [0, T.vrfn_track, T.vrfp_track, T.tracks])
-def test_row_on_a_rail_or_bias_line_fails(row):
-    refused(dataclasses.replace(BUFFER, rows={"TAIL": row}), "a rail or a bias line")
-
-
-@pytest.mark.parametrize("row", [1, T.vrfn_track + 1, T.vrfp_track - 1, T.tracks - 1])
-def test_row_just_off_a_rail_or_bias_line_passes_the_check(row):
-    stage.check(dataclasses.replace(BUFFER, rows={"TAIL": row}), T)
-
-
 def test_pin_on_a_garbled_track_fails():
     refused(dataclasses.replace(BUFFER, pins=dict(BUFFER.pins, A="two")), "is on Metal2 track 'two'")
+
+
+def test_unit_on_a_garbled_track_fails():
+    units = (Unit(("T",), 2.5),) + BUFFER.units[1:]
+    refused(dataclasses.replace(BUFFER, units=units), r"unit T is on Metal2 track 2\.5")
 
 
 def test_pin_net_that_reaches_no_device_fails():
@@ -194,12 +185,6 @@ def test_loads_too_wide_for_the_band_fail(tmp_path):
         stage.draw(new_layout(wide), wide, BUFFER)
 
 
-def test_net_on_its_own_metal3_track_gets_a_trunk_there():
-    layout, cell = drawn(dataclasses.replace(BUFFER, rows={"TAIL": 5}))
-    assert layouts.faults(layout, cell, T) == []
-    assert 5 in layouts.metal3_tracks(layout, cell, T)
-    assert 5 not in layouts.metal3_tracks(*drawn(BUFFER), T)
-
 
 # PADS ACROSS THE ROW
 def edge_grid(fixed=None):
@@ -250,12 +235,7 @@ def test_latch_q_swap_applies_and_draws_a_latch_that_only_lvs_can_catch(tmp_path
     # so that signoff's faults check judges it by lvs alone.
     patch = template.ROOT / "tests" / "faults" / "latch_q_swap.patch"
     assert patch.read_text().startswith("Deliberate test bug")
-    tree = tmp_path / "tree"
-    shutil.copytree(template.ROOT / "mcml", tree / "mcml", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(template.ROOT / "tech", tree / "tech")
-    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(tree), "-i", str(patch)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    tree = patched_copy(patch, tmp_path, ("mcml", "tech"))
     script = ("from mcml import layouts; from mcml.layouts import gates; "
               "layout = layouts.build('mcml_dlat_1'); cell = layout.cell('mcml_dlat_1'); "
               "print(layouts.faults(layout, cell)); "

@@ -7,6 +7,8 @@ from mcml import devices as d
 from mcml import template as slice_template
 from mcml.schematics import PORTS
 
+VIA_HALF = d.snap(d.rule("Vn_a") / 2 + d.rule("Vn_c1"))    # half length of a lone Via1 or Via2 pad on Metal2 and Metal3
+
 
 def generators(template=None):
     """Every cell that a module of this package draws, as name -> function(layout, template)."""
@@ -35,7 +37,7 @@ def build(name, template=None):
 
 def access_tracks(t, stub, used=()):
     """Metal3 tracks that a Metal2 stub crosses with room for a Via2, leaving out the rails and used tracks."""
-    reach = d.snap(d.rule("Vn_a") / 2 + d.rule("Vn_c1"))
+    reach = VIA_HALF
     blocked = {0, t.tracks} | set(used)
     return [k for k in range(t.tracks + 1) if k not in blocked
             and stub.bottom <= t.track_y(k) - reach + 1e-9 and t.track_y(k) + reach <= stub.top + 1e-9]

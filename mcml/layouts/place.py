@@ -10,7 +10,6 @@ from mcml.layouts.tap import ACTIV_INSET, IMPLANT_INSET
 GATE_REACH = 1.5                        # farthest a gate head runs to a track of its own
 OVERLAP = 0.05                          # least overlap of a Via1 pad on the strip it lands on
 ALTERNATE_FROM = 2                      # NMOS units of more fingers than this on separate gates alternate their heads
-VIA_HALF = d.snap(d.rule("Vn_a") / 2 + d.rule("Vn_c1"))    # half length of a lone Via1 or Via2 pad on Metal2 and Metal3
 
 # Layer pairs that any two units keep apart, with the kit rule that gives the space.
 SPACING = [

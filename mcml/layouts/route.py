@@ -6,9 +6,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from mcml import devices as d
+from mcml.layouts import VIA_HALF as HALF_PAD
 from mcml.layouts import access_tracks, metal3_tracks
 from mcml.layouts.frame import frame
-from mcml.layouts.place import VIA_HALF as HALF_PAD
 from mcml.layouts.place import LayoutError, tracks
 
 NARROW = d.snap(d.rule("Vn_a") / 2 + d.rule("Mn_c"))     # half width of a Via2's Metal3 pad drawn across the row
@@ -30,13 +30,16 @@ class Grid:
     t: object
     columns: list                           # x of the Metal2 tracks inside the cell
     rows: list                              # Metal3 tracks open to routing
-    fixed: dict                             # net -> Metal3 track of its own
+    fixed: dict                             # net -> Metal3 line that the frame draws across the cell
     width: float
     m2: dict = field(default_factory=dict)  # column x -> [(low, high, net, locked)]
     m3: dict = field(default_factory=dict)  # row -> [(left, right, net, locked)]
     wires: list = field(default_factory=list)
     history: dict = field(default_factory=dict)     # metal bucket -> times it was fought over
-    trunks: dict = field(default_factory=dict)      # net -> own Metal3 track that the router draws
+
+    @property
+    def lines(self):
+        return set(self.fixed.values())
 
     def inside(self, x, half=HALF_PAD):
         """Whether a Via2 pad on this track keeps its Metal3 half a space from both sides."""
@@ -113,7 +116,7 @@ def route(grid, nets):
 def _route_net(grid, net, points, soft):
     t = grid.t
     if net in grid.fixed:
-        tree = {("3", x, grid.fixed[net]) for x in grid.columns if net not in grid.trunks or grid.inside(x)}
+        tree = {("3", x, grid.fixed[net]) for x in grid.columns}
     else:
         tree = {("2", x, y) for x, y in points[:1]}
     targets = [("2", x, y) for x, y in points if ("2", x, y) not in tree]
@@ -141,7 +144,7 @@ def _neighbours(grid, node, stops, rows):
     (table, key, low, high, strict) spans."""
     t = grid.t
     layer, x, where = node
-    lines = {row for net, row in grid.fixed.items() if net not in grid.trunks}
+    lines = grid.lines
     if layer == "2":
         levels = stops[x]
         i = levels.index(where)
@@ -230,7 +233,7 @@ def _search(grid, net, tree, targets, stops, rows, soft):
 
 
 def _commit(grid, net, path):
-    lines = {row for other, row in grid.fixed.items() if other not in grid.trunks}
+    lines = grid.lines
     for a, b in zip(path, path[1:]):
         if a[0] == b[0] == "2":
             low, high = sorted((a[2], b[2]))
@@ -320,13 +323,12 @@ def _pin_stubs(grid, nets, reserved, pins, places):
     return stubs
 
 
-def route_cell(t, accesses, width, pins, places=None, rows=None):
+def route_cell(t, accesses, width, pins, places=None):
     """Route every net, trying the pin rows from the middle outward and a few net orders for each.
 
-    pins: nets that get a pin stub, at the track x that places gives or else where the router finds
-    room; rows: nets that run on a Metal3 track of their own.
+    pins: nets that get a pin stub, at the track x that places gives or else where the router finds room.
     """
-    places, rows = dict(places or {}), dict(rows or {})
+    places = dict(places or {})
     nets = {}
     for net, x, y in accesses:
         nets.setdefault(net, []).append((x, y))
@@ -334,10 +336,6 @@ def route_cell(t, accesses, width, pins, places=None, rows=None):
     if missing:
         raise LayoutError(f"no device reaches the pin {', '.join(missing)}")
     fixed = {"VRFN": t.vrfn_track, "VRFP": t.vrfp_track}
-    for net, row in rows.items():
-        if net in fixed or row in fixed.values() or not 0 < row < t.tracks:
-            raise LayoutError(f"net {net} cannot have Metal3 track {row} to itself")
-        fixed[net] = row
     free_rows = [row for row in range(1, t.tracks) if row not in fixed.values()]
     columns = [x for x in tracks(t, width)]
     shuffle = random.Random(1)
@@ -345,7 +343,7 @@ def route_cell(t, accesses, width, pins, places=None, rows=None):
     for reserved in _pin_row_choices(t, free_rows):
         order = sorted(nets, key=lambda net: (net not in fixed, -len(nets[net]), net))
         for _ in range(ATTEMPTS):
-            grid = Grid(t, columns, [row for row in free_rows if row not in reserved], fixed, width, trunks=rows)
+            grid = Grid(t, columns, [row for row in free_rows if row not in reserved], fixed, width)
             for net, x, y in accesses:
                 grid.lock(grid.m2, x, y - HALF_PAD, y + HALF_PAD, net)
             stubs = _pin_stubs(grid, nets, reserved, pins, places)
@@ -363,8 +361,7 @@ def route_cell(t, accesses, width, pins, places=None, rows=None):
 
 def draw_routes(cell, t, grid, accesses, pins):
     half = t.m2_width / 2
-    spans, trunks = {}, {}
-    lines = {row for net, row in grid.fixed.items() if net not in grid.trunks}
+    spans = {}
     for net, x, y in accesses:
         spans.setdefault((net, x), []).append((y - HALF_PAD, y + HALF_PAD))
     for kind, net, key, first, last, _ in grid.wires:
@@ -374,17 +371,9 @@ def draw_routes(cell, t, grid, accesses, pins):
             y = t.track_y(key)
             d.rect(cell, "Metal3", first - grid.reach(first), y - half, last + grid.reach(last), y + half)
         else:
-            across = last not in lines and grid.reach(key) == NARROW
+            across = last not in grid.lines and grid.reach(key) == NARROW
             d.via2(cell, key, first, m3="v" if across else "h")
             spans.setdefault((net, key), []).append((first - HALF_PAD, first + HALF_PAD))
-            if net in grid.trunks:
-                trunks.setdefault(net, []).append(key)
-
-    # TRUNKS
-    for net, row in grid.trunks.items():
-        if len(trunks.get(net, [])) > 1:
-            y = t.track_y(row)
-            d.rect(cell, "Metal3", min(trunks[net]) - HALF_PAD, y - half, max(trunks[net]) + HALF_PAD, y + half)
 
     # METAL2
     least = _least_metal2(t)
@@ -402,14 +391,14 @@ def draw_routes(cell, t, grid, accesses, pins):
 
 
 # CELL
-def finish(layout, t, name, drawing, sites, pins, places=None, rows=None):
+def finish(layout, t, name, drawing, sites, pins, places=None):
     """Route the placed units at the least width that routes, up to WIDER sites past the given one, and
     draw the cell with its frame, units, routes and pin stubs."""
     failure = None
     for extra in range(WIDER + 1):
         width = round((sites + extra) * t.site_width, 6)
         try:
-            grid, stubs = route_cell(t, drawing.accesses, width, pins, places, rows)
+            grid, stubs = route_cell(t, drawing.accesses, width, pins, places)
         except LayoutError as error:
             failure = error
             continue

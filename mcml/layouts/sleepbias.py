@@ -46,7 +46,6 @@ BAND_UNITS = [("AP1", "AUP"), ("AP2", "AP3"), ("INVP",), ("RLOAD",), ("CAP",)]
 PIN_NETS = ("IREF", "SLEEP")
 
 
-
 def part(name):
     return Part(name, *DEVICES[name])
 
@@ -55,12 +54,8 @@ def units(names):
     return [part(name) for name in names]
 
 
-def _device(t, role):
-    return role_device(t, role)
-
-
 def legs(t):
-    return _device(t, DIVIDER).legs
+    return role_device(t, DIVIDER).legs
 
 
 def private_space(t):
@@ -80,7 +75,7 @@ def pass_unit(t, name, floor):
     _, drain, gate, source, body = DEVICES[name]
     if body != drain:
         raise LayoutError(f"{name} has its body on {body}, not on its drain")
-    device = _device(t, DEVICES[name][0])
+    device = role_device(t, DEVICES[name][0])
     if device.ng > 2:
         raise LayoutError(f"{name} has more than two fingers")
     regions = [drain, source] if device.ng == 1 else [drain, source, drain]
@@ -128,7 +123,7 @@ def pass_unit(t, name, floor):
 
 def divider_unit(t):
     """The reference divider: straight rppd legs stacked under the band, in series at alternate ends."""
-    device = _device(t, DIVIDER)
+    device = role_device(t, DIVIDER)
     if device.model not in resistor.MODELS:
         raise LayoutError(f"devices.{DIVIDER} is {device.model!r}, not a poly resistor")
     count = legs(t)

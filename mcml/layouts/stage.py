@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -14,9 +14,8 @@ class Unit:
     """Devices side by side on one Activ, in strip order, with their first strip off the rail on a
     Metal2 track; over names the units it stands on, else it sits as low as the rail allows."""
     parts: tuple
-    column: int                         # None: the first track where it fits
+    column: int
     over: tuple = ()
-    spread: bool = False                # strips of a gate shared by all fingers a whole track pitch apart
 
 
 @dataclass(frozen=True)
@@ -26,12 +25,11 @@ class Stage:
     parts: tuple                        # Part of every device, as the schematic wires it
     units: tuple
     pins: dict                          # pin net -> Metal2 track of its stub
-    rows: dict = field(default_factory=dict)    # net -> Metal3 track of its own
     drive: int = 1
 
 
 # DESCRIPTION
-def check(stage, t):
+def check(stage):
     """Faults of the description itself, before anything is drawn."""
     names = [part.name for part in stage.parts]
     if len(set(names)) != len(names):
@@ -48,28 +46,25 @@ def check(stage, t):
         for below in unit.over:
             if below not in units[:units.index(unit.parts)]:
                 raise LayoutError(f"{stage.name}: unit {'+'.join(unit.parts)} stands on {below!r}, no unit placed before it")
-    for kind, table in (("Metal2 track", stage.pins), ("Metal3 track", stage.rows)):
-        seen = {}
-        for net, track in table.items():
-            if track is None and table is stage.pins:
-                continue
-            if isinstance(track, bool) or not isinstance(track, int) or track < 0:
-                raise LayoutError(f"{stage.name}: net {net} is on {kind} {track!r}")
-            if track in seen:
-                raise LayoutError(f"{stage.name}: nets {seen[track]} and {net} are both on {kind} {track}")
-            seen[track] = net
-    for net, track in stage.rows.items():
-        if track in (t.vrfn_track, t.vrfp_track) or not 0 < track < t.tracks:
-            raise LayoutError(f"{stage.name}: net {net} is on Metal3 track {track}, a rail or a bias line")
+    seen = {}
+    for net, track in stage.pins.items():
+        if isinstance(track, bool) or not isinstance(track, int) or track < 0:
+            raise LayoutError(f"{stage.name}: net {net} is on Metal2 track {track!r}")
+        if track in seen:
+            raise LayoutError(f"{stage.name}: nets {seen[track]} and {net} are both on Metal2 track {track}")
+        seen[track] = net
+    for unit in stage.units:
+        if isinstance(unit.column, bool) or not isinstance(unit.column, int) or unit.column < 0:
+            raise LayoutError(f"{stage.name}: unit {'+'.join(unit.parts)} is on Metal2 track {unit.column!r}")
     nets = {net for part in stage.parts for net in (part.drain, part.gate, part.source)}
-    for net in list(stage.pins) + list(stage.rows):
+    for net in stage.pins:
         if net not in nets:
             raise LayoutError(f"{stage.name}: net {net} reaches no device")
 
 
 # DRAWING
 def draw(layout, t, stage):
-    check(stage, t)
+    check(stage)
     parts = {part.name: part for part in stage.parts}
     drawing = Drawing(layout, t, stage.name)
     tops = {}
@@ -79,8 +74,8 @@ def draw(layout, t, stage):
     for unit in stage.units:
         what = "+".join(unit.parts)
         floor = max([tops[below] for below in unit.over], default=0.0)
-        builder = mos_unit(t, [parts[name] for name in unit.parts], floor, t.m2_pitch if unit.spread else 0, stage.drive)
-        columns = [x for k in (range(200) if unit.column is None else [unit.column]) for x in _near(t, k)]
+        builder = mos_unit(t, [parts[name] for name in unit.parts], floor, 0, stage.drive)
+        columns = _near(t, unit.column)
         try:
             drawing.place(builder, columns, what, merged=band)
         except LayoutError as error:
@@ -93,12 +88,12 @@ def draw(layout, t, stage):
 
     # WIDTH
     sites = t.sites_for(drawing.right())
-    last = max([k for k in stage.pins.values() if k is not None], default=0)
+    last = max(stage.pins.values(), default=0)
     sites = max(sites, t.sites_for(t.m2_x(last) + t.m2_pitch / 2))
 
     # ROUTES
-    places = {net: None if k is None else t.m2_x(k) for net, k in stage.pins.items()}
-    return finish(layout, t, stage.name, drawing, sites, list(stage.pins), places, stage.rows)
+    places = {net: t.m2_x(k) for net, k in stage.pins.items()}
+    return finish(layout, t, stage.name, drawing, sites, list(stage.pins), places)
 
 
 def _unit_top(drawing, what):

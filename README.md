@@ -72,15 +72,14 @@ the units in their columns and the pin nets on their tracks:
 | `Part` | one device: name, template role, drain, gate, source and body |
 | `Unit` | devices on one Activ in strip order, neighbours sharing a strip, with the first strip off the rail on a Metal2 track; `over` names the units it stands on |
 | `pins` | the Metal2 track of each pin's stub, P and N of a pair on neighbouring tracks |
-| `rows` | optional Metal3 tracks that a net keeps to itself |
 
-The placer (`mcml/layouts/place.py`) draws each unit at its column, shifted by at most 0.1 um to the
-left or right, and refuses it with one line when it breaks a kit space to the units already placed,
+The placer (`mcml/layouts/place.py`) draws each unit at its column, shifted by at most `SHIFT` of
+`stage.py` to the left or right, and refuses it with one line when it breaks a kit space to the units already placed,
 comes near the left edge, a rail or the NWell band, or joins two nets in Metal1. Units of more than two
 fingers on separate gates alternate their gate contacts above and below the Activ. The router
 (`mcml/layouts/route.py`) joins the Via1 of every strip and gate on Metal2 and Metal3, with the pin
-stubs across two Metal3 tracks that it keeps free; it tries up to two sites more than the placement
-needs. The bias cell uses the same placer and router with its own units. The schematics stay written by
+stubs across two Metal3 tracks that it keeps free; it tries up to `WIDER` sites more than the
+placement needs. The bias cell uses the same placer and router with its own units. The schematics stay written by
 hand in `mcml/schematics/`, so LVS compares two independent views.
 
 Each cell's width is in its LEF and datasheet.
