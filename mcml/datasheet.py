@@ -4,11 +4,12 @@ import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
 from mcml import template as slice_template
+from mcml import wiring
 from mcml.template import ROOT
 
 GENERATOR = "python3 -m mcml.datasheet"
@@ -17,7 +18,10 @@ GENERATOR = "python3 -m mcml.datasheet"
 FUNCTIONS = {
     "mcml_buf": "Differential MCML buffer, X = A. Drive 2 doubles the tail current and every width.",
     "mcml_dlat": ("Differential MCML D latch, Q follows D while CLK = 1 and holds while CLK = 0. The clock "
-                  "pair steers the tail between the data pair and a cross-coupled hold pair."),
+                  "pair steers the tail between the data pair and a cross-coupled hold pair. Its Verilog model "
+                  "drives X on Q and Q_N while the clock pair is illegal (CLK equal to CLK_N) but keeps its "
+                  "state through it, so a clock held illegal for longer than a glitch is not remembered once "
+                  "the pair is legal again. An illegal data pair is stored as X only while CLK = 1."),
     "mcml_sleepbias": ("Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, "
                        "and in sleep pulls VRFN and VRFP to VSS and clamps IREF."),
     "mcml_tap": "NWell and substrate ties with full-height Metal2 straps for VRFN and VRFP.",
@@ -55,6 +59,8 @@ SPREAD_COLUMNS = ("cell", "corner", "reference", "resistor", "swing_v")
 REFERENCE_KINDS = {"rppd": "voltage over rppd", "current": "constant current"}
 RESISTOR_CORNERS = ("bcs", "typ", "wcs")
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
+SIZES = ("w", "l", "ng")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 LEVEL_NAMES = {"input": ("driven low", "driven high"), "output": ("0, at most", "1, at least")}
 
 
@@ -71,6 +77,8 @@ class Run:
     iref_ua: float
     values_file: str = "values.csv"
     spread_file: Path = SPREAD
+    report_file: str = "report.json"
+    estimates: dict = field(default_factory=dict)      # hand estimate of each cell's wiring, fF
 
 
 def family(cell):
@@ -217,11 +225,20 @@ def read_schematic(path):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    ports, devices, inside = None, [], False
-    for line in path.read_text().splitlines():
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
+        if words[0].startswith("+"):
+            if not lines:
+                raise DatasheetError(f"{path}:{number}: a continuation line with no line before it")
+            lines[-1][1].extend([words[0][1:]] if len(words[0]) > 1 else [])
+            lines[-1][1].extend(words[1:])
+        else:
+            lines.append((number, words))
+    ports, devices, inside = None, [], False
+    for number, words in lines:
         if words[0].lower() == ".subckt":
             ports, inside = words[2:], True
         elif words[0].lower() == ".ends":
@@ -229,7 +246,12 @@ def read_schematic(path):
         elif inside and words[0][0] in "Xx":
             nets = [word for word in words[1:] if "=" not in word]
             params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            devices.append({"name": words[0], "nets": nets[:-1], "model": nets[-1], **params})
+            device = {"name": words[0], "nets": nets[:-1], "model": nets[-1] if nets else "", **params}
+            for key in SIZES[:2] + (SIZES[2:] if device["model"] in MOS_MODELS else ()):
+                if not re.fullmatch(r"\d+(\.\d*)?(e-?\d+)?u?", device.get(key, ""), re.I):
+                    raise DatasheetError(f"{path}:{number}: device {words[0]} has {key} = "
+                                         f"{device.get(key)!r}, not a size in um")
+            devices.append(device)
     if ports is None:
         raise DatasheetError(f"{path} has no .subckt line")
     return ports, devices
@@ -248,6 +270,14 @@ def read_lef_size(path, cell):
     if not size:
         raise DatasheetError(f"{path} has no SIZE for {cell}")
     return float(size[1]), float(size[2])
+
+
+def lef_rounding(path, cell):
+    """Half a unit of the last decimal written of the SIZE width and height."""
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef_macro(path, cell))
+    if not size:
+        raise DatasheetError(f"{path} has no SIZE for {cell}")
+    return tuple(0.5 * 10.0 ** -len(number.partition(".")[2]) for number in size.groups())
 
 
 def read_lef_pins(path, cell):
@@ -270,15 +300,11 @@ def read_report(path):
         report = json.loads(path.read_text())
     except ValueError as error:
         raise DatasheetError(f"{path} is not JSON: {error}") from None
-    if not isinstance(report, dict) or not isinstance(report.get("figures"), dict) \
-            or not str(report.get("verdict", "")).split():
+    if not isinstance(report, dict) or not isinstance(report.get("figures"), dict) or "verdict" not in report:
         raise DatasheetError(f"{path} is not a signoff report")
+    if report["verdict"] not in VERDICTS:
+        raise DatasheetError(f"{path}: verdict {report['verdict']!r} is none of {', '.join(VERDICTS)}")
     return report
-
-
-def verdict_of(report):
-    words = str(report["verdict"]).split()
-    return next((word for word in words if word in VERDICTS), words[0])
 
 
 def read_values(path):
@@ -309,28 +335,28 @@ def read_values(path):
 
 
 # FIGURES
-def figure(report, name):
+def figure(report, name, source="report.json"):
     entry = report["figures"].get(name)
     if entry is None:
         return None
     value = entry.get("value") if isinstance(entry, dict) else entry
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DatasheetError(f"report figure {name} is {value!r}, not a number")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{source}: figure {name} is {value!r}, not a number")
     return value
 
 
-def cell_figures(report, cell):
+def cell_figures(report, cell, source="report.json"):
     """{kind: value} of the report's figures of one cell; every kind in FIGURES must be there."""
     found = {}
     for name in report["figures"]:
         if name.startswith(f"{cell}."):
             kind = name[len(cell) + 1:]
             if kind not in FIGURES:
-                raise DatasheetError(f"report figure {name} has no unit or source known to the datasheet")
-            found[kind] = figure(report, name)
+                raise DatasheetError(f"{source}: figure {name} has no unit or source known to the datasheet")
+            found[kind] = figure(report, name, source)
     for kind, (_, check) in FIGURES.items():
         if kind not in found:
-            raise DatasheetError(f"the report has no figure {cell}.{kind} (check {check})")
+            raise DatasheetError(f"{source} has no figure {cell}.{kind} (check {check})")
     return found
 
 
@@ -459,12 +485,37 @@ def measured_rows(cell, rows, run, corners):
     return lines
 
 
+# SECOND METHODS
+def outline_area(cell, lef, area, run):
+    """The LEF outline's area; the lvs figure must lie within the outline's rounding of it."""
+    width, height = read_lef_size(lef, cell)
+    rounding_x, rounding_y = lef_rounding(lef, cell)
+    least, most = (width - rounding_x) * (height - rounding_y), (width + rounding_x) * (height + rounding_y)
+    if not least - 1e-9 <= area <= most + 1e-9:
+        raise DatasheetError(f"{run.report_file}: figure {cell}.area_um2 = {area:g} um2 is off the outline of {lef}, "
+                             f"{width:g} by {height:g} um ({least:.6g} to {most:.6g} um2 within its rounding)")
+    return width * height
+
+
+def wiring_estimate(cell, figure, run):
+    """The hand estimate of a cell's wiring; the pex figure must agree with it."""
+    if figure <= 0:
+        raise DatasheetError(f"{run.report_file}: figure {cell}.wiring_fF = {figure:g} fF is not positive")
+    hand = run.estimates.get(cell)
+    if hand is None:
+        raise DatasheetError(f"no hand estimate of the wiring of {cell}")
+    if not wiring.agrees(figure, hand.total_ff):
+        raise DatasheetError(f"{run.report_file}: figure {cell}.wiring_fF = {figure:.4g} fF is more than a factor "
+                             f"{wiring.AGREEMENT:.3g} from the hand estimate of {hand.total_ff:.4g} fF")
+    return hand
+
+
 # DATASHEET
 def datasheet(cell, schematic, lef, run):
     ports, devices = read_schematic(schematic)
     width, height = read_lef_size(lef, cell)
     pins = read_lef_pins(lef, cell)
-    figures = cell_figures(run.report, cell)
+    figures = cell_figures(run.report, cell, run.report_file)
     lines = [f"<!-- generated by {GENERATOR}; edit the generator, not this file -->", f"# {cell}", ""]
     lines += [FUNCTIONS.get(family(cell), ""), "", f"Figures are those of {run.label}.", ""]
     lines += port_rows(cell, ports, pins, lef, run)
@@ -483,14 +534,21 @@ def datasheet(cell, schematic, lef, run):
 
     parasitics = cell_entry(run.config, cell).get("parasitics", run.config.get("library", {}).get("parasitics", "c"))
     kind = "capacitance and resistance" if parasitics == "rc" else "capacitance only"
+    hand = wiring_estimate(cell, figures["wiring_fF"], run)
     lines += ["", "## Wiring", "",
               f"The `pex` check extracts the layout once ({kind}). That one netlist is simulated at every "
-              "corner, so the figure holds for all corners.", "",
+              "corner, so the figure holds for all corners. The hand estimate counts every wire to the "
+              "substrate with the area and edge capacitance of the kit's tech LEF, facing wires on one metal "
+              "as plates across their space, and GatPoly over field oxide. It cannot see coupling between "
+              "metals, shielding, or which wires sit on the substrate's own net. The extracted figure must "
+              f"lie within a factor {wiring.AGREEMENT:.3g} of it.", "",
               "| Figure | Value | Unit | Source |", "|---|---|---|---|",
-              f"| Total wiring capacitance | {figures['wiring_fF']:.4g} | fF | `pex` check ({cell}.wiring_fF) |"]
+              f"| Total wiring capacitance | {figures['wiring_fF']:.4g} | fF | `pex` check ({cell}.wiring_fF) |",
+              f"| Hand estimate | {hand.total_ff:.4g} | fF | `mcml/wiring.py` on the layout |"]
 
+    area = outline_area(cell, lef, figures["area_um2"], run)
     lines += ["", "## Size", "", "| Width (um) | Height (um) | Area (um2) | Source |", "|---|---|---|---|"]
-    lines.append(f"| {width:g} | {height:g} | {width * height:.4g} | LEF outline |")
+    lines.append(f"| {width:g} | {height:g} | {area:.4g} | LEF outline |")
     lines.append(f"| | | {figures['area_um2']:.4g} | `lvs` check ({cell}.area_um2) |")
 
     lines += ["", "## Devices", "", "| Device | Model | W (um) | L (um) | NG | D G S B |", "|---|---|---|---|---|---|"]
@@ -514,11 +572,14 @@ def write_sheets(config_path, outdir, folder=None):
         shown = config_path.resolve().relative_to(ROOT)
     except ValueError:
         shown = config_path
-    label = f"`signoff run {shown}` of {stamp} ({verdict_of(report)})"
-    run = Run(config, report, values, label, iref_ua(), str(values_file))
+    label = f"`signoff run {shown}` of {stamp} ({report['verdict']})"
+    run = Run(config, report, values, label, iref_ua(), str(values_file), report_file=str(folder / "report.json"))
     cells = config.get("library", {}).get("cells")
     if not cells:
         raise DatasheetError(f"{config_path} has no [library] cells")
+    table = wiring.layers()
+    for cell in cells:
+        run.estimates[cell] = wiring.estimate_file(view_path(config, cell, "layout"), cell, table)
     texts = {cell: datasheet(cell, view_path(config, cell, "schematic"), view_path(config, cell, "lef"), run)
              for cell in cells}
     outdir = Path(outdir)
@@ -535,7 +596,7 @@ def main(argv=None):
         return 2
     try:
         write_sheets(*argv)
-    except (DatasheetError, slice_template.TemplateError) as error:
+    except (DatasheetError, wiring.WiringError, slice_template.TemplateError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

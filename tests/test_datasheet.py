@@ -1,20 +1,24 @@
 import json
 import shutil
 
+import klayout.db as db
 import pytest
 
 from mcml import datasheet
+from mcml import devices as d
 from mcml.datasheet import DatasheetError
+from mcml.wiring import AGREEMENT, Estimate
 
 CASES = "tests/cases/datasheet"
 CONFIG = f"{CASES}/cell_a.toml"
+ESTIMATES = {"cell_a": Estimate(1.4, 0.0, 0.0), "cell_b": Estimate(45.0, 0.0, 0.0), "cell_l": Estimate(3.2, 0.0, 0.0)}
 
 
 def run(report=None, values=None, config=None):
     report = report or datasheet.read_report(f"{CASES}/run/report.json")
     values = datasheet.read_values(f"{CASES}/run/spec/values.csv") if values is None else values
     config = config or datasheet.read_config(CONFIG)
-    return datasheet.Run(config, report, values, "run X", datasheet.iref_ua())
+    return datasheet.Run(config, report, values, "run X", datasheet.iref_ua(), estimates=dict(ESTIMATES))
 
 
 def sheet(cell="cell_a", given=None, lef=None):
@@ -271,6 +275,30 @@ def test_missing_schematic_fails(tmp_path):
         datasheet.read_schematic(tmp_path / "none.spice")
 
 
+def test_sizes_on_a_continuation_line_are_read():
+    _, devices = datasheet.read_schematic(f"{CASES}/cell_a_continued.spice")
+    assert [(device["w"], device["l"], device["ng"]) for device in devices] == [("1.0u", "0.13u", "1")] * 2
+    assert devices[1]["nets"] == ["X", "A_N", "S", "VSS"]
+    text = datasheet.datasheet("cell_a", f"{CASES}/cell_a_continued.spice", f"{CASES}/cell_a.lef", run())
+    assert "| XM2 | sg13_lv_nmos | 1.0 | 0.13 | 1 | X A_N S VSS |" in text
+
+
+@pytest.mark.parametrize("case, says", [
+    ("cell_a_no_width.spice", r"cell_a_no_width.spice:3: device XM2 has w = None, not a size"),
+    ("cell_a_bad_length.spice", r"cell_a_bad_length.spice:2: device XM1 has l = '0.13x', not a size"),
+    ("cell_a_no_fingers.spice", r"cell_a_no_fingers.spice:2: device XM1 has ng = None, not a size"),
+    ("cell_a_lone_continuation.spice", r"cell_a_lone_continuation.spice:1: a continuation line"),
+])
+def test_devices_without_sizes_fail(case, says):
+    with pytest.raises(DatasheetError, match=says):
+        datasheet.read_schematic(f"{CASES}/{case}")
+
+
+def test_resistor_needs_no_fingers():
+    _, devices = datasheet.read_schematic("cells/mcml_sleepbias.spice")
+    assert {device["model"] for device in devices if "ng" not in device} == {"rppd"}
+
+
 def test_schematic_without_subckt_fails():
     with pytest.raises(DatasheetError, match="no .subckt"):
         datasheet.read_schematic(f"{CASES}/no_subckt.spice")
@@ -316,10 +344,31 @@ def test_config_that_does_not_parse_fails(tmp_path):
 
 
 # COMMAND
+# Each case cell is drawn as one Metal2 wire whose hand estimate lies near its pex figure in the run:
+# 0.2 um wide, 0.0181 fF/um2 and 0.0447 fF/um of edge give 0.0930 fF per um and 0.018 fF for the ends.
+WIRES = {"cell_a": 16.0, "cell_b": 550.0}
+
+
+def drawn_case(folder):
+    for cell, length in WIRES.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(cell)
+        d.rect(top, "Metal2", 0.0, 0.0, length, 0.2)
+        layout.write(str(folder / f"{cell}.gds"))
+    config = folder / "cell_a.toml"
+    text = open(CONFIG).read().replace("[library]\n", f'[library]\nlayout = "{folder}/{{cell}}.gds"\n', 1)
+    config.write_text(text)
+    return str(config)
+
+
 def test_command_writes_every_sheet(tmp_path):
-    assert datasheet.main([CONFIG, str(tmp_path / "out"), f"{CASES}/run"]) == 0
+    config = drawn_case(tmp_path)
+    assert datasheet.main([config, str(tmp_path / "out"), f"{CASES}/run"]) == 0
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["cell_a.md", "cell_b.md"]
-    assert "`signoff run tests/cases/datasheet/cell_a.toml` of" in (tmp_path / "out" / "cell_a.md").read_text()
+    text = (tmp_path / "out" / "cell_a.md").read_text()
+    assert f"`signoff run {config}` of" in text and "(OPEN)" in text
+    assert "| Hand estimate | 1.506 | fF | `mcml/wiring.py` on the layout |" in text
 
 
 @pytest.mark.parametrize("remove, says", [
@@ -327,21 +376,138 @@ def test_command_writes_every_sheet(tmp_path):
     ("report.json", "report.json is missing"),
 ])
 def test_command_fails_in_one_line_and_writes_nothing(tmp_path, capsys, remove, says):
+    config = drawn_case(tmp_path)
     shutil.copytree(f"{CASES}/run", tmp_path / "run")
     (tmp_path / "run" / remove).unlink()
-    assert datasheet.main([CONFIG, str(tmp_path / "out"), str(tmp_path / "run")]) == 1
+    assert datasheet.main([config, str(tmp_path / "out"), str(tmp_path / "run")]) == 1
     error = capsys.readouterr().err
     assert says in error and error.count("\n") == 1
     assert not (tmp_path / "out").exists()
 
 
-def test_command_fails_on_a_missing_area(tmp_path, capsys):
+@pytest.mark.parametrize("change, says", [
+    (lambda report: report["figures"].pop("cell_b.area_um2"), "no figure cell_b.area_um2 (check lvs)"),
+    (lambda report: report.update(verdict="banana"), "verdict 'banana' is none of PASS, OPEN"),
+    (lambda report: report["figures"].update({"cell_a.area_um2": 12}), "figure cell_a.area_um2 = 12 um2 is off the outline"),
+    (lambda report: report["figures"].update({"cell_a.wiring_fF": -5}), "figure cell_a.wiring_fF = -5 fF is not positive"),
+    (lambda report: report["figures"].update({"cell_b.wiring_fF": 2 * 51.2}), "cell_b.wiring_fF = 102.4 fF is more than"),
+])
+def test_command_fails_on_a_garbled_report(tmp_path, capsys, change, says):
+    config = drawn_case(tmp_path)
     shutil.copytree(f"{CASES}/run", tmp_path / "run")
     report = json.loads((tmp_path / "run" / "report.json").read_text())
-    del report["figures"]["cell_b.area_um2"]
+    change(report)
     (tmp_path / "run" / "report.json").write_text(json.dumps(report))
-    assert datasheet.main([CONFIG, str(tmp_path / "out"), str(tmp_path / "run")]) == 1
-    assert "no figure cell_b.area_um2 (check lvs)" in capsys.readouterr().err
+    assert datasheet.main([config, str(tmp_path / "out"), str(tmp_path / "run")]) == 1
+    error = capsys.readouterr().err
+    assert says in error and str(tmp_path / "run" / "report.json") in error and error.count("\n") == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_fails_on_a_missing_layout(tmp_path, capsys):
+    config = drawn_case(tmp_path)
+    (tmp_path / "cell_b.gds").unlink()
+    assert datasheet.main([config, str(tmp_path / "out"), f"{CASES}/run"]) == 1
+    error = capsys.readouterr().err
+    assert f"{tmp_path / 'cell_b.gds'} is missing" in error and error.count("\n") == 1
+
+
+# VERDICT
+@pytest.mark.parametrize("verdict", datasheet.VERDICTS)
+def test_every_signoff_verdict_is_read(tmp_path, verdict):
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": verdict, "figures": {}}))
+    assert datasheet.read_report(tmp_path / "report.json")["verdict"] == verdict
+
+
+@pytest.mark.parametrize("verdict", ["banana", "SIGNOFF OPEN", "open", "", 1, None])
+def test_other_verdicts_fail(tmp_path, verdict):
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": verdict, "figures": {}}))
+    with pytest.raises(DatasheetError, match=f"report.json: verdict {verdict!r} is none of"):
+        datasheet.read_report(tmp_path / "report.json")
+
+
+def test_report_of_another_verdict_fails():
+    with pytest.raises(DatasheetError, match="report_banana.json: verdict 'banana'"):
+        datasheet.read_report(f"{CASES}/report_banana.json")
+
+
+def test_report_without_a_verdict_fails(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"figures": {}}))
+    with pytest.raises(DatasheetError, match="report.json is not a signoff report"):
+        datasheet.read_report(tmp_path / "report.json")
+
+
+# AREA AGAINST THE OUTLINE
+# lef/mcml_dlat_1.lef writes 5.280 BY 7.560, so the outline lies between 5.2795 x 7.5595 = 39.91038025 and
+# 5.2805 x 7.5605 = 39.92322025 um2 by hand.
+@pytest.mark.parametrize("area, fails", [
+    (39.9168, False),
+    (39.92322, False),
+    (39.92323, True),
+    (39.91039, False),
+    (39.91037, True),
+    (12, True),
+])
+def test_lvs_area_must_match_the_outline(area, fails):
+    check = lambda: datasheet.outline_area("mcml_dlat_1", "lef/mcml_dlat_1.lef", area, run())
+    if fails:
+        with pytest.raises(DatasheetError, match=f"mcml_dlat_1.area_um2 = {area:g} um2 is off the outline"):
+            check()
+    else:
+        assert check() == pytest.approx(39.9168)
+
+
+# The case LEFs write two decimals: 1.92 BY 7.56 lies between 1.915 x 7.555 = 14.4678 and 1.925 x 7.565 =
+# 14.5626 um2.
+@pytest.mark.parametrize("area, fails", [(14.5626, False), (14.5627, True), (14.4679, False), (14.4678, True)])
+def test_outline_rounding_follows_the_decimals_written(area, fails):
+    check = lambda: datasheet.outline_area("cell_a", f"{CASES}/cell_a.lef", area, run())
+    if fails:
+        with pytest.raises(DatasheetError, match="is off the outline"):
+            check()
+    else:
+        check()
+
+
+def test_area_beside_the_outline_in_the_sheet():
+    size = section(sheet(), "Size")
+    assert "| 1.92 | 7.56 | 14.52 | LEF outline |" in size and "| | | 14.5 | `lvs` check (cell_a.area_um2) |" in size
+
+
+# WIRING AGAINST THE HAND ESTIMATE
+@pytest.mark.parametrize("figure, fails", [
+    (1.0, False),
+    (AGREEMENT * 0.9999, False),
+    (AGREEMENT * 1.0001, True),
+    (1 / AGREEMENT * 1.0001, False),
+    (1 / AGREEMENT * 0.9999, True),
+    (2.0, True),
+    (0.5, True),
+    (0.0, True),
+    (-5.0, True),
+])
+def test_wiring_must_agree_with_the_hand_estimate(figure, fails):
+    given = run()
+    given.estimates["cell_a"] = Estimate(0.6, 0.3, 0.1)
+    if fails:
+        with pytest.raises(DatasheetError, match=f"cell_a.wiring_fF = {figure:.4g} fF is (not positive|more than)"):
+            datasheet.wiring_estimate("cell_a", figure, given)
+    else:
+        assert datasheet.wiring_estimate("cell_a", figure, given).total_ff == pytest.approx(1.0)
+
+
+def test_wiring_without_an_estimate_fails():
+    given = run()
+    del given.estimates["cell_a"]
+    with pytest.raises(DatasheetError, match="no hand estimate of the wiring of cell_a"):
+        sheet(given=given)
+
+
+def test_wiring_shows_both_methods():
+    wiring = section(sheet(), "Wiring")
+    assert "| Total wiring capacitance | 1.5 | fF | `pex` check (cell_a.wiring_fF) |" in wiring
+    assert "| Hand estimate | 1.4 | fF | `mcml/wiring.py` on the layout |" in wiring
+    assert f"within a factor {AGREEMENT:.3g} of it" in wiring
 
 
 # LIBRARY VIEWS

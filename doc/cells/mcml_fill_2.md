@@ -3,7 +3,7 @@
 
 Fill with rails, NWell band and the two bias lines.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 15:07 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 17:25 UTC (OPEN).
 
 ## Ports
 
@@ -16,11 +16,12 @@ Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 15:07 UTC (OP
 
 ## Wiring
 
-The `pex` check extracts the layout once (capacitance only). That one netlist is simulated at every corner, so the figure holds for all corners.
+The `pex` check extracts the layout once (capacitance only). That one netlist is simulated at every corner, so the figure holds for all corners. The hand estimate counts every wire to the substrate with the area and edge capacitance of the kit's tech LEF, facing wires on one metal as plates across their space, and GatPoly over field oxide. It cannot see coupling between metals, shielding, or which wires sit on the substrate's own net. The extracted figure must lie within a factor 1.41 of it.
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
 | Total wiring capacitance | 0.3839 | fF | `pex` check (mcml_fill_2.wiring_fF) |
+| Hand estimate | 0.4189 | fF | `mcml/wiring.py` on the layout |
 
 ## Size
 
