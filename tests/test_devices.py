@@ -58,14 +58,22 @@ def test_alternate_heads_sit_above_for_even_fingers_and_below_for_odd(fingers):
     assert mos.extent.bottom <= min(head.bottom for head in mos.heads)
 
 
-def test_alternate_heads_refuse_a_shared_gate_and_short_strips():
+def test_alternate_heads_refuse_a_shared_gate():
     layout, cell = fresh()
     with pytest.raises(DeviceError, match="gate of its own"):
         d.mos(cell, "sg13_lv_nmos", 6.0, 0.13, 2, head="alternate")
-    # A 0.3 um finger needs its strips stretched to the Metal1 minimum area, a 1 um finger does not.
-    d.mos(cell, "sg13_lv_nmos", 2.0, 0.13, 2, joined=False, head="alternate")
-    with pytest.raises(DeviceError, match="alternate heads"):
-        d.mos(cell, "sg13_lv_nmos", 0.6, 0.13, 2, at=(5.0, 0.0), joined=False, head="alternate")
+
+
+# A finger of 0.64 um is the narrowest whose strips reach the Metal1 minimum area unstretched.
+@pytest.mark.parametrize("finger, refused", [(0.64, False), (0.635, True), (1.0, False), (0.3, True)])
+def test_alternate_heads_refuse_short_strips(finger, refused):
+    layout, cell = fresh()
+    if refused:
+        with pytest.raises(DeviceError, match=f"finger width {finger:g} needs longer strips"):
+            d.mos(cell, "sg13_lv_nmos", 2 * finger, 0.13, 2, joined=False, head="alternate")
+    else:
+        mos = d.mos(cell, "sg13_lv_nmos", 2 * finger, 0.13, 2, joined=False, head="alternate")
+        assert all(strip.area() >= d.rule("M1_d") - 1e-9 for strip in mos.regions)
 
 
 # SIZES THE GENERATORS REFUSE

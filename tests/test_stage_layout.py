@@ -1,5 +1,6 @@
 import dataclasses
 import os
+import re
 import subprocess
 import sys
 
@@ -26,8 +27,8 @@ def drawn(description):
     return layout, stage.draw(layout, T, description)
 
 
-def refused(description, match):
-    layout = new_layout(T)
+def refused(description, match, layout=None):
+    layout = new_layout(T) if layout is None else layout
     with pytest.raises(LayoutError, match=match) as error:
         stage.draw(layout, T, description)
     assert "\n" not in str(error.value)
@@ -50,7 +51,7 @@ def test_unit_on_a_garbled_track_fails():
 
 
 def test_pin_net_that_reaches_no_device_fails():
-    refused(dataclasses.replace(BUFFER, pins=dict(BUFFER.pins, B=7)), "net B reaches no device")
+    refused(dataclasses.replace(BUFFER, pins=dict(BUFFER.pins, B=2)), "net B reaches no device")
 
 
 def test_device_left_out_or_placed_twice_fails():
@@ -74,6 +75,56 @@ def test_unit_that_cannot_fit_the_row_fails():
 def test_unit_over_the_left_edge_fails():
     units = (Unit(("T",), 0),) + BUFFER.units[1:]
     refused(dataclasses.replace(BUFFER, units=units), "T does not fit at track 0: .*left edge")
+
+
+# CELL WIDTH
+def moved_pin(description, net, track):
+    return dataclasses.replace(description, pins=dict(description.pins, **{net: track}))
+
+
+def moved_unit(description, parts, column):
+    units = tuple(dataclasses.replace(unit, column=column) if unit.parts == parts else unit
+                  for unit in description.units)
+    return dataclasses.replace(description, units=units)
+
+
+@pytest.mark.parametrize("description, net", [(BUFFER, "X_N"), (LATCH, "Q_N")], ids=["buffer", "latch"])
+@pytest.mark.parametrize("step, ok", [(-1, True), (0, False)])
+def test_pin_at_the_last_site_limit(description, net, step, ok):
+    track = description.sites + step
+    moved = moved_pin(description, net, track)
+    if ok:
+        stage.check(moved)
+    else:
+        message = refused(moved, f"net {net} is on Metal2 track {track}, past the last site {track - 1}$")
+        assert message.startswith(f"{description.name}: ")
+
+
+@pytest.mark.parametrize("description, parts", [(BUFFER, ("LXN", "LX")), (LATCH, ("LQN", "LQ"))],
+                         ids=["buffer", "latch"])
+@pytest.mark.parametrize("step, ok", [(-1, True), (0, False)])
+def test_unit_at_the_last_site_limit(description, parts, step, ok):
+    # Only the description is judged on the passing side, because a unit on the last site can still
+    # break a kit space when it is placed.
+    column = description.sites + step
+    moved = moved_unit(description, parts, column)
+    if ok:
+        stage.check(moved)
+    else:
+        what = re.escape("+".join(parts))
+        message = refused(moved, f"unit {what} is on Metal2 track {column}, past the last site {column - 1}$")
+        assert message.startswith(f"{description.name}: ")
+
+
+def test_buffer_load_far_past_the_cell_fails():
+    refused(moved_unit(BUFFER, ("LXN", "LX"), 12),
+            r"^mcml_buf_1: unit LXN\+LX is on Metal2 track 12, past the last site 4$")
+
+
+@pytest.mark.parametrize("sites", [0, -1, 2.5, True, "5"], ids=repr)
+def test_garbled_cell_width_fails(sites):
+    refused(dataclasses.replace(BUFFER, sites=sites),
+            f"^mcml_buf_1: a width of {re.escape(repr(sites))} sites is not a positive whole number$")
 
 
 # PLACEMENT LIMITS
@@ -264,3 +315,29 @@ def test_router_widens_the_cell_by_at_most_wider_sites(monkeypatch, short, ok):
         assert layouts.faults(layout, cell, T) == []
     else:
         refused(BUFFER, f"mcml_buf_1 does not route within {route.WIDER} sites more")
+
+
+@pytest.mark.parametrize("most, ok", [(BUFFER.sites, True), (BUFFER.sites - 1, False)])
+def test_router_stops_at_the_most_sites_it_may_use(monkeypatch, most, ok):
+    # Starting WIDER sites short, the router alone would reach the buffer's own width, so the bound
+    # decides whether it gets there.
+    def bounded(layout, t, name, drawing, sites, pins, places, _):
+        return route.finish(layout, t, name, drawing, sites - route.WIDER, pins, places, most)
+
+    monkeypatch.setattr(stage, "finish", bounded)
+    if ok:
+        layout, cell = drawn(BUFFER)
+        assert layouts.faults(layout, cell, T) == []
+        assert cell.dbbox().width() == pytest.approx(most * T.site_width)
+    else:
+        refused(BUFFER, f"^mcml_buf_1 does not route within {most} sites: ")
+
+
+def test_cell_narrower_than_its_units_fails():
+    # The buffer's units need five sites. With four and every pin inside them, only the placement
+    # is too wide, and no framed cell may come out.
+    narrow = dataclasses.replace(BUFFER, sites=BUFFER.sites - 1, pins={"A": 0, "A_N": 1, "X": 2, "X_N": 3})
+    stage.check(narrow)
+    layout = new_layout(T)
+    refused(narrow, f"^mcml_buf_1: the units need {BUFFER.sites} sites, more than the cell's {narrow.sites}$", layout)
+    assert layout.cell("mcml_buf_1") is None

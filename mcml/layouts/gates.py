@@ -7,11 +7,13 @@ from mcml.layouts.stage import Stage, Unit
 # Drive 2's loads have two fingers a side, so they and the output pins sit one track further right.
 LOAD_COLUMN = {1: 1, 2: 2}
 OUTPUT_TRACK = {1: 3, 2: 4}
+SITES = {1: 5, 2: 9}
 
 
 def buffer(drive):
     return Stage(
         name=f"mcml_buf_{drive}",
+        sites=SITES[drive],
         drive=drive,
         parts=(
             Part("LX", "load", "X", "VRFP", "VDD", "VDD"),
@@ -35,6 +37,7 @@ def buffer(drive):
 def latch():
     return Stage(
         name="mcml_dlat_1",
+        sites=11,
         parts=(
             Part("LQ", "load", "Q", "VRFP", "VDD", "VDD"),
             Part("LQN", "load", "Q_N", "VRFP", "VDD", "VDD"),

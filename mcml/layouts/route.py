@@ -391,11 +391,12 @@ def draw_routes(cell, t, grid, accesses, pins):
 
 
 # CELL
-def finish(layout, t, name, drawing, sites, pins, places=None):
-    """Route the placed units at the least width that routes, up to WIDER sites past the given one, and
-    draw the cell with its frame, units, routes and pin stubs."""
-    failure = None
-    for extra in range(WIDER + 1):
+def finish(layout, t, name, drawing, sites, pins, places=None, most=None):
+    """Route the placed units at the least width that routes, up to WIDER sites past the given one and
+    never past most sites, and draw the cell with its frame, units, routes and pin stubs."""
+    widest = sites + WIDER if most is None else min(sites + WIDER, most)
+    failure = f"the placement needs {sites} sites"
+    for extra in range(widest - sites + 1):
         width = round((sites + extra) * t.site_width, 6)
         try:
             grid, stubs = route_cell(t, drawing.accesses, width, pins, places)
@@ -404,6 +405,8 @@ def finish(layout, t, name, drawing, sites, pins, places=None):
             continue
         break
     else:
+        if widest < sites + WIDER:
+            raise LayoutError(f"{name} does not route within {most} sites: {failure}")
         raise LayoutError(f"{name} does not route within {WIDER} sites more: {failure}")
 
     cell = frame(layout, name, sites + extra, t).cell

@@ -22,6 +22,7 @@ class Unit:
 class Stage:
     """The placement description of one cell: its devices, units in columns and nets on tracks."""
     name: str
+    sites: int                          # cell width, which every unit column and pin track stays below
     parts: tuple                        # Part of every device, as the schematic wires it
     units: tuple
     pins: dict                          # pin net -> Metal2 track of its stub
@@ -31,6 +32,9 @@ class Stage:
 # DESCRIPTION
 def check(stage):
     """Faults of the description itself, before anything is drawn."""
+    sites = stage.sites
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+        raise LayoutError(f"{stage.name}: a width of {sites!r} sites is not a positive whole number")
     names = [part.name for part in stage.parts]
     if len(set(names)) != len(names):
         raise LayoutError(f"{stage.name}: two devices share a name")
@@ -50,12 +54,17 @@ def check(stage):
     for net, track in stage.pins.items():
         if isinstance(track, bool) or not isinstance(track, int) or track < 0:
             raise LayoutError(f"{stage.name}: net {net} is on Metal2 track {track!r}")
+        if track >= sites:
+            raise LayoutError(f"{stage.name}: net {net} is on Metal2 track {track}, past the last site {sites - 1}")
         if track in seen:
             raise LayoutError(f"{stage.name}: nets {seen[track]} and {net} are both on Metal2 track {track}")
         seen[track] = net
     for unit in stage.units:
         if isinstance(unit.column, bool) or not isinstance(unit.column, int) or unit.column < 0:
             raise LayoutError(f"{stage.name}: unit {'+'.join(unit.parts)} is on Metal2 track {unit.column!r}")
+        if unit.column >= sites:
+            raise LayoutError(f"{stage.name}: unit {'+'.join(unit.parts)} is on Metal2 track {unit.column}, "
+                              f"past the last site {sites - 1}")
     nets = {net for part in stage.parts for net in (part.drain, part.gate, part.source)}
     for net in stage.pins:
         if net not in nets:
@@ -90,10 +99,12 @@ def draw(layout, t, stage):
     sites = t.sites_for(drawing.right())
     last = max(stage.pins.values(), default=0)
     sites = max(sites, t.sites_for(t.m2_x(last) + t.m2_pitch / 2))
+    if sites > stage.sites:
+        raise LayoutError(f"{stage.name}: the units need {sites} sites, more than the cell's {stage.sites}")
 
     # ROUTES
     places = {net: t.m2_x(k) for net, k in stage.pins.items()}
-    return finish(layout, t, stage.name, drawing, sites, list(stage.pins), places)
+    return finish(layout, t, stage.name, drawing, sites, list(stage.pins), places, stage.sites)
 
 
 def _unit_top(drawing, what):
