@@ -5,8 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+KIT = "ihp-sg13g2"
 
 # Any "name = ..." line is taken as a figure. A measure may append "targ= ..." or "at= ..." after the value.
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
@@ -15,6 +14,19 @@ VALUE = re.compile(r"^\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
 
 class SpiceError(ValueError):
     pass
+
+
+# KIT
+def kit_root():
+    """Folder named by PDK_ROOT, read at each call so that importing this module never needs the kit."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's ngspice set-up can't be found")
+    return Path(root)
+
+
+def spiceinit():
+    return kit_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
 
 
 def parse_figures(text, source="ngspice output"):
@@ -97,13 +109,14 @@ def run(deck, folder, timeout=600):
     """Runs a deck with the kit's .spiceinit beside it, one thread, in its own folder; returns what it printed."""
     if not shutil.which("ngspice"):
         raise SpiceError("ngspice is not on PATH")
-    if not SPICEINIT.is_file():
-        raise SpiceError(f"the kit is missing: no {SPICEINIT}")
+    setup = spiceinit()
+    if not setup.is_file():
+        raise SpiceError(f"the kit is missing: no {setup}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    shutil.copy(setup, folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root()), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
                                 timeout=timeout)

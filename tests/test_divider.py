@@ -142,7 +142,7 @@ def test_kit_port_order():
 
 
 def test_swapped_kit_ports_fail(monkeypatch):
-    monkeypatch.setattr(divider, "KIT_CELLS", CASES / "swapped_ports.spice")
+    monkeypatch.setattr(divider, "kit_cells", lambda: CASES / "swapped_ports.spice")
     with pytest.raises(SpiceError, match="swapped_ports.spice has ports Q Q_N D CLK"):
         divider.kit_deck("tt", PERIOD)
 

@@ -15,7 +15,6 @@ from stage import ROOT, WINDOW_HIGH, WINDOW_LOW  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from mcml import spice, template as template_module  # noqa: E402
 
-KIT_CELLS = spice.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 KIT_FLOP = "sg13g2_dfrbp_1"
 KIT_PORTS = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 
@@ -76,15 +75,20 @@ def divider_deck(t, corner, period):
 
 
 # KIT FLIP-FLOP
+def kit_cells():
+    return spice.kit_root() / spice.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
 def kit_ports():
     """Port order of the kit's flip-flop, read from its netlist."""
-    if not KIT_CELLS.is_file():
-        raise SpiceError(f"the kit is missing: no {KIT_CELLS}")
-    for line in KIT_CELLS.read_text().splitlines():
+    path = kit_cells()
+    if not path.is_file():
+        raise SpiceError(f"the kit is missing: no {path}")
+    for line in path.read_text().splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == KIT_FLOP:
             return words[2:]
-    raise SpiceError(f"{KIT_CELLS} has no subcircuit {KIT_FLOP}")
+    raise SpiceError(f"{path} has no subcircuit {KIT_FLOP}")
 
 
 def kit_deck(corner, period):
@@ -92,13 +96,14 @@ def kit_deck(corner, period):
 
     RESET_B is held low through the operating point and released before the first clock edge, because
     the slave loop has no defined state at DC."""
+    path = kit_cells()
     ports = kit_ports()
     if ports != KIT_PORTS:
-        raise SpiceError(f"{KIT_FLOP} in {KIT_CELLS} has ports {' '.join(ports)}, not {' '.join(KIT_PORTS)}")
+        raise SpiceError(f"{KIT_FLOP} in {path} has ports {' '.join(ports)}, not {' '.join(KIT_PORTS)}")
     head, vdd = stage.header(corner)
     release = transition(period) / 2
     lines = [f"* divide-by-two of {KIT_FLOP} at {corner}, clock period {period:.6g} s", head,
-             f".include {KIT_CELLS}", f"vvdd VDD 0 {vdd}",
+             f".include {path}", f"vvdd VDD 0 {vdd}",
              f"vclk CLK 0 {pulse(0, vdd, period)}",
              f"vrst RESET_B 0 pulse(0 {vdd} {release:.6g} {release:.6g} {release:.6g} 1 2)",
              f"xflop Q Q_N CLK Q_N RESET_B VDD 0 {KIT_FLOP}", f"cq Q 0 {LOAD:g}"]
@@ -230,6 +235,9 @@ def main(argv=None):
     if len(args.sizes) % 2:
         parser.error("widths come in pairs: upper lower")
 
+    # Checked once here, because each bisection would otherwise report a missing kit on its own line.
+    spice.kit_root()
+
     base = template_module.load()
     candidates = [(base.devices["pair_upper"].w, base.devices["pair_lower"].w), (4.0, 2.0)]
     if args.sizes:
@@ -284,4 +292,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except SpiceError as error:
+        sys.exit(f"divider: {error}")

@@ -19,7 +19,7 @@ mirrored into IREF, with typical resistors (`res_typ`). Every run here is on the
 The tail and the load were sized with `buf_sizing.py`. The tail takes 20 µA from a diode of its own
 size, and VRFP is set so that the on side sits exactly 0.30 V below VDD, as the replica in the bias
 cell does. Margins are VDS − VDSAT from the PSP model. The pair has since been narrowed to 0.75 µm by
-the pair sweep below. With the committed sizes, `python3 study/sizing/buf_sizing.py build/lead/re/sz`
+the pair sweep below. With the committed sizes, `python3 study/sizing/buf_sizing.py build/buf_sizing`
 gives:
 
 | Role | Device | W / L (µm) | Fingers |
@@ -44,7 +44,7 @@ three corners.
 
 `mcml_buf_2` doubles the loads and the tail by fingers of the x1 finger width (`scale = "fingers"` in
 `tech/slice.toml`). The first drive-2 cell doubled the widths instead, so each load was one 1.0 µm
-finger and the tail had 2 µm fingers. `python3 study/sizing/review_probes.py drive2 build/lead/re/drive2`
+finger and the tail had 2 µm fingers. `python3 study/sizing/review_probes.py drive2 build/drive2`
 runs `benches/buf_levels.sp` on the schematics with both sizings of `mcml_buf_2`. The bench drives the
 inputs at the worst levels of the output window, so the swing is the one that a buffer restores from
 the weakest legal input:
@@ -103,7 +103,7 @@ take the narrowest candidate that meets every deciding bar, that is the least `p
 
 ### Two-level stage
 
-From `python3 study/sizing/pair_sweep.py build/lead/sweep --divider`, with the committed template (the
+From `python3 study/sizing/pair_sweep.py build/sweep --divider`, with the committed template (the
 buffer pair of 0.75 µm in the bias cell's replica and in the driving buffers). VOH, VOL and the share are
 the worst over tt and ss with the rppd reference at the three resistor corners, and the margins the
 least over the three resistor corners at ss. The toggle rates come from `divider.toggle_rate` (below).
@@ -189,7 +189,7 @@ We chose **`pair_upper` 3.0 µm, `pair_lower` 2.5 µm**. The deciding rows, from
 | 3/2.5 | 5.5 | chosen | none | — |
 
 3.0/2.0 has the same total width as the narrower rows and meets VOL at ss and `res_wcs` by 15 µV
-(240.015 mV in `build/lead/sweep/worst.csv`), inside the solver's tolerance. 3.0/2.5 meets it by 3.8 mV.
+(240.015 mV in `build/sweep/worst.csv`), inside the solver's tolerance. 3.0/2.5 meets it by 3.8 mV.
 Its toggle rate of 1.55 GHz at tt and 1.35 GHz at ss is 43 % and 60 % of the kit flip-flop's. With the
 constant-current reference it misses the window at `res_bcs`, as every candidate narrower than 4/2.5
 does, because the swing then follows the rppd corner.
@@ -328,7 +328,7 @@ rail-to-rail clock of the same shape. Its RESET_B is held low through the operat
 released before the first clock edge, because the slave loop has no defined state at DC. It passes
 when Q crosses VDD / 2 once per period and swings at least 80 % of VDD.
 
-From `python3 study/sizing/divider.py build/lead/divider 1.0 1.0 2.0 1.0 2.0 2.0 4.0 2.0 3.0 2.5`
+From `python3 study/sizing/divider.py build/divider 1.0 1.0 2.0 1.0 2.0 2.0 4.0 2.0 3.0 2.5`
 (committed bias cell and reference):
 
 | Latch | pair_upper W / L (µm) | pair_lower W / L (µm) | tt (GHz) | ss (GHz) |
@@ -360,7 +360,7 @@ buffer takes its two states on the first two. A sample holds the window when eve
 within 0.03 V of VDD and every low output is at least 0.24 V below VDD, each by more than the solver's
 tolerance (RELTOL times VDD, as in the sweep). A sample whose run failed, or whose output lacks a
 figure or holds one that does not parse, fails. Every count below comes from runs under
-`build/lead/mm2/` with this rule.
+`build/mismatch/` with this rule.
 
 ```
 python3 study/sizing/mismatch.py OUT [role=w | role=w/l | XMNAME=w/l | vref=V ...] [--samples 30] [--attribute] [--loop]
@@ -403,7 +403,7 @@ The groups are named by instance. The gate groups cover the `and2` and the buffe
 
 #### Committed sizes
 
-`python3 study/sizing/mismatch.py build/lead/mm2/committed --attribute` runs the template as
+`python3 study/sizing/mismatch.py build/mismatch/committed --attribute` runs the template as
 committed, with the pairs from `study/sizing/pair_sweep.py`. 9 of 30 samples hold the window.
 
 | State | VOL, no mismatch | VOL mean | VOL sigma | Swing mean | Swing sigma |
@@ -465,9 +465,9 @@ because the groups act together through the load's triode curve, and the all-but
 #### Stacked pairs before the sweep
 
 Before the sweep's sizes were committed, the template had `pair` at 1.0 / 0.13. We ran
-`python3 study/sizing/mismatch.py build/lead/mm2/u4l2 pair=1.0 pair_upper=4.0 pair_lower=2.0 --attribute`
-and the same with `pair_upper=3.0 pair_lower=1.5` (`.../u3l1.5`) and `pair_upper=2.0 pair_lower=2.0`
-(`.../u2l2`):
+`python3 study/sizing/mismatch.py build/mismatch/upper4_lower2 pair=1.0 pair_upper=4.0 pair_lower=2.0 --attribute`
+and the same with `pair_upper=3.0 pair_lower=1.5` (`.../upper3_lower1.5`) and `pair_upper=2.0 pair_lower=2.0`
+(`.../upper2_lower2`):
 
 | pair_upper / pair_lower | Holding | and2_a1b1 VOL, no mismatch | and2_a1b1 VOL sigma | Least VOL (seed, state) | Greatest VOH (seed, state) | Root sum of squares, and2_a1b1 |
 |---|---|---|---|---|---|---|
@@ -482,7 +482,7 @@ even without mismatch. The groups rank in the same order as at the committed siz
 
 #### Larger devices
 
-Each row is `python3 study/sizing/mismatch.py build/lead/mm2/NAME SIZES` on the committed template.
+Each row is `python3 study/sizing/mismatch.py build/mismatch/NAME SIZES` on the committed template.
 W*L sums the gate area of every MOS device in a cell.
 
 | Sizes | Holding | and2_a1b1 VOL, no mismatch | and2_a1b1 VOL sigma | buf_a1 VOL, no mismatch | buf_a1 VOL sigma | Least VOL (seed) | W*L bias / buf / and2 (µm²) |
@@ -500,9 +500,9 @@ W*L sums the gate area of every MOS device in a cell.
 | `pair=2.0 pair_upper=6.0 pair_lower=5.0 tail=4.0/1.0 load=1.0/0.4` | 30 / 30 | 265.6 | 16.8 | 281.7 | 18.7 | 243.5 (30) | 24.51 / 5.320 / 7.66 |
 | the same with `amp_in=2.0/1.0 amp_p=1.0/1.0 amp_n=1.0/1.0` | 29 / 30 | 263.4 | 15.1 | 279.2 | 15.5 | 240.3 (12) | 32.01 / 5.320 / 7.66 |
 | `pair=1.0 pair_upper=4.0 pair_lower=2.0 vref=0.33` | 21 / 30 | 265.8 | 28.3 | 279.3 | 27.4 | 224.1 (12) | 14.95 / 1.460 / 2.76 |
-| `pair_upper=4.0 pair_lower=3.0 pair=1.5` (`build/lead/mm2/u4l3p15`) | 19 / 30 | 251.6 | 27.3 | 274.6 | 29.3 | 213.2 (12) | 15.08 / 1.590 / 3.02 |
-| `pair_upper=4.0 pair_lower=4.0 pair=2.0` (`build/lead/mm2/u4l4p2`) | 19 / 30 | 252.0 | 27.1 | 283.5 | 31.3 | 214.1 (12) | 15.21 / 1.720 / 3.28 |
-| the same with `tail=4.0/1.0 load=1.0/0.4` (`build/lead/mm2/u4l4p2tl`) | 25 / 30 | 250.8 | 15.1 | 281.7 | 18.7 | 231.4 (30) | 24.51 / 5.320 / 6.88 |
+| `pair_upper=4.0 pair_lower=3.0 pair=1.5` (`build/mismatch/upper4_lower3_pair1.5`) | 19 / 30 | 251.6 | 27.3 | 274.6 | 29.3 | 213.2 (12) | 15.08 / 1.590 / 3.02 |
+| `pair_upper=4.0 pair_lower=4.0 pair=2.0` (`build/mismatch/upper4_lower4_pair2`) | 19 / 30 | 252.0 | 27.1 | 283.5 | 31.3 | 214.1 (12) | 15.21 / 1.720 / 3.28 |
+| the same with `tail=4.0/1.0 load=1.0/0.4` (`build/mismatch/upper4_lower4_pair2_tail_load`) | 25 / 30 | 250.8 | 15.1 | 281.7 | 18.7 | 231.4 (30) | 24.51 / 5.320 / 6.88 |
 
 A 4x tail (4.0 / 1.0, the same W/L) cuts the and2_a1b1 sigma from 26.7 to 20.5 mV, and a 4x load
 (1.0 / 0.4) cuts it to 21.9 mV. Together they reach 15.4 mV for 3.6 µm² more per x1 gate and 9.3 µm²
@@ -520,7 +520,7 @@ pairs that meet every bar of the sweep, 4.0 over 4.0 µm with a 2.0 µm buffer p
 25 of 30 with the 4x tail and load as well.
 
 The attribution of that last set
-(`python3 study/sizing/mismatch.py build/lead/mm2/pair2_u6l5_tail_load pair=2.0 pair_upper=6.0 pair_lower=5.0 tail=4.0/1.0 load=1.0/0.4 --attribute`)
+(`python3 study/sizing/mismatch.py build/mismatch/pair2_upper6_lower5_tail_load pair=2.0 pair_upper=6.0 pair_lower=5.0 tail=4.0/1.0 load=1.0/0.4 --attribute`)
 gives 16.8 mV for the and2_a1b1 VOL with every device varied and 14.9 mV as the root sum of squares.
 The replica now leads (8.1 mV), ahead of the OTA (7.0 mV), the gate's tail (7.0 mV), the loads
 (5.4 mV) and the pairs (4.8 mV).
@@ -536,7 +536,7 @@ offset. Scaling role `tail` as a whole avoids the problem.
 
 `vrfp_loop.py` builds its cells from the committed template, so `--loop` runs its kick
 (`vrfp_loop.run`) on the trial bias cell and buffer instead, for example
-`python3 study/sizing/mismatch.py build/lead/mm2/loop_tail_load --samples 2 --loop tail=4.0/1.0 load=1.0/0.4`:
+`python3 study/sizing/mismatch.py build/mismatch/loop_tail_load --samples 2 --loop tail=4.0/1.0 load=1.0/0.4`:
 
 | Sizes | VRFP tt / ss / ff (V) | Sign changes, 1 load | Undershoot, 1 load (mV) | Sign changes, 30 loads | Undershoot, 30 loads (mV) |
 |---|---|---|---|---|---|
@@ -590,7 +590,7 @@ replica's low node equals VDD − IB·R. We chose rppd over rhigh because rhigh 
 which would shrink the swing by about 20 % at 125 °C.
 
 The OTA alone rings with one buffer on VRFP, so a PMOS capacitor of 8 µm² (gate on VRFP) sits in the
-cell. `python3 study/sizing/vrfp_loop.py build/lead/re/loop` kicks VRFP with a 2 µA, 5 ns pulse and
+cell. `python3 study/sizing/vrfp_loop.py build/vrfp_loop` kicks VRFP with a 2 µA, 5 ns pulse and
 compares VRFP after the pulse with its last value. Excursions under 0.1 mV are not counted, and a run
 whose VRFP still moves by more than 0.1 mV in its last 100 ns fails. The pulse itself lifts VRFP, so
 the peak above the settled level is the kick's own step and the undershoot is the ringing:
@@ -606,7 +606,7 @@ the peak above the settled level is the kick's own step and the undershoot is th
 
 `benches/sleepbias.sp` loads the cell with 30 buffers (30 tails on VRFN, 60 load gates on VRFP) and
 an enabled PMOS-mirror reference, sleeps for 200 µs and wakes. With `python3 -m mcml.schematics
-build/lead/re/cells` and then `python3 study/sizing/bias_corners.py build/lead/re/bc build/lead/re/cells`:
+build/bias_schematics` and then `python3 study/sizing/bias_corners.py build/bias_corners build/bias_schematics`:
 
 | Corner | VRFN (V) | VRFP (V) | Active (µA) | Sleep (µA) | Ratio |
 |---|---|---|---|---|---|
@@ -617,7 +617,7 @@ build/lead/re/cells` and then `python3 study/sizing/bias_corners.py build/lead/r
 ### Sleep without the VRFP pull-down
 
 In sleep the OTA is off, and an NMOS gated by SLEEP pulls VRFP to VSS. `python3
-study/sizing/review_probes.py pulldown build/lead/re/pulldown` runs the bench (200 µs sleep, 10 ns step
+study/sizing/review_probes.py pulldown build/pulldown` runs the bench (200 µs sleep, 10 ns step
 limit) on the committed schematic and on a copy without that NMOS (`XMVRFPOFF`). The means are the
 bench's own figures over the second half of the sleep. The output is `X1_N` of the first gate.
 
@@ -636,7 +636,7 @@ it.
 ### Wake-up
 
 The wake-up times need a finer step than the 10 ns that the bench takes by default over its 200 µs
-sleep. `python3 study/sizing/review_probes.py wake build/lead/re/wake` runs the bench on the schematic at tt:
+sleep. `python3 study/sizing/review_probes.py wake build/wake` runs the bench on the schematic at tt:
 
 | Sleep | Step limit | VRFN wake (ns) | VRFP wake (ns) |
 |---|---|---|---|
@@ -646,7 +646,7 @@ sleep. `python3 study/sizing/review_probes.py wake build/lead/re/wake` runs the 
 
 The 10 ns limit triples the VRFP wake-up, while a 20 µs sleep gives the same times as a 200 µs sleep
 with a 1 ns limit. We therefore take the wake-up from a 20 µs sleep with a 1 ns limit. From
-`python3 study/sizing/bias_corners.py build/lead/re/bcw build/lead/re/cells tlong=20u tmax=1n`:
+`python3 study/sizing/bias_corners.py build/bias_wake build/bias_schematics tlong=20u tmax=1n`:
 
 | Corner | VRFN wake (ns) | VRFP wake (ns) |
 |---|---|---|
@@ -661,7 +661,7 @@ a few ns, so the datasheet of `mcml_sleepbias` holds the figures to use.
 ### Reference start-up delay
 
 The bench's `tref` holds the outside reference off for a while after IREF_EN rises, as a slow
-reference would. From `python3 study/sizing/bias_corners.py build/lead/re/tref build/lead/re/cells
+reference would. From `python3 study/sizing/bias_corners.py build/bias_reference_delay build/bias_schematics
 tref=1u tlong=20u tmax=1n`:
 
 | Corner | VRFN wake (ns) | VRFP wake (ns) |
