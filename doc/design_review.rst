@@ -298,7 +298,8 @@ Findings of our own
        1.0 um upper pair fails to divide.
      - ``python3 study/sizing/divider.py DIR 1.0 1.0 ...`` and the toggle-rate columns of the sweep
        (tables in ``study/sizing/README.md``). The ``logic`` check of ``mcml_dlat_1`` drives its clock
-       and data at the window's worst levels at typ and slow, and passed on the extracted cell.
+       and data at the window's worst levels at typ and slow. It passed on the extracted cell in the
+       ``signoff run signoff/mcml.toml`` of 2026-12-20 17:25 UTC, from which ``doc/cells/`` is written.
    * - F.4
      - medium
      - With the chosen buffer pair in the bias cell's replica, the sweep's narrowest stage (3.0/2.0) met
@@ -345,7 +346,9 @@ Findings of our own
        As two separate pairs the latch was 8.16 um wide.
      - ``devices.mos`` takes ``head = "alternate"``, which puts the even fingers' heads on top and the
        odd ones' below. Units of more than two fingers on separate gates use it, and their heads may
-       take a strip's track, which is free beside the Activ. The latch is 5.28 um wide (11 sites).
+       take a strip's track, which is free beside the Activ. The latch is 5.28 um wide (11 sites), the
+       SIZE of ``lef/mcml_dlat_1.lef`` written by ``python3 -m mcml.lef``. The ``lvs`` area of the
+       signoff run of 2026-12-20 17:25 UTC, 39.92 um2, agrees with it.
      - ``drc`` and ``lvs`` of ``mcml_dlat_1``.
    * - F.9
      - medium
@@ -452,3 +455,69 @@ the project on a fresh clone. Each fix has a test that fails on the old code.
      - A repeated figure with two values, or a value that is not one number, is refused when read. A
        parameter must be set on exactly one line.
      - ``tests/test_benches.py``.
+
+Third review of the landings
+----------------------------
+
+A review of the last three landings tried the project as a new user would, on a fresh clone with an
+empty HOME, and audited its claims. Each fix has a test that fails on the old code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3.1
+     - medium
+     - The datasheet generator printed a report verdict of ``"banana"``, an ``area_um2`` of 12 beside a
+       LEF outline of 39.92 um2, and a ``wiring_fF`` of -5. A schematic whose sizes stood on a ``+``
+       continuation line gave an empty W/L/NG row.
+     - The verdict must be one of signoff's. The ``lvs`` area must equal the LEF outline within the
+       rounding of the SIZE numbers written, and the wiring must be positive. Continuation lines are
+       joined, and a device without a readable w and l (and ng for a MOS) stops the generator. Each
+       refusal is one line naming the file and the figure.
+     - ``tests/test_datasheet.py``, with cases one step past each end of the outline's rounding and
+       one step past the wiring bound.
+   * - R3.2
+     - medium
+     - Nothing compared the ``pex`` wiring figure with a second method.
+     - ``mcml/wiring.py`` estimates the wiring of a GDS by hand rules: the kit's tech LEF area and edge
+       capacitance for every wire, plates across the space of facing wires on one metal from the kit's
+       stack, and GatPoly over field oxide. The generator refuses a figure more than a factor of the
+       square root of 2 from it. In the signoff run of 2026-12-20 17:25 UTC the extracted figures are
+       0.74 (``mcml_tap``, mostly VSS and VDD wires that Magic does not count) to 1.16
+       (``mcml_sleepbias``, the most crossings) times the estimate.
+     - ``tests/test_wiring.py`` (hand values of a lone wire, facing wires, a shielded pair and poly;
+       the committed figure of every cell against the cell as drawn, and its 2x and 0.5x refused).
+   * - R3.3
+     - medium
+     - ``stage.check`` bounded unit columns and pin tracks only below. A load unit moved to column 12
+       drew a 7.68 um ``mcml_buf_1`` with no fault.
+     - A description states its width in ``sites``. A unit or pin at or past it is refused, and so is a
+       placement or routing that needs more.
+     - ``tests/test_stage_layout.py`` (the last site and one past it for a unit and a pin, the reported
+       case, a garbled ``sites``, a width one site short).
+   * - R3.4
+     - low
+     - The alternate-head refusal was tested at fingers of 0.3 and 1.0 um, while its edge lies between
+       0.635 and 0.64 um.
+     - Tested at the edge and one grid step past it.
+     - ``tests/test_devices.py``.
+   * - R3.5
+     - low
+     - ``mcml/spice.py`` fell back to a fixed kit folder when ``PDK_ROOT`` was unset, while the other
+       modules refused. Run folders of the study were named ``build/lead/...`` and ``build/b2/...``.
+     - Every module that reads the kit refuses in one line without ``PDK_ROOT``. The run folders are
+       named after what they hold.
+     - ``tests/test_kit_root.py``, ``tests/test_wiring.py``.
+   * - R3.6
+     - low
+     - Reading ``lef/*.lef`` in glob order into OpenROAD left the cells read before ``mcml_site.lef``
+       without a site. The README gave no venv line and no time for ``make``.
+     - The README gives the OpenROAD lines that read the site first, the venv line and the time of
+       ``make`` on 2 cores.
+     - ``tests/test_readme.py`` runs the README's OpenROAD lines and checks every cell's site.

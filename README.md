@@ -28,32 +28,74 @@ Cells still to come are listed in `signoff/pending`.
 
 The flow expects these tools and paths:
 
-- the IHP SG13G2 kit under `$PDK_ROOT` (here `/opt/pdk/ihp-sg13g2`),
-- OpenROAD-flow-scripts under `$FLOW_HOME` (here `/opt/orfs/flow`). The test block reads the kit's
-  tech LEF from ORFS, `$FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef` (see
-  `blocks/libtest/flow.tcl`),
+- the IHP SG13G2 kit under `$PDK_ROOT`, as `$PDK_ROOT/ihp-sg13g2`,
+- OpenROAD-flow-scripts under `$FLOW_HOME`. The test block reads the kit's tech LEF from ORFS,
+  `$FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef` (see `blocks/libtest/flow.tcl`),
 - `PDK=ihp-sg13g2` for ngspice, with the kit's `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`
   copied beside a deck that is run by hand.
 
-On this machine that is:
+Set the three variables before anything else, with the folders of your own installation:
 
-    export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 FLOW_HOME=/opt/orfs/flow
+    export PDK_ROOT=... PDK=ihp-sg13g2 FLOW_HOME=...
+
+Every module that reads the kit (rules, PCell defaults, ngspice set-up, capacitance tables) stops with
+one line when `PDK_ROOT` is not set. There is no default folder.
 
 Inside the checkout `import mcml` works as it is. To import it from another folder, install the
 checkout in editable mode with `pip install -e .`, which also asks for `klayout` at the version of
 `.ci/requirements.txt`. The package reads `tech/slice.toml` from the checkout it was installed from,
-so a plain `pip install .` gives a copy that fails on its first template read. The tests run from
-the checkout root with `python3 -m pytest -q tests` (or `make test`).
+so a plain `pip install .` gives a copy that fails on its first template read. `pip` installs into
+the interpreter it belongs to. To keep the project apart and still see the `klayout` module that is
+installed beside the tools, use a virtual environment that inherits the system's packages:
+
+    python3 -m venv --system-site-packages .venv
+    . .venv/bin/activate
+    pip install -e .
+
+The tests run from the checkout root with `python3 -m pytest -q tests` (or `make test`).
+
+### Reading the library in OpenROAD
+
+Every cell LEF names the site `mcml_site`, which only `lef/mcml_site.lef` defines, so that file must be
+read right after the tech LEF. Reading `lef/*.lef` in glob order reads `mcml_buf_1.lef` first. OpenROAD
+then warns that each cell read before `mcml_site.lef` "references unknown site mcml_site" and leaves
+that cell without a site, so it cannot be placed in a row. These lines read the library in a working
+order:
+
+```tcl
+read_lef $::env(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+read_lef lef/mcml_site.lef
+foreach lef [lsort [glob lef/mcml_*.lef]] {
+  if {[file tail $lef] ne "mcml_site.lef"} { read_lef $lef }
+}
+```
+
+`blocks/libtest/flow.tcl` also reads the site first, from the freshly built LEF under `build/lef`.
 
 ## Use
 
     make          # build every view under build/, route the library block, run signoff
     make test     # the project's own tests
 
+On 2 cores (`taskset -c 0,1 make` on a clean clone of commit 903d296) `make` took 334 s, nearly all of
+it in signoff. Signoff runs its checks side by side: the KLayout runs of `drc`, `abutment` and
+`routed` overlap the ngspice runs of `logic` and `spec`, and with 2 cores we saw at most two ngspice
+and two KLayout processes at once (sampled every 2 s).
+
 `make update` copies the generated schematics, LEF and Verilog over the committed ones, and `make
 datasheets` rewrites `doc/cells/` from the last signoff run. The datasheet generator stops with one
 line naming the file or figure when the run's `report.json` or `spec/values.csv` is missing, garbled
-or lacks a figure of a cell. The port table takes each pin's direction and use from the cell's LEF.
+or lacks a figure of a cell, when the verdict is none of signoff's, or when a schematic device has no
+size it can read (continuation lines are joined first). It also holds two figures to a second method:
+
+- the `lvs` area must equal the LEF outline within the rounding of the SIZE numbers written,
+- the `pex` wiring capacitance must lie within a factor of the square root of 2 (`AGREEMENT`) of a
+  hand estimate from the cell's GDS (`mcml/wiring.py`). The estimate takes the area and edge
+  capacitance of the kit's tech LEF for every wire and the kit's stack for facing wires on one metal.
+  It cannot see coupling between metals, shielding, or wires on VSS and VDD, whose capacitance Magic
+  drops. The datasheet of each cell gives both figures.
+
+The port table takes each pin's direction and use from the cell's LEF.
 
 The generators are also registered as KLayout PCells in a library named `MCML`
 (`from mcml import pcells; pcells.register()`), with the devices `sg13_lv_nmos` and `sg13_lv_pmos`,
@@ -69,18 +111,20 @@ the units in their columns and the pin nets on their tracks:
 
 | Item | Meaning |
 |---|---|
+| `sites` | the cell's width in sites; every unit column and pin track lies below it, and the router never draws the cell wider |
 | `Part` | one device: name, template role, drain, gate, source and body |
 | `Unit` | devices on one Activ in strip order, neighbours sharing a strip, with the first strip off the rail on a Metal2 track; `over` names the units it stands on |
 | `pins` | the Metal2 track of each pin's stub, P and N of a pair on neighbouring tracks |
 
 The placer (`mcml/layouts/place.py`) draws each unit at its column, shifted by at most `SHIFT` of
-`stage.py` to the left or right, and refuses it with one line when it breaks a kit space to the units already placed,
-comes near the left edge, a rail or the NWell band, or joins two nets in Metal1. Units of more than two
-fingers on separate gates alternate their gate contacts above and below the Activ. The router
-(`mcml/layouts/route.py`) joins the Via1 of every strip and gate on Metal2 and Metal3, with the pin
-stubs across two Metal3 tracks that it keeps free; it tries up to `WIDER` sites more than the
-placement needs. The bias cell uses the same placer and router with its own units. The schematics stay written by
-hand in `mcml/schematics/`, so LVS compares two independent views.
+`stage.py` to the left or right. It refuses a unit with one line when the unit breaks a kit space to
+the units already placed, comes near the left edge, a rail or the NWell band, or joins two nets in
+Metal1, and it refuses a placement wider than `sites`. Units of more than two fingers on separate
+gates alternate their gate contacts above and below the Activ. The router (`mcml/layouts/route.py`)
+joins the Via1 of every strip and gate on Metal2 and Metal3, with the pin stubs across two Metal3
+tracks that it keeps free. It tries up to `WIDER` sites more than the placement needs, and never more
+than the description's `sites`. The bias cell uses the same placer and router with its own units. The
+schematics stay written by hand in `mcml/schematics/`, so LVS compares two independent views.
 
 Each cell's width is in its LEF and datasheet.
 
