@@ -15,8 +15,7 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 POLY_FLOOR = "fox"                      # field oxide under GatPoly in the kit's stack
 
 # A figure and its estimate must agree within this factor either way, so that a figure off by a factor
-# of 2 in either sense fails while the estimate's own blind spots (about 0.74 to 1.16 on the drawn cells)
-# pass.
+# of 2 in either sense fails while the estimate's own blind spots pass.
 AGREEMENT = math.sqrt(2)
 
 
