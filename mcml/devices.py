@@ -1,13 +1,14 @@
 import json
 import math
-import os
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
 
-KIT = "ihp-sg13g2"
+from mcml import kit
+
+KIT = kit.NAME
 RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 LAYERS = {
@@ -41,10 +42,7 @@ class DeviceError(ValueError):
 def rules(path=None):
     """Design-rule values of the kit's own KLayout deck, keyed by rule name (Cnt_a for Cnt.a)."""
     if path is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise DeviceError("PDK_ROOT is not set, so the kit's rule values can't be read")
-        path = Path(root) / KIT / RULES_FILE
+        path = kit.folder(DeviceError, "the kit's rule values") / RULES_FILE
     path = Path(path)
     if not path.is_file():
         raise DeviceError(f"{path} is missing")

@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from mcml import devices as d
+from mcml import kit
 from mcml import layouts
 from mcml import template as slice_template
 
@@ -22,10 +22,7 @@ class PCellError(ValueError):
 def kit_defaults(path=None):
     """Default sizes of the kit's own device PCells in um, keyed as in the kit (nmos_defW)."""
     if path is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise PCellError("PDK_ROOT is not set, so the kit's PCell defaults can't be read")
-        path = Path(root) / d.KIT / KIT_PARAMETERS
+        path = kit.folder(PCellError, "the kit's PCell defaults") / KIT_PARAMETERS
     path = Path(path)
     if not path.is_file():
         raise PCellError(f"{path} is missing")

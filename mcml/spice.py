@@ -5,7 +5,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from mcml import kit
+
+KIT = kit.NAME
 
 # Any "name = ..." line is taken as a figure. A measure may append "targ= ..." or "at= ..." after the value.
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
@@ -18,11 +20,7 @@ class SpiceError(ValueError):
 
 # KIT
 def kit_root():
-    """Folder named by PDK_ROOT, read at each call so that importing this module never needs the kit."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set, so the kit's ngspice set-up can't be found")
-    return Path(root)
+    return kit.folder(SpiceError, "the kit's ngspice set-up").parent
 
 
 def spiceinit():

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from mcml import devices as d
+from mcml import kit
 
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 STACK = "libs.tech/parasitics/itf/sg13g2_typ.itf"
@@ -44,10 +44,7 @@ class Estimate:
 
 # KIT TABLES
 def kit_file(name):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise WiringError("PDK_ROOT is not set, so the kit's capacitance tables can't be read")
-    return Path(root) / d.KIT / name
+    return kit.folder(WiringError, "the kit's capacitance tables") / name
 
 
 def read_lef_capacitance(path):

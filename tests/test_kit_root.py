@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mcml import devices, pcells, spice
+from mcml import devices, kit, pcells, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "study" / "sizing"))
@@ -91,3 +91,15 @@ def test_divider_command_without_kit(value, tmp_path):
     assert run.stdout == ""
     lines = run.stderr.splitlines()
     assert len(lines) == 1 and "PDK_ROOT" in lines[0], run.stderr
+
+
+def test_kit_folder_is_under_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.folder(ValueError, "x") == tmp_path / "ihp-sg13g2"
+    assert spice.kit_root() == tmp_path
+
+
+def test_kit_folder_refuses_without_pdk_root(no_kit):
+    with pytest.raises(KeyError) as error:
+        kit.folder(KeyError, "the test's file")
+    assert "PDK_ROOT is not set, so the test's file can't be read" in str(error.value)
