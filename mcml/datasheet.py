@@ -59,7 +59,7 @@ SPREAD_COLUMNS = ("cell", "corner", "reference", "resistor", "swing_v")
 REFERENCE_KINDS = {"rppd": "voltage over rppd", "current": "constant current"}
 RESISTOR_CORNERS = ("bcs", "typ", "wcs")
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
-SIZES = ("w", "l", "ng")
+SIZES = {"w": r"(\d+\.?\d*|\.\d+)u", "l": r"(\d+\.?\d*|\.\d+)u", "ng": r"[1-9]\d*"}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 LEVEL_NAMES = {"input": ("driven low", "driven high"), "output": ("0, at most", "1, at least")}
 
@@ -247,10 +247,10 @@ def read_schematic(path):
             nets = [word for word in words[1:] if "=" not in word]
             params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             device = {"name": words[0], "nets": nets[:-1], "model": nets[-1] if nets else "", **params}
-            for key in SIZES[:2] + (SIZES[2:] if device["model"] in MOS_MODELS else ()):
-                if not re.fullmatch(r"\d+(\.\d*)?(e-?\d+)?u?", device.get(key, ""), re.I):
+            for key in [key for key in SIZES if key != "ng" or device["model"] in MOS_MODELS]:
+                if not re.fullmatch(SIZES[key], device.get(key, "")):
                     raise DatasheetError(f"{path}:{number}: device {words[0]} has {key} = "
-                                         f"{device.get(key)!r}, not a size in um")
+                                         f"{device.get(key)!r}, not {'a count' if key == 'ng' else 'a size in um'}")
             devices.append(device)
     if ports is None:
         raise DatasheetError(f"{path} has no .subckt line")
@@ -540,7 +540,8 @@ def datasheet(cell, schematic, lef, run):
               "corner, so the figure holds for all corners. The hand estimate counts every wire to the "
               "substrate with the area and edge capacitance of the kit's tech LEF, facing wires on one metal "
               "as plates across their space, and GatPoly over field oxide. It cannot see coupling between "
-              "metals, shielding, or which wires sit on the substrate's own net. The extracted figure must "
+              "metals, shielding, or which wires sit on VSS or VDD, whose capacitance to the substrate or the "
+              "NWell the extraction does not count. The extracted figure must "
               f"lie within a factor {wiring.AGREEMENT:.3g} of it.", "",
               "| Figure | Value | Unit | Source |", "|---|---|---|---|",
               f"| Total wiring capacitance | {figures['wiring_fF']:.4g} | fF | `pex` check ({cell}.wiring_fF) |",

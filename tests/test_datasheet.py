@@ -286,12 +286,29 @@ def test_sizes_on_a_continuation_line_are_read():
 @pytest.mark.parametrize("case, says", [
     ("cell_a_no_width.spice", r"cell_a_no_width.spice:3: device XM2 has w = None, not a size"),
     ("cell_a_bad_length.spice", r"cell_a_bad_length.spice:2: device XM1 has l = '0.13x', not a size"),
-    ("cell_a_no_fingers.spice", r"cell_a_no_fingers.spice:2: device XM1 has ng = None, not a size"),
+    ("cell_a_no_fingers.spice", r"cell_a_no_fingers.spice:2: device XM1 has ng = None, not a count"),
     ("cell_a_lone_continuation.spice", r"cell_a_lone_continuation.spice:1: a continuation line"),
 ])
 def test_devices_without_sizes_fail(case, says):
     with pytest.raises(DatasheetError, match=says):
         datasheet.read_schematic(f"{CASES}/{case}")
+
+
+@pytest.mark.parametrize("size, says", [
+    ("w=.5u l=0.13u ng=1", None),
+    ("w=2u l=0.5u ng=12", None),
+    ("w=1e-6 l=0.13u ng=1", "w = '1e-6', not a size in um"),
+    ("w=1.0u l=0.13 ng=1", "l = '0.13', not a size in um"),
+    ("w=1.0u l=0.13u ng=2.5", "ng = '2.5', not a count"),
+    ("w=1.0u l=0.13u ng=0", "ng = '0', not a count"),
+])
+def test_size_forms(tmp_path, size, says):
+    (tmp_path / "cell.spice").write_text(f".subckt cell A VSS\nXM1 A A VSS VSS sg13_lv_nmos {size} m=1\n.ends\n")
+    if says:
+        with pytest.raises(DatasheetError, match=f"cell.spice:2: device XM1 has {says}"):
+            datasheet.read_schematic(tmp_path / "cell.spice")
+    else:
+        assert datasheet.read_schematic(tmp_path / "cell.spice")[1][0]["model"] == "sg13_lv_nmos"
 
 
 def test_resistor_needs_no_fingers():

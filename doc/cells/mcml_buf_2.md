@@ -51,7 +51,7 @@ Each row is a spec row of the run, simulated with its deck. The netlist `layout`
 
 ## Wiring
 
-The `pex` check extracts the layout once (capacitance only). That one netlist is simulated at every corner, so the figure holds for all corners. The hand estimate counts every wire to the substrate with the area and edge capacitance of the kit's tech LEF, facing wires on one metal as plates across their space, and GatPoly over field oxide. It cannot see coupling between metals, shielding, or which wires sit on the substrate's own net. The extracted figure must lie within a factor 1.41 of it.
+The `pex` check extracts the layout once (capacitance only). That one netlist is simulated at every corner, so the figure holds for all corners. The hand estimate counts every wire to the substrate with the area and edge capacitance of the kit's tech LEF, facing wires on one metal as plates across their space, and GatPoly over field oxide. It cannot see coupling between metals, shielding, or which wires sit on VSS or VDD, whose capacitance to the substrate or the NWell the extraction does not count. The extracted figure must lie within a factor 1.41 of it.
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
