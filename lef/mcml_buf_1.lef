@@ -31,7 +31,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 4.055 1.780 4.765 ;
+        RECT 1.100 4.055 1.300 4.765 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.060 4.055 2.260 4.765 ;
+        RECT 1.580 4.055 1.780 4.765 ;
     END
   END X_N
   PIN VRFP
@@ -99,29 +99,32 @@ MACRO mcml_buf_1
       RECT 0.890 3.200 1.825 3.410 ;
       RECT 0.380 3.410 0.640 3.480 ;
       RECT 0.890 3.410 1.150 3.480 ;
-      RECT 0.780 6.065 1.620 6.275 ;
-      RECT 0.540 6.555 0.700 6.580 ;
-      RECT 1.120 6.555 1.280 7.340 ;
-      RECT 1.700 6.555 1.860 6.580 ;
-      RECT 0.540 6.580 0.865 6.790 ;
-      RECT 1.535 6.580 1.860 6.790 ;
-      RECT 0.540 6.790 0.700 7.120 ;
-      RECT 1.700 6.790 1.860 7.120 ;
+      RECT 0.645 6.065 1.485 6.275 ;
+      RECT 0.405 6.555 0.565 6.580 ;
+      RECT 0.985 6.555 1.145 7.340 ;
+      RECT 1.565 6.555 1.725 6.580 ;
+      RECT 0.095 6.580 0.565 6.790 ;
+      RECT 1.535 6.580 1.825 6.790 ;
+      RECT 0.405 6.790 0.565 7.120 ;
+      RECT 1.565 6.790 1.725 7.120 ;
     LAYER Metal2 ;
       RECT 1.100 0.685 1.300 1.405 ;
       RECT 0.620 0.695 0.820 1.820 ;
       RECT 1.580 1.115 1.780 2.665 ;
       RECT 0.140 1.535 0.340 2.740 ;
-      RECT 2.060 1.535 2.260 4.055 ;
+      RECT 2.060 1.535 2.260 6.025 ;
       RECT 0.620 2.030 0.820 2.750 ;
-      RECT 1.100 2.450 1.300 5.185 ;
+      RECT 1.100 2.450 1.300 4.055 ;
       RECT 1.580 2.875 1.780 3.595 ;
       RECT 0.140 3.160 0.340 4.055 ;
       RECT 0.620 3.215 0.820 4.055 ;
-      RECT 1.580 4.765 1.780 6.830 ;
-      RECT 2.060 4.765 2.260 6.025 ;
-      RECT 0.620 5.735 0.820 6.830 ;
+      RECT 1.580 4.045 1.780 4.055 ;
+      RECT 1.100 4.765 1.300 5.605 ;
+      RECT 1.580 4.765 1.780 6.025 ;
+      RECT 0.620 5.315 0.820 7.285 ;
+      RECT 0.140 5.735 0.340 6.830 ;
       RECT 1.100 6.025 1.300 6.865 ;
+      RECT 1.580 6.540 1.780 7.285 ;
     LAYER Metal3 ;
       RECT 1.055 1.160 1.825 1.360 ;
       RECT 0.140 1.535 0.340 1.580 ;
@@ -131,10 +134,13 @@ MACRO mcml_buf_1
       RECT 2.060 1.780 2.260 1.825 ;
       RECT 0.575 2.420 1.825 2.620 ;
       RECT 0.575 3.260 1.825 3.460 ;
-      RECT 1.055 4.940 1.825 5.140 ;
+      RECT 0.575 5.360 1.345 5.560 ;
+      RECT 0.140 5.735 0.340 5.780 ;
       RECT 2.060 5.735 2.260 5.780 ;
-      RECT 0.575 5.780 2.260 5.980 ;
+      RECT 0.140 5.780 2.260 5.980 ;
+      RECT 0.140 5.980 0.340 6.025 ;
       RECT 2.060 5.980 2.260 6.025 ;
+      RECT 0.575 7.040 1.825 7.240 ;
   END
 END mcml_buf_1
 

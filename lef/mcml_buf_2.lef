@@ -15,7 +15,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.140 3.635 0.340 4.345 ;
+        RECT 0.140 4.475 0.340 5.185 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 3.635 0.820 4.345 ;
+        RECT 0.620 4.475 0.820 5.185 ;
     END
   END A_N
   PIN X
@@ -31,7 +31,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.060 3.635 2.260 4.345 ;
+        RECT 1.100 4.475 1.300 5.185 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO mcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.540 3.635 2.740 4.345 ;
+        RECT 1.580 4.475 1.780 5.185 ;
     END
   END X_N
   PIN VRFP
@@ -103,40 +103,41 @@ MACRO mcml_buf_2
       RECT 0.890 3.950 1.825 4.160 ;
       RECT 0.380 4.160 0.640 4.230 ;
       RECT 0.890 4.160 1.150 4.230 ;
-      RECT 0.680 6.065 2.680 6.275 ;
-      RECT 0.440 6.555 0.600 7.340 ;
-      RECT 1.020 6.555 1.180 6.580 ;
-      RECT 1.600 6.555 1.760 7.340 ;
-      RECT 2.180 6.555 2.340 6.580 ;
-      RECT 2.760 6.555 2.920 7.340 ;
-      RECT 1.020 6.580 1.345 6.790 ;
-      RECT 2.015 6.580 2.340 6.790 ;
-      RECT 1.020 6.790 1.180 7.120 ;
-      RECT 2.180 6.790 2.340 7.120 ;
+      RECT 0.645 6.065 2.645 6.275 ;
+      RECT 0.405 6.555 0.565 7.340 ;
+      RECT 0.985 6.555 1.145 6.580 ;
+      RECT 1.565 6.555 1.725 7.340 ;
+      RECT 2.145 6.555 2.305 6.580 ;
+      RECT 2.725 6.555 2.885 7.340 ;
+      RECT 0.985 6.580 1.345 6.790 ;
+      RECT 2.015 6.580 2.305 6.790 ;
+      RECT 0.985 6.790 1.145 7.120 ;
+      RECT 2.145 6.790 2.305 7.120 ;
     LAYER Metal2 ;
       RECT 1.100 0.685 1.300 1.405 ;
       RECT 3.020 0.685 3.220 1.405 ;
       RECT 2.060 0.695 2.260 1.820 ;
       RECT 0.620 1.115 0.820 3.115 ;
-      RECT 0.140 2.375 0.340 3.115 ;
-      RECT 2.540 2.375 2.740 3.635 ;
-      RECT 1.100 2.785 1.300 3.505 ;
-      RECT 2.060 3.215 2.260 3.635 ;
-      RECT 0.140 3.625 0.340 3.635 ;
-      RECT 1.580 3.910 1.780 4.765 ;
-      RECT 0.620 4.345 0.820 4.765 ;
-      RECT 2.060 4.345 2.260 6.830 ;
-      RECT 2.540 4.345 2.740 6.445 ;
+      RECT 0.140 2.785 0.340 3.505 ;
+      RECT 1.100 2.825 1.300 4.475 ;
+      RECT 2.540 3.215 2.740 7.285 ;
+      RECT 1.580 3.480 1.780 4.200 ;
+      RECT 0.620 3.635 0.820 4.475 ;
+      RECT 0.140 3.910 0.340 4.475 ;
+      RECT 1.100 5.185 1.300 6.025 ;
+      RECT 1.580 5.185 1.780 5.605 ;
+      RECT 2.060 5.735 2.260 6.830 ;
       RECT 1.580 6.025 1.780 6.865 ;
-      RECT 1.100 6.110 1.300 6.830 ;
+      RECT 1.100 6.235 1.300 7.285 ;
     LAYER Metal3 ;
       RECT 0.575 1.160 3.265 1.360 ;
-      RECT 0.140 2.375 0.340 2.420 ;
-      RECT 0.140 2.420 2.785 2.620 ;
-      RECT 0.140 2.620 0.340 2.665 ;
-      RECT 1.055 3.260 2.305 3.460 ;
-      RECT 0.575 4.520 1.825 4.720 ;
-      RECT 1.055 6.200 2.785 6.400 ;
+      RECT 0.140 3.215 0.340 3.260 ;
+      RECT 0.140 3.260 2.785 3.460 ;
+      RECT 0.140 3.460 0.340 3.505 ;
+      RECT 0.575 3.680 1.825 3.880 ;
+      RECT 1.535 5.360 2.785 5.560 ;
+      RECT 1.055 5.780 2.305 5.980 ;
+      RECT 1.055 7.040 2.785 7.240 ;
   END
 END mcml_buf_2
 

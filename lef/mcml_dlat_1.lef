@@ -15,7 +15,7 @@ MACRO mcml_dlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.140 4.055 0.340 4.765 ;
+        RECT 0.620 4.895 0.820 5.605 ;
     END
   END CLK
   PIN CLK_N
@@ -23,7 +23,7 @@ MACRO mcml_dlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 4.055 0.820 4.765 ;
+        RECT 1.100 4.895 1.300 5.605 ;
     END
   END CLK_N
   PIN D
@@ -31,7 +31,7 @@ MACRO mcml_dlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.100 4.055 1.300 4.765 ;
+        RECT 2.540 4.895 2.740 5.605 ;
     END
   END D
   PIN D_N
@@ -39,7 +39,7 @@ MACRO mcml_dlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 4.055 1.780 4.765 ;
+        RECT 3.020 4.895 3.220 5.605 ;
     END
   END D_N
   PIN Q
@@ -47,7 +47,7 @@ MACRO mcml_dlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.020 4.055 3.220 4.765 ;
+        RECT 3.500 4.895 3.700 5.605 ;
     END
   END Q
   PIN Q_N
@@ -55,7 +55,7 @@ MACRO mcml_dlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.500 4.055 3.700 4.765 ;
+        RECT 3.980 4.895 4.180 5.605 ;
     END
   END Q_N
   PIN VRFP
@@ -97,103 +97,108 @@ MACRO mcml_dlat_1
       RECT 0.175 0.220 0.335 1.380 ;
       RECT 1.935 0.220 2.095 1.380 ;
       RECT 1.055 0.440 1.215 0.805 ;
-      RECT 3.175 0.440 3.435 0.510 ;
-      RECT 4.195 0.440 4.455 0.510 ;
-      RECT 2.975 0.510 3.435 0.720 ;
-      RECT 4.195 0.510 4.705 0.720 ;
-      RECT 3.175 0.720 3.435 0.790 ;
-      RECT 4.195 0.720 4.455 0.790 ;
+      RECT 3.170 0.440 3.430 0.510 ;
+      RECT 4.190 0.440 4.450 0.510 ;
+      RECT 2.975 0.510 3.430 0.720 ;
+      RECT 4.190 0.510 4.705 0.720 ;
+      RECT 3.170 0.720 3.430 0.790 ;
+      RECT 4.190 0.720 4.450 0.790 ;
       RECT 1.055 0.805 1.345 1.015 ;
       RECT 1.055 1.015 1.215 1.380 ;
-      RECT 2.460 1.130 2.620 2.345 ;
-      RECT 2.970 1.130 3.130 2.345 ;
-      RECT 3.480 1.130 3.640 2.345 ;
-      RECT 3.990 1.130 4.150 2.345 ;
-      RECT 4.500 1.130 4.660 2.345 ;
+      RECT 2.455 1.130 2.615 2.345 ;
+      RECT 2.965 1.130 3.125 2.345 ;
+      RECT 3.475 1.130 3.635 2.345 ;
+      RECT 3.985 1.130 4.145 2.345 ;
+      RECT 4.495 1.130 4.655 2.345 ;
       RECT 0.565 1.570 1.705 1.780 ;
-      RECT 0.540 2.320 0.700 3.365 ;
-      RECT 1.050 2.320 1.210 3.365 ;
-      RECT 1.560 2.320 1.720 3.365 ;
-      RECT 2.460 2.345 2.785 2.555 ;
-      RECT 2.970 2.345 3.265 2.555 ;
+      RECT 0.175 2.320 0.335 3.365 ;
+      RECT 0.685 2.320 0.845 3.365 ;
+      RECT 1.195 2.320 1.355 3.365 ;
+      RECT 2.455 2.345 2.785 2.555 ;
+      RECT 2.965 2.345 3.265 2.555 ;
       RECT 3.455 2.345 3.745 2.555 ;
       RECT 3.935 2.345 4.225 2.555 ;
       RECT 4.415 2.345 4.705 2.555 ;
-      RECT 2.460 2.555 2.620 3.770 ;
-      RECT 2.970 2.555 3.130 3.770 ;
-      RECT 3.480 2.555 3.640 3.770 ;
-      RECT 3.990 2.555 4.150 3.770 ;
-      RECT 4.500 2.555 4.660 3.770 ;
-      RECT 0.540 3.365 0.865 3.575 ;
-      RECT 1.050 3.365 1.345 3.575 ;
-      RECT 1.535 3.365 1.825 3.575 ;
-      RECT 0.540 3.575 0.700 4.620 ;
-      RECT 1.050 3.575 1.210 4.620 ;
-      RECT 1.560 3.575 1.720 4.620 ;
-      RECT 2.665 4.110 2.925 4.180 ;
-      RECT 3.685 4.110 3.945 4.180 ;
-      RECT 2.495 4.180 2.925 4.390 ;
-      RECT 3.455 4.180 3.945 4.390 ;
-      RECT 2.665 4.390 2.925 4.460 ;
-      RECT 3.685 4.390 3.945 4.460 ;
-      RECT 0.745 4.880 1.005 4.950 ;
-      RECT 1.255 4.880 1.515 4.950 ;
-      RECT 0.095 4.950 1.005 5.160 ;
-      RECT 1.255 4.950 2.305 5.160 ;
-      RECT 0.745 5.160 1.005 5.230 ;
-      RECT 1.255 5.160 1.515 5.230 ;
-      RECT 0.780 6.065 1.620 6.275 ;
-      RECT 0.540 6.555 0.700 6.580 ;
-      RECT 1.120 6.555 1.280 7.340 ;
-      RECT 1.700 6.555 1.860 6.580 ;
-      RECT 0.540 6.580 0.865 6.790 ;
-      RECT 1.535 6.580 1.860 6.790 ;
-      RECT 0.540 6.790 0.700 7.120 ;
-      RECT 1.700 6.790 1.860 7.120 ;
+      RECT 2.455 2.555 2.615 3.770 ;
+      RECT 2.965 2.555 3.125 3.770 ;
+      RECT 3.475 2.555 3.635 3.770 ;
+      RECT 3.985 2.555 4.145 3.770 ;
+      RECT 4.495 2.555 4.655 3.770 ;
+      RECT 0.095 3.365 0.385 3.575 ;
+      RECT 0.575 3.365 0.865 3.575 ;
+      RECT 1.055 3.365 1.355 3.575 ;
+      RECT 0.175 3.575 0.335 4.620 ;
+      RECT 0.685 3.575 0.845 4.620 ;
+      RECT 1.195 3.575 1.355 4.620 ;
+      RECT 2.660 4.110 2.920 4.180 ;
+      RECT 3.680 4.110 3.940 4.180 ;
+      RECT 2.495 4.180 2.920 4.390 ;
+      RECT 3.455 4.180 3.940 4.390 ;
+      RECT 2.660 4.390 2.920 4.460 ;
+      RECT 3.680 4.390 3.940 4.460 ;
+      RECT 0.380 4.880 0.640 4.950 ;
+      RECT 0.890 4.880 1.150 4.950 ;
+      RECT 0.095 4.950 0.640 5.160 ;
+      RECT 0.890 4.950 1.825 5.160 ;
+      RECT 0.380 5.160 0.640 5.230 ;
+      RECT 0.890 5.160 1.150 5.230 ;
+      RECT 0.645 6.065 1.485 6.275 ;
+      RECT 0.405 6.555 0.565 6.580 ;
+      RECT 0.985 6.555 1.145 7.340 ;
+      RECT 1.565 6.555 1.725 6.580 ;
+      RECT 0.095 6.580 0.565 6.790 ;
+      RECT 1.535 6.580 1.825 6.790 ;
+      RECT 0.405 6.790 0.565 7.120 ;
+      RECT 1.565 6.790 1.725 7.120 ;
     LAYER Metal2 ;
-      RECT 3.020 0.470 3.220 1.825 ;
+      RECT 3.020 0.210 3.220 0.930 ;
+      RECT 1.580 0.275 1.780 3.925 ;
       RECT 4.460 0.470 4.660 1.405 ;
       RECT 0.620 0.695 0.820 1.820 ;
-      RECT 1.100 0.765 1.300 3.615 ;
+      RECT 1.100 0.765 1.300 2.665 ;
       RECT 3.500 1.115 3.700 3.085 ;
-      RECT 4.940 1.535 5.140 6.025 ;
-      RECT 3.980 1.875 4.180 2.595 ;
-      RECT 1.580 1.955 1.780 3.615 ;
-      RECT 3.020 2.035 3.220 2.755 ;
-      RECT 2.540 2.305 2.740 3.925 ;
-      RECT 4.460 2.305 4.660 3.925 ;
+      RECT 0.140 1.535 0.340 3.615 ;
+      RECT 3.020 1.535 3.220 2.595 ;
+      RECT 2.540 1.945 2.740 2.665 ;
+      RECT 4.460 1.945 4.660 4.345 ;
+      RECT 3.980 2.305 4.180 3.505 ;
       RECT 0.620 2.375 0.820 3.615 ;
-      RECT 2.060 2.785 2.260 3.505 ;
-      RECT 3.020 3.215 3.220 4.055 ;
-      RECT 3.500 3.635 3.700 4.055 ;
-      RECT 2.540 4.140 2.740 5.185 ;
-      RECT 0.140 4.765 0.340 5.200 ;
-      RECT 0.620 4.765 0.820 5.605 ;
-      RECT 1.100 4.765 1.300 5.185 ;
-      RECT 1.580 4.765 1.780 6.025 ;
-      RECT 3.020 4.765 3.220 7.285 ;
-      RECT 3.500 4.765 3.700 6.445 ;
-      RECT 2.060 4.885 2.260 5.605 ;
+      RECT 2.060 2.795 2.260 6.445 ;
+      RECT 1.100 2.895 1.300 3.615 ;
+      RECT 3.020 3.635 3.220 4.895 ;
+      RECT 3.500 3.710 3.700 4.430 ;
+      RECT 0.140 4.055 0.340 5.200 ;
+      RECT 0.620 4.055 0.820 4.895 ;
+      RECT 3.980 4.055 4.180 4.895 ;
+      RECT 2.540 4.140 2.740 4.895 ;
+      RECT 1.100 4.475 1.300 4.895 ;
+      RECT 1.580 4.475 1.780 5.200 ;
+      RECT 3.500 4.885 3.700 4.895 ;
+      RECT 3.500 5.605 3.700 6.445 ;
+      RECT 3.980 5.605 4.180 6.025 ;
+      RECT 0.140 5.735 0.340 6.830 ;
       RECT 1.100 6.025 1.300 6.865 ;
-      RECT 0.620 6.110 0.820 6.830 ;
-      RECT 1.580 6.540 1.780 7.285 ;
+      RECT 1.580 6.110 1.780 6.830 ;
     LAYER Metal3 ;
+      RECT 1.535 0.320 3.265 0.520 ;
       RECT 3.455 1.160 4.705 1.360 ;
-      RECT 4.940 1.535 5.140 1.580 ;
-      RECT 2.975 1.580 5.140 1.780 ;
-      RECT 4.940 1.780 5.140 1.825 ;
-      RECT 1.535 2.000 4.225 2.200 ;
-      RECT 0.575 2.420 3.265 2.620 ;
+      RECT 0.140 1.535 0.340 1.580 ;
+      RECT 0.140 1.580 3.265 1.780 ;
+      RECT 0.140 1.780 0.340 1.825 ;
+      RECT 0.575 2.420 1.345 2.620 ;
+      RECT 2.495 2.420 4.705 2.620 ;
       RECT 2.015 2.840 3.745 3.040 ;
-      RECT 2.015 3.260 3.265 3.460 ;
-      RECT 2.495 3.680 4.705 3.880 ;
-      RECT 1.055 4.940 2.785 5.140 ;
-      RECT 0.575 5.360 2.305 5.560 ;
-      RECT 4.940 5.735 5.140 5.780 ;
-      RECT 1.535 5.780 5.140 5.980 ;
-      RECT 4.940 5.980 5.140 6.025 ;
-      RECT 0.575 6.200 3.745 6.400 ;
-      RECT 1.535 7.040 3.265 7.240 ;
+      RECT 1.055 3.260 4.225 3.460 ;
+      RECT 1.535 3.680 3.265 3.880 ;
+      RECT 0.140 4.055 0.340 4.100 ;
+      RECT 0.140 4.100 0.865 4.300 ;
+      RECT 3.455 4.100 4.705 4.300 ;
+      RECT 0.140 4.300 0.340 4.345 ;
+      RECT 1.055 4.520 1.825 4.720 ;
+      RECT 0.140 5.735 0.340 5.780 ;
+      RECT 0.140 5.780 4.225 5.980 ;
+      RECT 0.140 5.980 0.340 6.025 ;
+      RECT 1.535 6.200 3.745 6.400 ;
   END
 END mcml_dlat_1
 

@@ -15,7 +15,7 @@ MACRO mcml_sleepbias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 8.300 3.215 8.500 3.925 ;
+        RECT 2.540 4.055 2.740 4.765 ;
     END
   END IREF
   PIN SLEEP
@@ -23,7 +23,7 @@ MACRO mcml_sleepbias
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.180 3.215 11.380 3.925 ;
+        RECT 3.020 4.055 3.220 4.765 ;
     END
   END SLEEP
   PIN VRFP
@@ -210,37 +210,33 @@ MACRO mcml_sleepbias
       RECT 13.100 0.815 13.300 1.535 ;
       RECT 10.700 0.885 10.900 1.825 ;
       RECT 6.860 1.100 7.060 1.820 ;
-      RECT 2.540 1.115 2.740 2.355 ;
-      RECT 8.780 1.115 8.980 4.345 ;
-      RECT 15.980 1.245 16.180 2.245 ;
+      RECT 2.540 1.115 2.740 4.055 ;
+      RECT 15.980 1.245 16.180 3.505 ;
       RECT 18.860 1.245 19.060 2.245 ;
       RECT 4.940 1.535 5.140 2.720 ;
       RECT 5.420 1.955 5.620 2.720 ;
       RECT 7.820 1.955 8.020 3.680 ;
       RECT 9.260 1.955 9.460 2.805 ;
-      RECT 11.180 1.955 11.380 3.215 ;
       RECT 3.980 2.000 4.180 2.720 ;
-      RECT 8.300 2.125 8.500 2.845 ;
-      RECT 6.860 2.375 7.060 7.285 ;
-      RECT 9.740 2.375 9.940 5.185 ;
-      RECT 6.380 2.555 6.580 4.765 ;
+      RECT 6.860 2.375 7.060 3.680 ;
+      RECT 10.700 2.375 10.900 6.830 ;
+      RECT 6.380 2.555 6.580 3.925 ;
+      RECT 8.300 2.555 8.500 5.185 ;
       RECT 4.460 2.710 4.660 3.430 ;
       RECT 5.900 2.710 6.100 6.445 ;
-      RECT 8.300 3.205 8.500 3.215 ;
-      RECT 3.020 3.400 3.220 6.025 ;
-      RECT 8.300 3.925 8.500 4.345 ;
-      RECT 11.180 3.925 11.380 6.025 ;
-      RECT 2.540 4.475 2.740 6.445 ;
+      RECT 7.340 3.215 7.540 6.245 ;
+      RECT 3.020 3.400 3.220 4.055 ;
+      RECT 3.500 3.635 3.700 5.605 ;
+      RECT 3.020 4.765 3.220 6.025 ;
       RECT 4.460 4.895 4.660 6.830 ;
       RECT 5.420 4.895 5.620 6.315 ;
+      RECT 2.540 5.315 2.740 6.445 ;
       RECT 6.380 5.315 6.580 6.830 ;
-      RECT 7.340 5.525 7.540 6.245 ;
       RECT 15.980 5.695 16.180 6.865 ;
       RECT 10.220 5.955 10.420 6.865 ;
       RECT 1.580 6.110 1.780 6.830 ;
       RECT 7.820 6.110 8.020 6.830 ;
       RECT 3.500 6.145 3.700 6.865 ;
-      RECT 10.700 6.540 10.900 7.285 ;
     LAYER Metal3 ;
       RECT 3.455 0.320 6.625 0.520 ;
       RECT 7.295 0.320 11.425 0.520 ;
@@ -250,18 +246,17 @@ MACRO mcml_sleepbias
       RECT 4.895 1.580 8.545 1.780 ;
       RECT 10.655 1.580 17.185 1.780 ;
       RECT 5.375 2.000 9.505 2.200 ;
-      RECT 11.135 2.000 19.105 2.200 ;
-      RECT 3.935 2.420 7.105 2.620 ;
-      RECT 8.255 2.420 9.985 2.620 ;
+      RECT 15.935 2.000 19.105 2.200 ;
+      RECT 3.935 2.420 10.945 2.620 ;
       RECT 4.415 2.840 15.265 3.040 ;
-      RECT 8.255 4.100 9.025 4.300 ;
-      RECT 2.495 4.520 6.625 4.720 ;
-      RECT 4.415 4.940 9.985 5.140 ;
+      RECT 7.295 3.260 16.225 3.460 ;
+      RECT 3.455 3.680 6.625 3.880 ;
+      RECT 4.415 4.940 8.545 5.140 ;
+      RECT 2.495 5.360 3.745 5.560 ;
       RECT 6.335 5.360 12.385 5.560 ;
-      RECT 2.975 5.780 11.425 5.980 ;
+      RECT 2.975 5.780 7.585 5.980 ;
       RECT 1.535 6.200 2.785 6.400 ;
       RECT 5.855 6.200 8.065 6.400 ;
-      RECT 6.815 7.040 10.945 7.240 ;
   END
 END mcml_sleepbias
 

@@ -10,7 +10,7 @@ import pytest
 from mcml import devices as d
 from mcml import layouts
 from mcml import template
-from mcml.layouts import gates, place, route, stage
+from mcml.layouts import gates, pack, place, route, stage
 from mcml.layouts.frame import new_layout
 from mcml.layouts.place import Drawing, LayoutError, Part
 from mcml.layouts.stage import Unit
@@ -36,28 +36,14 @@ def refused(description, match, layout=None):
 
 
 # DESCRIPTION
-def test_two_nets_on_one_metal2_track_fail():
-    pins = dict(BUFFER.pins, A_N=BUFFER.pins["A"])
-    refused(dataclasses.replace(BUFFER, pins=pins), "nets A and A_N are both on Metal2 track")
-
-
-def test_pin_on_a_garbled_track_fails():
-    refused(dataclasses.replace(BUFFER, pins=dict(BUFFER.pins, A="two")), "is on Metal2 track 'two'")
-
-
-def test_unit_on_a_garbled_track_fails():
-    units = (Unit(("T",), 2.5),) + BUFFER.units[1:]
-    refused(dataclasses.replace(BUFFER, units=units), r"unit T is on Metal2 track 2\.5")
-
-
 def test_pin_net_that_reaches_no_device_fails():
-    refused(dataclasses.replace(BUFFER, pins=dict(BUFFER.pins, B=2)), "net B reaches no device")
+    refused(dataclasses.replace(BUFFER, pins=BUFFER.pins + ("B",)), "^mcml_buf_1: net B reaches no device$")
 
 
 def test_device_left_out_or_placed_twice_fails():
     units = BUFFER.units
     refused(dataclasses.replace(BUFFER, units=units[:2]), "LX, LXN is not placed exactly once")
-    refused(dataclasses.replace(BUFFER, units=units + (Unit(("T",), 6),)), "T is not placed exactly once")
+    refused(dataclasses.replace(BUFFER, units=units + (Unit(("T",)),)), "T is not placed exactly once")
 
 
 def test_unit_standing_on_a_later_unit_fails():
@@ -65,66 +51,146 @@ def test_unit_standing_on_a_later_unit_fails():
     refused(dataclasses.replace(BUFFER, units=units), "stands on")
 
 
+@pytest.mark.parametrize("change, match", [
+    (dict(pins={"A": 0, "A_N": 1, "X": 3, "X_N": 4}), "are not a tuple of net names"),
+    (dict(pins=("A", "A_N", "X", "X_N", "A")), "a pin is listed twice"),
+    (dict(pins=("A", "A_N", "X", "X_N", "VRFP")), "VRFP is a pin of the frame"),
+    (dict(pins=("A", "", "X", "X_N")), "are not a tuple of net names"),
+    (dict(units=(("T",), ("PA", "PAN"), ("LXN", "LX"))), "the units are not a tuple of Unit"),
+    (dict(parts=BUFFER.parts[:-1] + (("T", "tail", "TAIL", "VRFN", "VSS", "VSS"),)), "the devices are not a tuple of Part"),
+    (dict(drive=0), "a drive of 0 is not"),
+    (dict(drive="1"), "a drive of '1' is not"),
+], ids=["pin table", "pin twice", "frame pin", "empty pin", "unit tuples", "part tuple", "drive 0", "drive text"])
+def test_garbled_description_fails_in_one_line(change, match):
+    refused(dataclasses.replace(BUFFER, **change), f"^mcml_buf_1: .*{match}")
+
+
 def test_unit_that_cannot_fit_the_row_fails():
     # The upper pairs are too tall to stand on the tail under the NWell band.
-    units = (LATCH.units[0], Unit(("SD", "SDN", "HQN", "HQ"), 5, over=(("T",),))) + LATCH.units[1:2] + LATCH.units[3:]
-    message = refused(dataclasses.replace(LATCH, units=units), "does not fit at track 5")
-    assert message.startswith("mcml_dlat_1: SD+SDN+HQN+HQ")
+    units = (LATCH.units[0], Unit(("SD", "SDN", "HQN", "HQ"), over=(("T",),)), LATCH.units[1], LATCH.units[3])
+    message = refused(dataclasses.replace(LATCH, units=units), "fits nowhere")
+    assert message == "mcml_dlat_1: SD+SDN+HQN+HQ fits nowhere in the row: N+ Activ near the NWell band"
 
 
-def test_unit_over_the_left_edge_fails():
-    units = (Unit(("T",), 0),) + BUFFER.units[1:]
-    refused(dataclasses.replace(BUFFER, units=units), "T does not fit at track 0: .*left edge")
+def test_unit_that_cannot_stand_on_its_base_fails():
+    # The tail's strips on VSS would have to cross the clock pair it stands on.
+    units = (Unit(("CK", "CKN")), Unit(("T",), over=(("CK", "CKN"),)), LATCH.units[2], LATCH.units[3])
+    message = refused(dataclasses.replace(LATCH, units=units), "fits nowhere")
+    assert message.startswith("mcml_dlat_1: T fits nowhere beside the units before it: ")
 
 
-# CELL WIDTH
-def moved_pin(description, net, track):
-    return dataclasses.replace(description, pins=dict(description.pins, **{net: track}))
+def test_descriptions_carry_no_placement_numbers():
+    # Drawn without hints: a unit names its devices and what it stands on, a pin only its net.
+    for description in gates.STAGES:
+        assert {field.name for field in dataclasses.fields(Unit)} == {"parts", "over"}
+        assert all(isinstance(net, str) for net in description.pins)
 
 
-def moved_unit(description, parts, column):
-    units = tuple(dataclasses.replace(unit, column=column) if unit.parts == parts else unit
-                  for unit in description.units)
-    return dataclasses.replace(description, units=units)
+# WIDTHS
+# The widths of the descriptions as committed before the placer and router chose by themselves.
+BEFORE_UM = {"mcml_buf_1": 2.40, "mcml_buf_2": 4.32, "mcml_dlat_1": 5.28}
 
 
-@pytest.mark.parametrize("description, net", [(BUFFER, "X_N"), (LATCH, "Q_N")], ids=["buffer", "latch"])
-@pytest.mark.parametrize("step, ok", [(-1, True), (0, False)])
-def test_pin_at_the_last_site_limit(description, net, step, ok):
-    track = description.sites + step
-    moved = moved_pin(description, net, track)
-    if ok:
-        stage.check(moved)
-    else:
-        message = refused(moved, f"net {net} is on Metal2 track {track}, past the last site {track - 1}$")
-        assert message.startswith(f"{description.name}: ")
+@pytest.mark.parametrize("description", gates.STAGES, ids=lambda s: s.name)
+def test_cells_are_no_wider_than_before(description):
+    layout, cell = drawn(description)
+    assert cell.dbbox().width() <= BEFORE_UM[description.name] + 1e-9
 
 
-@pytest.mark.parametrize("description, parts", [(BUFFER, ("LXN", "LX")), (LATCH, ("LQN", "LQ"))],
-                         ids=["buffer", "latch"])
-@pytest.mark.parametrize("step, ok", [(-1, True), (0, False)])
-def test_unit_at_the_last_site_limit(description, parts, step, ok):
-    # Only the description is judged on the passing side, because a unit on the last site can still
-    # break a kit space when it is placed.
-    column = description.sites + step
-    moved = moved_unit(description, parts, column)
-    if ok:
-        stage.check(moved)
-    else:
-        what = re.escape("+".join(parts))
-        message = refused(moved, f"unit {what} is on Metal2 track {column}, past the last site {column - 1}$")
-        assert message.startswith(f"{description.name}: ")
+@pytest.mark.parametrize("description", [BUFFER, gates.buffer(2)], ids=lambda s: s.name)
+def test_no_placement_fits_one_site_fewer(description):
+    layout, cell = drawn(description)
+    sites = round(cell.dbbox().width() / T.site_width)
+    assert stage.SEARCHES[description.name]["WIDER"] == 0
+    placer = stage_placer(layout, description)
+    assert next(placer.placements(sites - 1), None) is None
+    assert next(placer.placements(sites), None) is not None
 
 
-def test_buffer_load_far_past_the_cell_fails():
-    refused(moved_unit(BUFFER, ("LXN", "LX"), 12),
-            r"^mcml_buf_1: unit LXN\+LX is on Metal2 track 12, past the last site 4$")
+def stage_placer(layout, description):
+    band = db.DBox(-1e4, T.nwell_bottom, 1e4, T.height + T.nwell_overhang)
+    parts_ = {part.name: part for part in description.parts}
+    tops, units = {}, []
+    for unit in description.units:
+        floor = max([tops[below] for below in unit.over], default=0.0)
+        builder = place.mos_unit(T, [parts_[name] for name in unit.parts], floor, 0, description.drive)
+        tops[unit.parts] = d.snap_up(pack.home(layout, T, builder).box.top + d.rule("M1_e"))
+        units.append(("+".join(unit.parts), builder))
+    order = [unit.parts for unit in description.units]
+    over = [[order.index(below) for below in unit.over] for unit in description.units]
+    return pack.Placer(layout, T, description.name, units, merged=band, over=over)
 
 
-@pytest.mark.parametrize("sites", [0, -1, 2.5, True, "5"], ids=repr)
-def test_garbled_cell_width_fails(sites):
-    refused(dataclasses.replace(BUFFER, sites=sites),
-            f"^mcml_buf_1: a width of {re.escape(repr(sites))} sites is not a positive whole number$")
+def activ_unit(width, bottom, top):
+    def draw(cell, x):
+        d.rect(cell, "Activ", x, bottom, round(x + width, 6), top)
+        return []
+    return draw
+
+
+def activ_placer(rows):
+    layout = new_layout(T)
+    units = [(f"U{i}", activ_unit(*row)) for i, row in enumerate(rows)]
+    return pack.Placer(layout, T, "mcml_probe", units)
+
+
+@pytest.mark.parametrize("step, sites", [(0, 4), (1, 5)])
+def test_activ_bound_adds_units_that_share_a_height(step, sites):
+    # Two Activ side by side, one space apart and inset from both edges, fill four sites exactly;
+    # one grid step more needs a fifth. A third Activ above both adds nothing.
+    room = 4 * T.site_width - 2 * ACTIV_INSET - d.rule("Act_b")
+    first = d.snap(room / 2)
+    second = round(room - first + step * T.grid, 6)
+    placer = activ_placer([(first, 1.0, 2.0), (second, 1.5, 2.5), (0.5, 3.0, 4.0)])
+    assert placer.least_sites() == sites
+
+
+def test_activ_bound_leaves_out_units_of_other_heights():
+    placer = activ_placer([(1.0, 1.0, 2.0), (1.0, 2.0, 3.0)])
+    assert placer.least_sites() == T.sites_for(1.0 + 2 * ACTIV_INSET)
+
+
+def test_unit_standing_on_another_keeps_its_activ_over_it():
+    layout, cell = drawn(LATCH)
+    placer = stage_placer(new_layout(T), LATCH)
+    placement = next(placer.placements(round(cell.dbbox().width() / T.site_width)))
+    spans = [placer.shapes(i, x).regions["Activ"].bbox().to_dtype(layout.dbu) for i, x in enumerate(placement.xs)]
+    tail, clock = spans[0], spans[1]
+    assert clock.left < tail.right and tail.left < clock.right
+
+
+def test_unit_standing_on_another_is_not_placed_beside_it():
+    # C stands on B, which stands right of A at the same height; leftmost alone, C would sit over A.
+    layout = new_layout(T)
+    units = [("A", activ_unit(0.5, 1.0, 2.0)), ("B", activ_unit(0.5, 1.0, 2.0)), ("C", activ_unit(0.4, 3.0, 4.0))]
+    placer = pack.Placer(layout, T, "mcml_probe", units, over=[(), (), (1,)])
+    xs = next(placer.placements(None)).xs
+    assert xs[1] > xs[0] + 0.5 and xs[2] + 0.4 > xs[1] and xs[2] < xs[1] + 0.5
+
+
+def test_width_is_searched_below_the_first_placement(monkeypatch):
+    # A first placement that claims a site too many still ends at the buffer's least width.
+    real = pack.Placer.placements
+
+    def wide_first(self, sites):
+        for placement in real(self, sites):
+            yield placement if sites is not None else dataclasses.replace(placement, right=placement.right + T.site_width)
+
+    monkeypatch.setattr(pack.Placer, "placements", wide_first)
+    layout, cell = drawn(BUFFER)
+    assert cell.dbbox().width() == pytest.approx(BEFORE_UM["mcml_buf_1"])
+
+
+def test_first_placement_puts_each_unit_leftmost_on_the_grid():
+    layout = new_layout(T)
+    placer = stage_placer(layout, BUFFER)
+    first = next(placer.placements(None))
+    placed = placer._empty()
+    for index, x in enumerate(first.xs):
+        assert placer.fits(index, round(x - T.grid, 6), placed, None) is None
+        shapes = placer.fits(index, x, placed, None)
+        assert shapes is not None
+        placed = {name: placed[name] + shapes.regions[name] for name in placed}
 
 
 # PLACEMENT LIMITS
@@ -151,12 +217,6 @@ def test_nactiv_at_the_nwell_band_limit(step, ok):
     layout, drawing = probe_drawing()
     top = round(T.nwell_bottom - d.rule("NW_d") + step * T.grid, 6)
     assert ("N+ Activ near the NWell band" not in drawing.clashes(activ_trial(layout, 1.0, 1.0, top))) is ok
-
-
-def test_shift_is_symmetric_and_leftmost_first():
-    near = stage._near(T, 3)
-    assert near[0] == pytest.approx(T.m2_x(3) - stage.SHIFT) and near[-1] == pytest.approx(T.m2_x(3) + stage.SHIFT)
-    assert near == sorted(near) and len(near) == 2 * round(stage.SHIFT / T.grid) + 1
 
 
 # METAL1 BETWEEN NETS
@@ -225,16 +285,27 @@ def test_drive_two_doubles_the_tail_fingers():
     assert len(long) == two.ng
 
 
-def test_loads_too_wide_for_the_band_fail(tmp_path):
+def load_width(tmp_path, width):
+    """The template with the load's finger width changed."""
     text = template.DEFAULT.read_text()
     old = '[devices.load]\nmodel = "sg13_lv_pmos"        # triode, gate at VRFP\nw = 0.5'
     assert old in text
     path = tmp_path / "slice.toml"
-    path.write_text(text.replace(old, old.replace("w = 0.5", "w = 2.0")))
-    wide = template.load(path)
+    path.write_text(text.replace(old, old.replace("w = 0.5", f"w = {width}")))
+    return template.load(path)
+
+
+def test_device_too_narrow_for_a_contact_fails_in_one_line(tmp_path):
+    narrow = load_width(tmp_path, 0.25)
+    with pytest.raises(LayoutError, match="^mcml_buf_1: LXN\\+LX cannot be drawn: finger width 0.25 is under") as error:
+        stage.draw(new_layout(narrow), narrow, BUFFER)
+    assert "\n" not in str(error.value)
+
+
+def test_loads_too_wide_for_the_band_fail(tmp_path):
+    wide = load_width(tmp_path, 2.0)
     with pytest.raises(LayoutError, match="do not fit in the NWell band"):
         stage.draw(new_layout(wide), wide, BUFFER)
-
 
 
 # PADS ACROSS THE ROW
@@ -272,6 +343,32 @@ def test_pad_across_the_row_blocks_the_rows_beside_it_for_every_net():
     assert grid.blocked(grid.m3, 5, x, x + 0.5, "B") == (False, set())
 
 
+# PIN SETS
+def test_pin_groups_pair_each_net_with_its_n_net():
+    assert route.pin_groups(("CLK", "CLK_N", "D", "Q_N", "RESET_B")) == [("CLK", "CLK_N"), ("D",), ("Q_N",), ("RESET_B",)]
+
+
+@pytest.mark.parametrize("gap, ok", [(0.0, True), (-T.grid, False)])
+def test_via1_boxed_in_on_its_track_has_no_way_out(gap, ok):
+    # Net B's locked Metal2 stands a space past the Via2 pads of rows 5 and 7 on A's track; one grid
+    # step nearer, A's Via1 between the rows has no way out and the pin set that did it is skipped.
+    x = T.m2_x(5)
+    grid = route.Grid(T, [x], [5, 7], {}, 10.0)
+    y = round((T.track_y(5) + T.track_y(7)) / 2, 6)
+    grid.lock(grid.m2, x, y - route.HALF_PAD, y + route.HALF_PAD, "A")
+    space = d.rule("Mn_b") + gap
+    grid.lock(grid.m2, x, T.track_y(7) + route.HALF_PAD + space, T.track_y(7) + 2.0, "B")
+    grid.lock(grid.m2, x, T.track_y(5) - 2.0, T.track_y(5) - route.HALF_PAD - space, "B")
+    assert route._escapes(grid, "A", x, y, [(x, y)]) is ok
+
+
+def test_via1_joins_its_own_net_on_its_track():
+    x = T.m2_x(5)
+    grid = route.Grid(T, [x], [], {}, 10.0)
+    assert not route._escapes(grid, "A", x, 1.0, [(x, 1.0)])
+    assert route._escapes(grid, "A", x, 1.0, [(x, 1.0), (x, 2.0)])
+
+
 def test_strict_check_counts_the_net_itself():
     grid = edge_grid()
     grid.m3.setdefault(5, []).append((1.0, 2.0, "A", False))
@@ -294,50 +391,100 @@ def test_latch_q_swap_applies_and_draws_a_latch_that_only_lvs_can_catch(tmp_path
     result = subprocess.run([sys.executable, "-c", script], cwd=tree, env=dict(os.environ, PYTHONPATH=str(tree)),
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    faults, drains = result.stdout.splitlines()
+    search, faults, drains = result.stdout.splitlines()
+    assert search.startswith("mcml_dlat_1: 11 sites")
     assert faults == "[]"
     good = sorted((p.name, p.drain) for p in LATCH.parts if p.role not in ("pair_lower", "tail"))
     swap = {"Q": "Q_N", "Q_N": "Q"}
     assert drains == str(sorted((name, swap[drain]) for name, drain in good))
 
 
-# WIDTH LIMIT
-@pytest.mark.parametrize("short, ok", [(route.WIDER, True), (route.WIDER + 1, False)])
-def test_router_widens_the_cell_by_at_most_wider_sites(monkeypatch, short, ok):
-    # The placement of mcml_buf_1 routes at its own width, so starting short of it by WIDER sites still
-    # reaches that width and one site more does not.
-    def narrower(layout, t, name, drawing, sites, *rest):
-        return route.finish(layout, t, name, drawing, sites - short, *rest)
+def test_latch_q_swap_routes_with_each_search_bound_halved(tmp_path):
+    # No bound may sit at the value that lets one planted cell route.
+    patch = template.ROOT / "tests" / "faults" / "latch_q_swap.patch"
+    tree = patched_copy(patch, tmp_path, ("mcml", "tech"))
+    bounds = [(bound, module.__name__.rsplit(".", 1)[-1]) for bound, module, _ in BOUNDS] + [("WIDER", "route")]
+    script = "\n".join([
+        "from mcml import layouts",
+        "from mcml.layouts import pack, route, stage",
+        f"for bound, module in {bounds!r}:",
+        "    module = {'pack': pack, 'route': route, 'stage': stage}[module]",
+        "    committed = getattr(module, bound)",
+        "    setattr(module, bound, committed // 2)",
+        "    layout = layouts.build('mcml_dlat_1')",
+        "    print(bound, committed // 2, layouts.faults(layout, layout.cell('mcml_dlat_1')))",
+        "    setattr(module, bound, committed)",
+    ])
+    result = subprocess.run([sys.executable, "-c", script], cwd=tree, env=dict(os.environ, PYTHONPATH=str(tree)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if not line.startswith("mcml_dlat_1: ")]
+    assert [line.split()[0] for line in lines] == [bound for bound, _ in bounds]
+    assert all(line.endswith(" []") for line in lines), lines
 
-    monkeypatch.setattr(stage, "finish", narrower)
+
+# SEARCH BOUNDS
+# With every other bound at the count its cell used, the bound under test at that count still draws
+# the cell and one fewer refuses it in one line. Each bound is tried on the cell that used it most.
+BOUNDS = [("POSITIONS", pack, "mcml_dlat_1"), ("PLACEMENTS", stage, "mcml_buf_1"),
+          ("PIN_ROW_CHOICES", route, "mcml_buf_1"), ("PIN_SETS", route, "mcml_buf_1"),
+          ("ATTEMPTS", route, "mcml_buf_1"), ("RIPS", route, "mcml_buf_1")]
+DESCRIPTIONS = {description.name: description for description in gates.STAGES}
+
+
+USED = {}
+
+
+def used_counts(name):
+    """The counts of a drawing at the committed bounds."""
+    if name not in USED:
+        drawn(DESCRIPTIONS[name])
+        USED[name] = dict(stage.SEARCHES[name])
+    return USED[name]
+
+
+def at_counts(monkeypatch, counts):
+    for bound, module, _ in BOUNDS:
+        monkeypatch.setattr(module, bound, counts[bound])
+    monkeypatch.setattr(route, "WIDER", counts["WIDER"])
+
+
+@pytest.mark.parametrize("bound, module, name", BOUNDS, ids=[bound for bound, *_ in BOUNDS])
+@pytest.mark.parametrize("step, ok", [(0, True), (-1, False)], ids=["last", "one fewer"])
+def test_search_bound_at_its_last_count(monkeypatch, bound, module, name, step, ok):
+    counts = used_counts(name)
+    at_counts(monkeypatch, dict(counts, **{bound: counts[bound] + step}))
+    if ok:
+        layout, cell = drawn(DESCRIPTIONS[name])
+        assert layouts.faults(layout, cell, T) == []
+        assert stage.SEARCHES[name] == counts
+    else:
+        refused(DESCRIPTIONS[name], f"^{name}")
+
+
+@pytest.mark.parametrize("wider, ok", [(1, True), (0, False)])
+def test_router_widens_the_cell_by_at_most_wider_sites(monkeypatch, wider, ok):
+    # A router that refuses the buffer's least width stands in for a placement that routes only one
+    # site wider.
+    least = round(BEFORE_UM["mcml_buf_1"] / T.site_width)
+    real = route.route_cell
+
+    def refuse_least(t, accesses, width, pins):
+        if round(width / t.site_width) <= least:
+            raise LayoutError("the nets do not route (probe)")
+        return real(t, accesses, width, pins)
+
+    monkeypatch.setattr(route, "route_cell", refuse_least)
+    monkeypatch.setattr(route, "WIDER", wider)
     if ok:
         layout, cell = drawn(BUFFER)
         assert layouts.faults(layout, cell, T) == []
+        assert round(cell.dbbox().width() / T.site_width) == least + 1
+        assert stage.SEARCHES["mcml_buf_1"]["WIDER"] == 1
     else:
-        refused(BUFFER, f"mcml_buf_1 does not route within {route.WIDER} sites more")
+        refused(BUFFER, f"^mcml_buf_1 does not route within 0 sites past its least placement of {least}: ")
 
 
-@pytest.mark.parametrize("most, ok", [(BUFFER.sites, True), (BUFFER.sites - 1, False)])
-def test_router_stops_at_the_most_sites_it_may_use(monkeypatch, most, ok):
-    # Starting WIDER sites short, the router alone would reach the buffer's own width, so the bound
-    # decides whether it gets there.
-    def bounded(layout, t, name, drawing, sites, pins, places, _):
-        return route.finish(layout, t, name, drawing, sites - route.WIDER, pins, places, most)
-
-    monkeypatch.setattr(stage, "finish", bounded)
-    if ok:
-        layout, cell = drawn(BUFFER)
-        assert layouts.faults(layout, cell, T) == []
-        assert cell.dbbox().width() == pytest.approx(most * T.site_width)
-    else:
-        refused(BUFFER, f"^mcml_buf_1 does not route within {most} sites: ")
-
-
-def test_cell_narrower_than_its_units_fails():
-    # The buffer's units need five sites. With four and every pin inside them, only the placement
-    # is too wide, and no framed cell may come out.
-    narrow = dataclasses.replace(BUFFER, sites=BUFFER.sites - 1, pins={"A": 0, "A_N": 1, "X": 2, "X_N": 3})
-    stage.check(narrow)
-    layout = new_layout(T)
-    refused(narrow, f"^mcml_buf_1: the units need {BUFFER.sites} sites, more than the cell's {narrow.sites}$", layout)
-    assert layout.cell("mcml_buf_1") is None
+def test_garbled_position_bound_fails(monkeypatch):
+    monkeypatch.setattr(pack, "POSITIONS", "many")
+    refused(BUFFER, "^mcml_buf_1: a bound of 'many' unit positions is not a whole number$")

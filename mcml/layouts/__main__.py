@@ -1,5 +1,6 @@
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from mcml import layouts
@@ -19,6 +20,7 @@ def main(argv=None):
         parser.error(f"no generator for {' '.join(unknown)}")
     args.outdir.mkdir(parents=True, exist_ok=True)
     failed = 0
+    began = time.monotonic()
     for name in names:
         try:
             layout = layouts.build(name, t)
@@ -33,6 +35,7 @@ def main(argv=None):
             continue
         layout.write(str(args.outdir / f"{name}.gds"))
         print(f"wrote {args.outdir / name}.gds")
+    print(f"layouts: {len(names)} cells in {time.monotonic() - began:.1f} s")
     return 1 if failed else 0
 
 

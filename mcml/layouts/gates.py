@@ -4,16 +4,9 @@ from mcml.layouts.stage import Stage, Unit
 
 
 # BUFFER
-# Drive 2's loads have two fingers a side, so they and the output pins sit one track further right.
-LOAD_COLUMN = {1: 1, 2: 2}
-OUTPUT_TRACK = {1: 3, 2: 4}
-SITES = {1: 5, 2: 9}
-
-
 def buffer(drive):
     return Stage(
         name=f"mcml_buf_{drive}",
-        sites=SITES[drive],
         drive=drive,
         parts=(
             Part("LX", "load", "X", "VRFP", "VDD", "VDD"),
@@ -23,11 +16,11 @@ def buffer(drive):
             Part("T", "tail", "TAIL", "VRFN", "VSS", "VSS"),
         ),
         units=(
-            Unit(("T",), 2),
-            Unit(("PA", "PAN"), 0, over=(("T",),)),
-            Unit(("LXN", "LX"), LOAD_COLUMN[drive]),
+            Unit(("T",)),
+            Unit(("PA", "PAN"), over=(("T",),)),
+            Unit(("LXN", "LX")),
         ),
-        pins={"A": 0, "A_N": 1, "X": OUTPUT_TRACK[drive], "X_N": OUTPUT_TRACK[drive] + 1},
+        pins=("A", "A_N", "X", "X_N"),
     )
 
 
@@ -37,7 +30,6 @@ def buffer(drive):
 def latch():
     return Stage(
         name="mcml_dlat_1",
-        sites=11,
         parts=(
             Part("LQ", "load", "Q", "VRFP", "VDD", "VDD"),
             Part("LQN", "load", "Q_N", "VRFP", "VDD", "VDD"),
@@ -50,12 +42,12 @@ def latch():
             Part("T", "tail", "TAIL", "VRFN", "VSS", "VSS"),
         ),
         units=(
-            Unit(("T",), 2),
-            Unit(("CK", "CKN"), 1, over=(("T",),)),
-            Unit(("SD", "SDN", "HQN", "HQ"), 5),
-            Unit(("LQN", "LQ"), 1),
+            Unit(("T",)),
+            Unit(("CK", "CKN"), over=(("T",),)),
+            Unit(("SD", "SDN", "HQN", "HQ")),
+            Unit(("LQN", "LQ")),
         ),
-        pins={"CLK": 0, "CLK_N": 1, "D": 2, "D_N": 3, "Q": 6, "Q_N": 7},
+        pins=("CLK", "CLK_N", "D", "D_N", "Q", "Q_N"),
     )
 
 

@@ -1,4 +1,5 @@
 import math
+import time
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -20,6 +21,7 @@ SPACING = [
 ]
 INSETS = [("Activ", ACTIV_INSET), ("pSD", IMPLANT_INSET), ("GatPoly", d.rule("Gat_b") / 2),
           ("Metal1", d.rule("M1_b") / 2)]
+LAYERS = sorted({name for first, second, _ in SPACING for name in (first, second)} | {name for name, _ in INSETS})
 
 
 class LayoutError(ValueError):
@@ -54,6 +56,69 @@ def pad_half():
     return d.snap(d.rule("V1_a") / 2 + d.rule("V1_c1")), d.snap(d.rule("V1_a") / 2 + d.rule("V1_c"))
 
 
+# CLASHES
+def region(layout, cell, name):
+    if name == "nactiv":
+        return region(layout, cell, "Activ") - region(layout, cell, "pSD")
+    if name == "ngate":
+        return (region(layout, cell, "GatPoly") & region(layout, cell, "Activ")) - region(layout, cell, "pSD")
+    index = layout.layer(*resistor.LAYERS[name]) if name in resistor.LAYERS else d.layer(layout, name)
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def regions(layout, cell):
+    """Every layer that the clash rules read, merged."""
+    return {name: region(layout, cell, name) for name in LAYERS}
+
+
+def clashes(t, layout, new, old, merged=None):
+    """Faults between a unit's layers and those of the units placed, both as tables of merged regions."""
+    dbu = layout.dbu
+    found = []
+    for first, second, rule in SPACING:
+        space = round(d.rule(rule) / dbu)
+        for new_layer, old_layer in ((first, second), (second, first)):
+            mine, theirs = new[new_layer], old[old_layer]
+            if merged is not None and new_layer == old_layer == "pSD":
+                theirs = theirs - db.Region(merged.to_itype(dbu))
+            if mine.is_empty() or theirs.is_empty():
+                continue
+            if not (mine & theirs).is_empty() or mine.separation_check(theirs, space).count():
+                found.append(f"{new_layer} to {old_layer}")
+            if first == second:
+                break
+    metal = new["Metal1"]
+    if metal.space_check(round(d.rule("M1_b") / dbu)).count() or metal.width_check(round(d.rule("M1_a") / dbu)).count():
+        found.append("Metal1 inside the unit")
+
+    # RAILS AND LEFT EDGE
+    half, height = round(t.rail_width / 2 / dbu), round(t.height / dbu)
+    rails = db.Region(db.Box(-10 ** 7, -half, 10 ** 7, half)) + db.Region(db.Box(-10 ** 7, height - half, 10 ** 7, height + half))
+    loose = metal.not_interacting(rails)
+    keep = round((t.rail_width / 2 + d.rule("M1_e")) / dbu)
+    if not loose.is_empty() and (loose.bbox().bottom < keep or loose.bbox().top > height - keep):
+        found.append("Metal1 near a rail")
+    band = db.Region(db.DBox(-1e4, t.nwell_bottom, 1e4, t.height + t.nwell_overhang).to_itype(dbu))
+    nactiv = new["nactiv"].not_inside(band)
+    if not nactiv.is_empty() and nactiv.bbox().top > round((t.nwell_bottom - d.rule("NW_d")) / dbu):
+        found.append("N+ Activ near the NWell band")
+    for name, inset in INSETS:
+        shapes = new[name]
+        if not shapes.is_empty() and shapes.bbox().left < round(inset / dbu):
+            found.append(f"{name} near the left edge")
+    return found
+
+
+def right_edge(layout, table, extra=()):
+    """The least cell width that keeps every layer of a region table its inset from the right edge."""
+    right = 0.0
+    for name, inset in list(INSETS) + list(extra):
+        shapes = table[name]
+        if not shapes.is_empty():
+            right = max(right, shapes.bbox().to_dtype(layout.dbu).right + inset)
+    return right
+
+
 # PLACEMENT
 class Drawing:
     """The units placed so far, drawn flat into a scratch cell, and the Via1 each left on a Metal2 track."""
@@ -65,55 +130,18 @@ class Drawing:
         self.cell = layout.create_cell(f"{name}_body")
         self.accesses = []                  # (net, x, y)
         self.boxes = {}                     # unit name -> extent
+        self.trials = 0                     # unit positions tried
+        self.began = time.monotonic()
 
     def region(self, cell, name):
-        if name == "nactiv":
-            return self.region(cell, "Activ") - self.region(cell, "pSD")
-        if name == "ngate":
-            return (self.region(cell, "GatPoly") & self.region(cell, "Activ")) - self.region(cell, "pSD")
-        index = self.layout.layer(*resistor.LAYERS[name]) if name in resistor.LAYERS else d.layer(self.layout, name)
-        return db.Region(cell.begin_shapes_rec(index)).merged()
+        return region(self.layout, cell, name)
 
     def top(self, names, cell=None):
         return max(self.region(cell or self.cell, name).bbox().to_dtype(self.layout.dbu).top for name in names)
 
     def clashes(self, trial, merged=None):
         """Faults between a trial unit and the units placed; pSD inside the merged box is joined later."""
-        dbu = self.layout.dbu
-        found = []
-        for first, second, rule in SPACING:
-            space = round(d.rule(rule) / dbu)
-            for new_layer, old_layer in ((first, second), (second, first)):
-                new, old = self.region(trial, new_layer), self.region(self.cell, old_layer)
-                if merged is not None and new_layer == old_layer == "pSD":
-                    old -= db.Region(merged.to_itype(dbu))
-                if new.is_empty() or old.is_empty():
-                    continue
-                if not (new & old).is_empty() or new.separation_check(old, space).count():
-                    found.append(f"{new_layer} to {old_layer}")
-                if first == second:
-                    break
-        metal = self.region(trial, "Metal1")
-        if metal.space_check(round(d.rule("M1_b") / dbu)).count() or metal.width_check(round(d.rule("M1_a") / dbu)).count():
-            found.append("Metal1 inside the unit")
-
-        # RAILS AND LEFT EDGE
-        t = self.t
-        half, height = round(t.rail_width / 2 / dbu), round(t.height / dbu)
-        rails = db.Region(db.Box(-10 ** 7, -half, 10 ** 7, half)) + db.Region(db.Box(-10 ** 7, height - half, 10 ** 7, height + half))
-        loose = metal.not_interacting(rails)
-        keep = round((t.rail_width / 2 + d.rule("M1_e")) / dbu)
-        if not loose.is_empty() and (loose.bbox().bottom < keep or loose.bbox().top > height - keep):
-            found.append("Metal1 near a rail")
-        band = db.Region(db.DBox(-1e4, t.nwell_bottom, 1e4, t.height + t.nwell_overhang).to_itype(dbu))
-        nactiv = self.region(trial, "nactiv").not_inside(band)
-        if not nactiv.is_empty() and nactiv.bbox().top > round((t.nwell_bottom - d.rule("NW_d")) / dbu):
-            found.append("N+ Activ near the NWell band")
-        for name, inset in INSETS:
-            shapes = self.region(trial, name)
-            if not shapes.is_empty() and shapes.bbox().left < round(inset / dbu):
-                found.append(f"{name} near the left edge")
-        return found
+        return clashes(self.t, self.layout, regions(self.layout, trial), regions(self.layout, self.cell), merged)
 
     def place(self, draws, columns, what, merged=None):
         """Draw a unit at the first Metal2 track that gives no fault, trying each variant in turn.
@@ -123,6 +151,7 @@ class Drawing:
         reasons = set()
         for draw in draws if isinstance(draws, (list, tuple)) else [draws]:
             for x in columns:
+                self.trials += 1
                 trial = self.layout.create_cell(f"{self.name}_trial")
                 try:
                     accesses = draw(trial, x)
@@ -141,12 +170,8 @@ class Drawing:
 
     def right(self, extra=()):
         """The least cell width that keeps every layer its inset from the right edge."""
-        right = 0.0
-        for name, inset in list(INSETS) + list(extra):
-            shapes = self.region(self.cell, name)
-            if not shapes.is_empty():
-                right = max(right, shapes.bbox().to_dtype(self.layout.dbu).right + inset)
-        return right
+        table = {name: self.region(self.cell, name) for name, _ in list(INSETS) + list(extra)}
+        return right_edge(self.layout, table, extra)
 
 
 # ACCESS

@@ -1,6 +1,7 @@
 import heapq
 import math
 import random
+import time
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -15,8 +16,9 @@ NARROW = d.snap(d.rule("Vn_a") / 2 + d.rule("Mn_c"))     # half width of a Via2'
 
 # SETTINGS
 PAD = " pad"                            # marks the rows beside a pad across its row, kept clear for any net
-ATTEMPTS = 4                            # net orders tried for each choice of pin rows
-PIN_ROW_CHOICES = 8                     # pin row pairs tried, from the middle of the cell outward
+ATTEMPTS = 4                            # net orders tried for each set of pin tracks
+PIN_ROW_CHOICES = 8                     # pin row pairs tried, those most tracks cross clear of Via1 first
+PIN_SETS = 4                            # pin track sets tried for each choice of pin rows, nearest their nets first
 RIPS = 60                               # rip-ups allowed in one routing pass
 WIDER = 2                               # sites tried past the placement's width when the nets do not route
 VIA_COST, METAL2_COST, METAL3_COST, RIP_COST, HISTORY_COST = 0.6, 1.2, 1.0, 8.0, 1.0
@@ -36,6 +38,8 @@ class Grid:
     m3: dict = field(default_factory=dict)  # row -> [(left, right, net, locked)]
     wires: list = field(default_factory=list)
     history: dict = field(default_factory=dict)     # metal bucket -> times it was fought over
+    rips: int = 0                           # rip-ups of the last routing pass
+    stubs: dict = field(default_factory=dict)       # pin net -> (x, low, high) of its locked stub
 
     @property
     def lines(self):
@@ -88,11 +92,13 @@ class Grid:
 
 def route(grid, nets):
     """Route the nets in order. A net that finds no free path takes the cheapest path through routed
-    nets, which are ripped up and queued again. Returns the nets left unrouted."""
+    nets, which are ripped up and queued again. Returns the nets left unrouted; grid.rips counts the
+    rip-ups."""
     points = dict(nets)
     queue = [net for net, _ in nets]
     rips = 0
     while queue:
+        grid.rips = rips
         net = queue.pop(0)
         if _route_net(grid, net, points[net], soft=False) is not None:
             continue
@@ -292,43 +298,121 @@ def _settle(grid, net, columns):
     return True
 
 
-def _pin_row_choices(t, free_rows):
-    """Neighbouring free rows for the pin stubs, from the middle of the cell outward."""
+def _pin_row_choices(t, free_rows, accesses, width):
+    """Neighbouring free rows for the pin stubs: those that most tracks cross clear of every Via1
+    first, then from the middle of the cell outward."""
     least = int(t.data["pins"]["min_access"])
     runs = [free_rows[i:i + least] for i in range(len(free_rows) - least + 1)]
     runs = [run for run in runs if run[-1] - run[0] == least - 1]
-    return sorted(runs, key=lambda run: abs(sum(run) / least - t.tracks / 2))[:PIN_ROW_CHOICES]
+    gap = d.rule("Mn_b")
+
+    def clear(run):
+        low, high = t.track_y(run[0]) - HALF_PAD, t.track_y(run[-1]) + HALF_PAD
+        return sum(all(abs(x - ax) > 1e-6 or ay + HALF_PAD + gap <= low + 1e-9 or high + gap <= ay - HALF_PAD + 1e-9
+                       for _, ax, ay in accesses) for x in tracks(t, width))
+
+    return sorted(runs, key=lambda run: (-clear(run), abs(sum(run) / least - t.tracks / 2)))[:PIN_ROW_CHOICES]
 
 
-def _pin_stubs(grid, nets, reserved, pins, places):
-    """A locked Metal2 stub across the reserved rows for each pin net, on its given track or on the
-    free track nearest its accesses."""
-    t = grid.t
-    low, high = t.track_y(reserved[0]), t.track_y(reserved[-1])
-    stubs = {}
+def pin_groups(pins):
+    """Pin nets that take tracks together: a pair X and X_N, or a net alone."""
+    groups = []
     for net in pins:
-        if places.get(net) is not None:
-            choices = [places[net]]
-        else:
-            centre = sum(x for x, _ in nets[net]) / len(nets[net])
-            choices = sorted(grid.columns, key=lambda column: abs(column - centre))
-        for x in choices:
-            if grid.blocked(grid.m2, x, low - HALF_PAD, high + HALF_PAD, net) == (False, set()):
-                grid.lock(grid.m2, x, low - HALF_PAD, high + HALF_PAD, net)
-                grid.wires.append(("Metal2", net, x, low, high, True))
-                stubs[net] = (x, low, high)
+        if net.endswith("_N") and net[:-2] in pins:
+            continue
+        groups.append((net, f"{net}_N") if f"{net}_N" in pins else (net,))
+    return groups
+
+
+def _pin_sets(t, grid, nets, reserved, pins):
+    """Sets of pin tracks, as net -> x, least total distance from each net's nearest Via1 first. A pair
+    takes neighbouring tracks, P on the left; a stub's track is free of other nets' Via1 across the
+    pin rows."""
+    gap = int(t.data["pins"]["pair_gap_tracks"])
+    low, high = t.track_y(reserved[0]) - HALF_PAD, t.track_y(reserved[-1]) + HALF_PAD
+    free = {(net, x) for net in pins for x in grid.columns
+            if grid.blocked(grid.m2, x, low, high, net) == (False, set())}
+    options = []
+    for group in pin_groups(pins):
+        choices = []
+        for k in range(len(grid.columns) - gap * (len(group) - 1)):
+            xs = [grid.columns[k + gap * i] for i in range(len(group))]
+            if all((net, x) in free for net, x in zip(group, xs)):
+                reach = sum(min(abs(x - px) for px, _ in nets[net]) for net, x in zip(group, xs))
+                choices.append((reach, k, dict(zip(group, xs))))
+        if not choices:
+            return
+        options.append(sorted(choices, key=lambda choice: choice[:2]))
+
+    # Best-first over the product of each group's choices
+    first = (0,) * len(options)
+    queue, seen = [(_cost(options, first), first)], {first}
+    while queue:
+        _, picks = heapq.heappop(queue)
+        places = {}
+        for choice, pick in zip(options, picks):
+            places.update(choice[pick][2])
+        if len(set(places.values())) == len(places):
+            yield places
+        for i in range(len(picks)):
+            after = picks[:i] + (picks[i] + 1,) + picks[i + 1:]
+            if after[i] < len(options[i]) and after not in seen:
+                seen.add(after)
+                heapq.heappush(queue, (_cost(options, after), after))
+
+
+def _cost(options, picks):
+    return (round(sum(choice[pick][0] for choice, pick in zip(options, picks)), 6), picks)
+
+
+def _pinned(t, columns, rows, fixed, width, accesses, reserved, places):
+    """A grid with every Via1 locked and a locked Metal2 stub across the reserved rows for each pin."""
+    grid = Grid(t, columns, rows, fixed, width)
+    for net, x, y in accesses:
+        grid.lock(grid.m2, x, y - HALF_PAD, y + HALF_PAD, net)
+    low, high = t.track_y(reserved[0]), t.track_y(reserved[-1])
+    for net, x in places.items():
+        grid.lock(grid.m2, x, low - HALF_PAD, high + HALF_PAD, net)
+        grid.wires.append(("Metal2", net, x, low, high, True))
+        grid.stubs[net] = (x, low, high)
+    return grid
+
+
+def _escapes(grid, net, x, y, points):
+    """Whether Metal2 from a point of the net can run along its track, past no other net's locked
+    metal, to a row where a Via2 fits or to another point of the net."""
+    t = grid.t
+    levels = sorted({t.track_y(row) for row in grid.rows} | {t.track_y(row) for row in grid.fixed.values()}
+                    | {py for px, py in points if abs(px - x) < 1e-6} | {y})
+    rows = {t.track_y(row): row for row in grid.rows}
+    start = levels.index(y)
+    for step in (-1, 1):
+        j = start + step
+        while 0 <= j < len(levels):
+            low, high = sorted((y, levels[j]))
+            if grid.blocked(grid.m2, x, low - HALF_PAD, high + HALF_PAD, net)[0]:
                 break
-        else:
-            return None
-    return stubs
+            level = levels[j]
+            if any(abs(px - x) < 1e-6 and abs(py - level) < 1e-6 for px, py in points):
+                return True
+            if abs(level - t.track_y(grid.fixed.get(net, -1))) < 1e-6:
+                return True
+            if level in rows and _pad(grid, x, rows[level], grid.lines):
+                return True
+            j += step
+    return False
 
 
-def route_cell(t, accesses, width, pins, places=None):
-    """Route every net, trying the pin rows from the middle outward and a few net orders for each.
+@dataclass
+class Routed:
+    grid: Grid
+    counts: dict                            # search bound -> the count at which the nets routed
+    passes: int                             # routing passes run
 
-    pins: nets that get a pin stub, at the track x that places gives or else where the router finds room.
-    """
-    places = dict(places or {})
+
+def route_cell(t, accesses, width, pins):
+    """Route every net, trying the pin rows that most tracks cross clear of Via1 first, the pin track
+    sets nearest their nets first for each, and a few net orders for each set."""
     nets = {}
     for net, x, y in accesses:
         nets.setdefault(net, []).append((x, y))
@@ -339,24 +423,35 @@ def route_cell(t, accesses, width, pins, places=None):
     free_rows = [row for row in range(1, t.tracks) if row not in fixed.values()]
     columns = [x for x in tracks(t, width)]
     shuffle = random.Random(1)
-    failed = []
-    for reserved in _pin_row_choices(t, free_rows):
-        order = sorted(nets, key=lambda net: (net not in fixed, -len(nets[net]), net))
-        for _ in range(ATTEMPTS):
-            grid = Grid(t, columns, [row for row in free_rows if row not in reserved], fixed, width)
-            for net, x, y in accesses:
-                grid.lock(grid.m2, x, y - HALF_PAD, y + HALF_PAD, net)
-            stubs = _pin_stubs(grid, nets, reserved, pins, places)
-            if stubs is None:
+    failed, passes = ["no set of pin tracks leaves every Via1 a way out"], 0
+    for row_count, reserved in enumerate(_pin_row_choices(t, free_rows, accesses, width), 1):
+        open_rows = [row for row in free_rows if row not in reserved]
+        empty = Grid(t, columns, open_rows, fixed, width)
+        for net, x, y in accesses:
+            empty.lock(empty.m2, x, y - HALF_PAD, y + HALF_PAD, net)
+        set_count = 0
+        for places in _pin_sets(t, empty, nets, reserved, pins):
+            grid = _pinned(t, columns, open_rows, fixed, width, accesses, reserved, places)
+            ends = {net: [(x, low), (x, high)] for net, (x, low, high) in grid.stubs.items()}
+            points = {net: nets[net] + ends.get(net, []) for net in nets}
+            if not all(_escapes(grid, net, x, y, points[net]) for net in points for x, y in points[net]):
+                continue
+            set_count += 1
+            if set_count > PIN_SETS:
                 break
-            ends = {net: [(x, low), (x, high)] for net, (x, low, high) in stubs.items()}
-            failed = route(grid, [(net, nets[net] + ends.get(net, [])) for net in order])
-            if not failed:
-                return grid, stubs
-            rest = [net for net in order if net not in failed]
-            shuffle.shuffle(rest)
-            order = failed + rest
-    raise LayoutError(f"the nets do not route ({', '.join(failed) or 'no room for the pin stubs'})")
+            order = sorted(nets, key=lambda net: (net not in fixed, -len(nets[net]), net))
+            for attempt in range(1, ATTEMPTS + 1):
+                grid = _pinned(t, columns, open_rows, fixed, width, accesses, reserved, places)
+                passes += 1
+                failed = route(grid, [(net, nets[net] + ends.get(net, [])) for net in order])
+                if not failed:
+                    counts = {"PIN_ROW_CHOICES": row_count, "PIN_SETS": set_count, "ATTEMPTS": attempt,
+                              "RIPS": grid.rips}
+                    return Routed(grid, counts, passes)
+                rest = [net for net in order if net not in failed]
+                shuffle.shuffle(rest)
+                order = failed + rest
+    raise LayoutError(f"the nets do not route ({', '.join(failed)})")
 
 
 def draw_routes(cell, t, grid, accesses, pins):
@@ -391,33 +486,36 @@ def draw_routes(cell, t, grid, accesses, pins):
 
 
 # CELL
-def finish(layout, t, name, drawing, sites, pins, places=None, most=None):
-    """Route the placed units at the least width that routes, up to WIDER sites past the given one and
-    never past most sites, and draw the cell with its frame, units, routes and pin stubs."""
-    widest = sites + WIDER if most is None else min(sites + WIDER, most)
-    failure = f"the placement needs {sites} sites"
-    for extra in range(widest - sites + 1):
-        width = round((sites + extra) * t.site_width, 6)
-        try:
-            grid, stubs = route_cell(t, drawing.accesses, width, pins, places)
-        except LayoutError as error:
-            failure = error
-            continue
-        break
-    else:
-        if widest < sites + WIDER:
-            raise LayoutError(f"{name} does not route within {most} sites: {failure}")
-        raise LayoutError(f"{name} does not route within {WIDER} sites more: {failure}")
-
-    cell = frame(layout, name, sites + extra, t).cell
+def draw_cell(layout, t, name, drawing, sites, routed):
+    """The cell of this many sites with its frame, the placed units, the routes and the pin stubs."""
+    cell = frame(layout, name, sites, t).cell
     cell.copy_shapes(drawing.cell)
     layout.delete_cell(drawing.cell.cell_index())
-    draw_routes(cell, t, grid, drawing.accesses, stubs)
+    draw_routes(cell, t, routed.grid, drawing.accesses, routed.grid.stubs)
 
     # PIN ACCESS
     used = metal3_tracks(layout, cell, t)
-    for net, (x, low, high) in stubs.items():
+    for net, (x, low, high) in routed.grid.stubs.items():
         stub = db.DBox(x - t.m2_width / 2, low - HALF_PAD, x + t.m2_width / 2, high + HALF_PAD)
         if len(access_tracks(t, stub, used)) < t.data["pins"]["min_access"]:
             raise LayoutError(f"{name}: the pin {net} crosses too few free Metal3 tracks")
     return cell
+
+
+def finish(layout, t, name, drawing, sites, pins):
+    """Route the placed units at the least width that routes, up to WIDER sites past the given one,
+    and draw the cell."""
+    failure = f"the placement needs {sites} sites"
+    for extra in range(WIDER + 1):
+        try:
+            routed = route_cell(t, drawing.accesses, round((sites + extra) * t.site_width, 6), pins)
+        except LayoutError as error:
+            failure = error
+            continue
+        cell = draw_cell(layout, t, name, drawing, sites + extra, routed)
+        counts = routed.counts
+        print(f"{name}: {sites + extra} sites, placement {sites}; {drawing.trials} unit positions, "
+              f"pin rows {counts['PIN_ROW_CHOICES']}, pin set {counts['PIN_SETS']}, net order {counts['ATTEMPTS']}, "
+              f"{counts['RIPS']} rip-ups, {routed.passes} routing passes; {time.monotonic() - drawing.began:.1f} s")
+        return cell
+    raise LayoutError(f"{name} does not route within {WIDER} sites more: {failure}")

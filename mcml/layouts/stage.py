@@ -1,118 +1,145 @@
+import time
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from mcml import devices as d
-from mcml.layouts.place import Drawing, LayoutError, mos_unit
-from mcml.layouts.route import finish
+from mcml.layouts import pack, route
+from mcml.layouts.place import Drawing, LayoutError, Part, mos_unit
 
-SHIFT = 0.1                             # farthest a unit's first strip sits off its track, left first
+# SETTINGS
+PLACEMENTS = 4                          # placements the router tries at each width, in the placer's order
+SEARCHES = {}                           # cell -> the count at which each bound of its search was met
 
 
 @dataclass(frozen=True)
 class Unit:
-    """Devices side by side on one Activ, in strip order, with their first strip off the rail on a
-    Metal2 track; over names the units it stands on, else it sits as low as the rail allows."""
+    """Devices side by side on one Activ, in strip order; over names the units it stands on, else it
+    sits as low as the rail allows."""
     parts: tuple
-    column: int
     over: tuple = ()
 
 
 @dataclass(frozen=True)
 class Stage:
-    """The placement description of one cell: its devices, units in columns and nets on tracks."""
+    """The description of one cell: its devices, the units they form, placed in this order, and its pins."""
     name: str
-    sites: int                          # cell width, which every unit column and pin track stays below
     parts: tuple                        # Part of every device, as the schematic wires it
     units: tuple
-    pins: dict                          # pin net -> Metal2 track of its stub
+    pins: tuple                         # pin nets; X and X_N take neighbouring tracks
     drive: int = 1
 
 
 # DESCRIPTION
+FRAME_NETS = ("VDD", "VSS", "VRFP", "VRFN")       # pins that the frame draws
+
+
 def check(stage):
     """Faults of the description itself, before anything is drawn."""
-    sites = stage.sites
-    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
-        raise LayoutError(f"{stage.name}: a width of {sites!r} sites is not a positive whole number")
+    name = stage.name
+    if not isinstance(stage.parts, tuple) or not all(isinstance(part, Part) for part in stage.parts):
+        raise LayoutError(f"{name}: the devices are not a tuple of Part")
+    if not isinstance(stage.units, tuple) or not all(isinstance(unit, Unit) for unit in stage.units):
+        raise LayoutError(f"{name}: the units are not a tuple of Unit")
+    drive = stage.drive
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise LayoutError(f"{name}: a drive of {drive!r} is not a positive whole number")
     names = [part.name for part in stage.parts]
     if len(set(names)) != len(names):
-        raise LayoutError(f"{stage.name}: two devices share a name")
-    placed = [name for unit in stage.units for name in unit.parts]
-    for name in placed:
-        if name not in names:
-            raise LayoutError(f"{stage.name}: unit device {name} is not among the devices")
+        raise LayoutError(f"{name}: two devices share a name")
+    placed = [device for unit in stage.units for device in unit.parts]
+    for device in placed:
+        if device not in names:
+            raise LayoutError(f"{name}: unit device {device!r} is not among the devices")
     if sorted(placed) != sorted(names):
         left = sorted(set(names) - set(placed)) or sorted({n for n in placed if placed.count(n) > 1})
-        raise LayoutError(f"{stage.name}: device {', '.join(left)} is not placed exactly once")
+        raise LayoutError(f"{name}: device {', '.join(left)} is not placed exactly once")
     units = [unit.parts for unit in stage.units]
     for unit in stage.units:
         for below in unit.over:
             if below not in units[:units.index(unit.parts)]:
-                raise LayoutError(f"{stage.name}: unit {'+'.join(unit.parts)} stands on {below!r}, no unit placed before it")
-    seen = {}
-    for net, track in stage.pins.items():
-        if isinstance(track, bool) or not isinstance(track, int) or track < 0:
-            raise LayoutError(f"{stage.name}: net {net} is on Metal2 track {track!r}")
-        if track >= sites:
-            raise LayoutError(f"{stage.name}: net {net} is on Metal2 track {track}, past the last site {sites - 1}")
-        if track in seen:
-            raise LayoutError(f"{stage.name}: nets {seen[track]} and {net} are both on Metal2 track {track}")
-        seen[track] = net
-    for unit in stage.units:
-        if isinstance(unit.column, bool) or not isinstance(unit.column, int) or unit.column < 0:
-            raise LayoutError(f"{stage.name}: unit {'+'.join(unit.parts)} is on Metal2 track {unit.column!r}")
-        if unit.column >= sites:
-            raise LayoutError(f"{stage.name}: unit {'+'.join(unit.parts)} is on Metal2 track {unit.column}, "
-                              f"past the last site {sites - 1}")
+                raise LayoutError(f"{name}: unit {'+'.join(unit.parts)} stands on {below!r}, no unit placed before it")
+    pins = stage.pins
+    if not isinstance(pins, tuple) or not all(isinstance(net, str) and net for net in pins):
+        raise LayoutError(f"{name}: the pins {pins!r} are not a tuple of net names")
+    if len(set(pins)) != len(pins):
+        raise LayoutError(f"{name}: a pin is listed twice")
     nets = {net for part in stage.parts for net in (part.drain, part.gate, part.source)}
-    for net in stage.pins:
+    for net in pins:
+        if net in FRAME_NETS:
+            raise LayoutError(f"{name}: {net} is a pin of the frame, not of the devices")
         if net not in nets:
-            raise LayoutError(f"{stage.name}: net {net} reaches no device")
+            raise LayoutError(f"{name}: net {net} reaches no device")
 
 
 # DRAWING
 def draw(layout, t, stage):
+    """Pack the units into the fewest sites, route the placements in search order and draw the first
+    that routes; prints the search's counts and time."""
     check(stage)
+    began = time.monotonic()
     parts = {part.name: part for part in stage.parts}
-    drawing = Drawing(layout, t, stage.name)
-    tops = {}
     band = db.DBox(-1e4, t.nwell_bottom, 1e4, t.height + t.nwell_overhang)
 
     # UNITS
+    # A unit's height does not depend on where it stands along the row, so the floor of a unit that
+    # stands on others is known before any is placed.
+    tops, units = {}, []
     for unit in stage.units:
         what = "+".join(unit.parts)
         floor = max([tops[below] for below in unit.over], default=0.0)
-        builder = mos_unit(t, [parts[name] for name in unit.parts], floor, 0, stage.drive)
-        columns = _near(t, unit.column)
         try:
-            drawing.place(builder, columns, what, merged=band)
-        except LayoutError as error:
-            raise LayoutError(f"{stage.name}: {what} does not fit at track {unit.column}: "
-                              f"{str(error).split(': ', 1)[-1]}") from None
-        tops[unit.parts] = _unit_top(drawing, what)
-    implant = drawing.region(drawing.cell, "pSD") & db.Region(band.to_itype(layout.dbu))
-    if not implant.is_empty():
-        d.draw(drawing.cell, "pSD", implant.bbox().to_dtype(layout.dbu))
+            builder = mos_unit(t, [parts[name] for name in unit.parts], floor, 0, stage.drive)
+        except d.DeviceError as error:
+            raise LayoutError(f"{stage.name}: {what} cannot be drawn: {error}") from None
+        tops[unit.parts] = d.snap_up(pack.home(layout, t, builder).box.top + d.rule("M1_e"))
+        units.append((what, builder))
+    order = [unit.parts for unit in stage.units]
+    over = [[order.index(below) for below in unit.over] for unit in stage.units]
+    placer = pack.Placer(layout, t, stage.name, units, merged=band, over=over)
+    for index, (what, _) in enumerate(units):
+        faults = placer.alone(index)
+        if faults:
+            raise LayoutError(f"{stage.name}: {what} fits nowhere in the row: {', '.join(faults)}")
 
-    # WIDTH
-    sites = t.sites_for(drawing.right())
-    last = max(stage.pins.values(), default=0)
-    sites = max(sites, t.sites_for(t.m2_x(last) + t.m2_pitch / 2))
-    if sites > stage.sites:
-        raise LayoutError(f"{stage.name}: the units need {sites} sites, more than the cell's {stage.sites}")
+    # LEAST WIDTH
+    # The first placement packs every unit leftmost. Below its width each site fewer is searched in
+    # full, down to the bound that the Activ of units side by side sets, so that the width is the least
+    # the placer can reach.
+    first = next(placer.placements(None), None)
+    if first is None:
+        reasons = ", ".join(sorted(placer.reasons.get(placer.stuck, ())))
+        raise LayoutError(f"{stage.name}: {placer.stuck} fits nowhere beside the units before it: {reasons}")
+    least, bound = t.sites_for(first.right), placer.least_sites()
+    while least > bound and next(placer.placements(least - 1), None) is not None:
+        least -= 1
 
     # ROUTES
-    places = {net: t.m2_x(k) for net, k in stage.pins.items()}
-    return finish(layout, t, stage.name, drawing, sites, list(stage.pins), places, stage.sites)
-
-
-def _unit_top(drawing, what):
-    box = drawing.boxes[what]
-    return d.snap_up(box.top + d.rule("M1_e"))
-
-
-def _near(t, track):
-    """Anchor positions for a unit on a track, leftmost first, within the shift that its Via1 allows."""
-    steps = round(SHIFT / t.grid)
-    return [d.snap(t.m2_x(track) + step * t.grid) for step in range(-steps, steps + 1)]
+    failure = "no placement"
+    for sites in range(least, least + route.WIDER + 1):
+        for number, placement in enumerate(placer.placements(sites), 1):
+            if number > PLACEMENTS:
+                break
+            drawing = Drawing(layout, t, stage.name)
+            for (what, builder), x in zip(units, placement.xs):
+                drawing.place(builder, [x], what, merged=band)
+            implant = drawing.region(drawing.cell, "pSD") & db.Region(band.to_itype(layout.dbu))
+            if not implant.is_empty():
+                d.draw(drawing.cell, "pSD", implant.bbox().to_dtype(layout.dbu))
+            try:
+                routed = route.route_cell(t, drawing.accesses, round(sites * t.site_width, 6), list(stage.pins))
+            except LayoutError as error:
+                failure = str(error)
+                layout.delete_cell(drawing.cell.cell_index())
+                continue
+            cell = route.draw_cell(layout, t, stage.name, drawing, sites, routed)
+            counts = dict(routed.counts, POSITIONS=placer.budget.used, PLACEMENTS=number, WIDER=sites - least)
+            SEARCHES[stage.name] = counts
+            print(f"{stage.name}: {sites} sites, least placement {least}, Activ bound {bound}; "
+                  f"{placer.budget.used} unit positions, "
+                  f"placement {number}, pin rows {counts['PIN_ROW_CHOICES']}, pin set {counts['PIN_SETS']}, "
+                  f"net order {counts['ATTEMPTS']}, {counts['RIPS']} rip-ups, {routed.passes} routing passes; "
+                  f"{time.monotonic() - began:.1f} s")
+            return cell
+    raise LayoutError(f"{stage.name} does not route within {route.WIDER} sites past its least placement "
+                      f"of {least}: {failure}")

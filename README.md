@@ -107,23 +107,37 @@ the cell's parameters for an unknown parameter and the drawn drives for a refuse
 
 Every CML logic cell is one stage, described in `mcml/layouts/gates.py` and drawn by
 `mcml/layouts/stage.py`. A description lists the devices with their nets as the schematic wires them,
-the units in their columns and the pin nets on their tracks:
+the units they form and the pin nets. It holds no column, track or width:
 
 | Item | Meaning |
 |---|---|
-| `sites` | the cell's width in sites; every unit column and pin track lies below it, and the router never draws the cell wider |
 | `Part` | one device: name, template role, drain, gate, source and body |
-| `Unit` | devices on one Activ in strip order, neighbours sharing a strip, with the first strip off the rail on a Metal2 track; `over` names the units it stands on |
-| `pins` | the Metal2 track of each pin's stub, P and N of a pair on neighbouring tracks |
+| `Unit` | devices on one Activ in strip order, neighbours sharing a strip; `over` names the units it stands on, else it sits as low as the rail allows |
+| `pins` | the pin nets; X and X_N of a pair take neighbouring Metal2 tracks, P on the left |
 
-The placer (`mcml/layouts/place.py`) draws each unit at its column, shifted by at most `SHIFT` of
-`stage.py` to the left or right. It refuses a unit with one line when the unit breaks a kit space to
-the units already placed, comes near the left edge, a rail or the NWell band, or joins two nets in
-Metal1, and it refuses a placement wider than `sites`. Units of more than two fingers on separate
-gates alternate their gate contacts above and below the Activ. The router (`mcml/layouts/route.py`)
-joins the Via1 of every strip and gate on Metal2 and Metal3, with the pin stubs across two Metal3
-tracks that it keeps free. It tries up to `WIDER` sites more than the placement needs, and never more
-than the description's `sites`. The bias cell uses the same placer and router with its own units. The
+The generator searches in the build, and every search stops at a count:
+
+- The placer (`mcml/layouts/pack.py`) puts each unit, in the description's order, at the leftmost
+  position on the 5 nm grid that breaks no kit space to the units before it and keeps off the left
+  edge, the rails and the NWell band (`clashes` in `mcml/layouts/place.py`). The first positions
+  tried are `STEP` grid steps apart, and a unit that stands on others keeps its Activ over theirs.
+  This first placement gives a width. Units whose Activ share a height must stand side by side, which
+  bounds the width from below; between the two, the placer searches each site fewer in full,
+  backtracking each unit a site at a time, until a width holds no placement. A unit that fits nowhere
+  in the row, or a search past `POSITIONS` unit positions, is refused in one line.
+- The router (`mcml/layouts/route.py`) takes the placements of the least width in search order, up to
+  `PLACEMENTS` of them, and then up to `WIDER` sites more. For each it tries up to `PIN_ROW_CHOICES`
+  pairs of Metal3 rows for the pin stubs, those that most tracks cross clear of Via1 first. It then
+  tries up to `PIN_SETS` sets of pin tracks, least distance from each pin's nearest Via1 first, and
+  skips a set that leaves a Via1 with no way out along its track. Each set gets up to `ATTEMPTS` net
+  orders, and each routing pass up to `RIPS` rip-ups. Strips on VSS or VDD join their rail in Metal1
+  as the unit is drawn.
+- `python3 -m mcml.layouts` prints, for each stage cell, its width, the least placement width, each
+  count the search reached and the time it took, and the total time of all cells at the end.
+
+Units of more than two fingers on separate gates alternate their gate contacts above and below the
+Activ. The bias cell (`mcml/layouts/sleepbias.py`) keeps its own order of units and its fallback
+plans, each unit at the first track that clears the same rules, and it uses the same router. The
 schematics stay written by hand in `mcml/schematics/`, so LVS compares two independent views.
 
 Each cell's width is in its LEF and datasheet.
