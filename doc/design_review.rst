@@ -255,6 +255,41 @@ draws the columns is still to come. Rows 18, 20 and 21 have no part yet.
      - No leakage in the Liberty files; each cell's sleep current goes in the per-cell table.
      - Steps 2 and 8 (pending ``brief:doc:cell_table``).
 
+Review of the first three cells and of the area plan
+----------------------------------------------------
+
+This is finding 25 of the shared review of the first three cells. Findings 22 to 24, 26 and 27 come
+with the parts that answer them (``mcml_dfr_1``, the noise margin under mismatch and the
+characteriser).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 25
+     - medium
+     - The generator could not draw a new cell from a description. The unit columns and pin tracks in
+       ``mcml/layouts/gates.py`` came from searches whose scripts were never committed; probe
+       flip-flops needed 16 to 78 trials each, and 15 of 15 hand-picked pin sets of the scan flip-flop
+       failed.
+     - A description lists devices, units and ``over`` only. The placer (``mcml/layouts/pack.py``)
+       packs each unit leftmost on the grid, keeps a unit's Activ over the units it stands on, and
+       searches each site fewer in full down to the bound of the Activ that share a height. The router
+       orders the pin rows by the tracks clear of Via1, the pin track sets by the distance to each net's
+       nearest Via1 with P and N on neighbouring tracks, and skips a set that leaves a Via1 no way out.
+       Every search stops at a count, and ``python3 -m mcml.layouts`` prints the counts and the time.
+       ``mcml_buf_1``, ``mcml_buf_2`` and ``mcml_dlat_1`` come out at 5, 9 and 11 sites as before, each
+       at its Activ bound.
+     - ``tests/test_stage_layout.py``: the three widths no wider than before, no placement one site
+       fewer, each search bound at the count its cell used and one fewer, the patched latch with each
+       bound halved, a unit that fits nowhere, garbled descriptions. Signoff ``drc``, ``lvs``, ``pex``,
+       ``routed``, ``abutment`` and ``faults`` of the signoff run of 2026-12-20 19:18 UTC.
+
 Findings of our own
 -------------------
 
@@ -299,7 +334,7 @@ Findings of our own
      - ``python3 study/sizing/divider.py DIR 1.0 1.0 ...`` and the toggle-rate columns of the sweep
        (tables in ``study/sizing/README.md``). The ``logic`` check of ``mcml_dlat_1`` drives its clock
        and data at the window's worst levels at typ and slow. It passed on the extracted cell in the
-       ``signoff run signoff/mcml.toml`` of 2026-12-20 17:25 UTC, from which ``doc/cells/`` is written.
+       ``signoff run signoff/mcml.toml`` of 2026-12-20 19:18 UTC, from which ``doc/cells/`` is written.
    * - F.4
      - medium
      - With the chosen buffer pair in the bias cell's replica, the sweep's narrowest stage (3.0/2.0) met
@@ -348,7 +383,7 @@ Findings of our own
        odd ones' below. Units of more than two fingers on separate gates use it, and their heads may
        take a strip's track, which is free beside the Activ. The latch is 5.28 um wide (11 sites), the
        SIZE of ``lef/mcml_dlat_1.lef`` written by ``python3 -m mcml.lef``. The ``lvs`` area of the
-       signoff run of 2026-12-20 17:25 UTC, 39.92 um2, agrees with it.
+       signoff run of 2026-12-20 19:18 UTC, 39.92 um2, agrees with it.
      - ``drc`` and ``lvs`` of ``mcml_dlat_1``.
    * - F.9
      - medium
@@ -356,8 +391,8 @@ Findings of our own
        strip and gate has its own Via1 on a track and the nets cross on Metal2 and Metal3 instead of in
        Metal1 between the pair and the loads.
      - Pads across the row on the side tracks (F.7), and unit columns and pin tracks taken from a search
-       over the description (a scratch script, not committed). ``mcml_buf_1`` is 2.40 um and ``mcml_buf_2``
-       4.32 um (4.80 um drawn by hand).
+       over the description (a scratch script, not committed; since finding 25 the generator searches
+       in the build). ``mcml_buf_1`` is 2.40 um and ``mcml_buf_2`` 4.32 um (4.80 um drawn by hand).
      - The LEF outlines and the ``area_um2`` figures of ``lvs``.
    * - F.10
      - medium
@@ -380,7 +415,8 @@ Findings of our own
        exchanged, every pair of pin rows among the four tried held a Via1 of the other output on a pin
        track. The fault's build failed, which the ``faults`` check counts as no catch.
      - The router tries eight pairs of pin rows. The committed cells come out the same, because each
-       routes within the first four.
+       routes within the first four. Since finding 25 the rows that most tracks cross clear of Via1 come
+       first, and the patched latch routes on the first pair.
      - ``tests/test_stage_layout.py`` applies the patch to a copy and draws the latch clean, and
        ``faults``.
 
@@ -488,8 +524,8 @@ empty HOME, and audited its claims. Each fix has a test that fails on the old co
      - ``mcml/wiring.py`` estimates the wiring of a GDS by hand rules: the kit's tech LEF area and edge
        capacitance for every wire, plates across the space of facing wires on one metal from the kit's
        stack, and GatPoly over field oxide. The generator refuses a figure more than a factor of the
-       square root of 2 from it. In the signoff run of 2026-12-20 17:25 UTC the extracted figures are
-       0.74 (``mcml_tap``, mostly VSS and VDD wires that Magic does not count) to 1.16
+       square root of 2 from it. In the signoff run of 2026-12-20 19:18 UTC the extracted figures are
+       0.74 (``mcml_tap``, mostly VSS and VDD wires that Magic does not count) to 1.15
        (``mcml_sleepbias``, the most crossings) times the estimate.
      - ``tests/test_wiring.py`` (hand values of a lone wire, facing wires, a shielded pair and poly;
        the committed figure of every cell against the cell as drawn, and its 2x and 0.5x refused).
@@ -497,10 +533,11 @@ empty HOME, and audited its claims. Each fix has a test that fails on the old co
      - medium
      - ``stage.check`` bounded unit columns and pin tracks only below. A load unit moved to column 12
        drew a 7.68 um ``mcml_buf_1`` with no fault.
-     - A description states its width in ``sites``. A unit or pin at or past it is refused, and so is a
-       placement or routing that needs more.
-     - ``tests/test_stage_layout.py`` (the last site and one past it for a unit and a pin, the reported
-       case, a garbled ``sites``, a width one site short).
+     - A description stated its width in ``sites``, and a unit or pin at or past it was refused. Since
+       finding 25 a description holds no column, track or width: the placer and router choose them
+       inside the cell they draw, so the case cannot be written.
+     - ``tests/test_stage_layout.py`` (``test_descriptions_carry_no_placement_numbers`` and the bound
+       cases of finding 25).
    * - R3.4
      - low
      - The alternate-head refusal was tested at fingers of 0.3 and 1.0 um, while its edge lies between

@@ -144,9 +144,9 @@ def test_agreement_bound(figure, agrees):
 # there) against the hand estimate of the cell as drawn now. The estimate cannot see coupling between
 # metals (a crossing counts as wire to substrate), shielding by the wires above or below, coupling
 # past the nearest neighbour, or which wires sit on VSS and VDD, whose capacitance to the substrate
-# and the NWell Magic drops as a net to itself. In the signoff run of 2026-12-20 17:25 UTC, which the
+# and the NWell Magic drops as a net to itself. In the signoff run of 2026-12-20 19:18 UTC, which the
 # datasheets come from, the tap (mostly VSS and VDD wires) reads 0.74 of the estimate and the bias cell
-# (the most crossings) 1.16.
+# (the most crossings) 1.15.
 CELLS = ["mcml_buf_1", "mcml_buf_2", "mcml_dlat_1", "mcml_sleepbias", "mcml_tap", "mcml_fill_1", "mcml_fill_4"]
 
 

@@ -3,7 +3,7 @@
 
 Differential MCML buffer, X = A. Drive 2 doubles the tail current and every width.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 17:25 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 19:18 UTC (OPEN).
 
 ## Ports
 
@@ -55,8 +55,8 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
-| Total wiring capacitance | 7.768 | fF | `pex` check (mcml_buf_2.wiring_fF) |
-| Hand estimate | 7.454 | fF | `mcml/wiring.py` on the layout |
+| Total wiring capacitance | 8.469 | fF | `pex` check (mcml_buf_2.wiring_fF) |
+| Hand estimate | 8.045 | fF | `mcml/wiring.py` on the layout |
 
 ## Size
 

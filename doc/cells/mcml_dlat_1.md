@@ -3,7 +3,7 @@
 
 Differential MCML D latch, Q follows D while CLK = 1 and holds while CLK = 0. The clock pair steers the tail between the data pair and a cross-coupled hold pair. Its Verilog model drives X on Q and Q_N while the clock pair is illegal (CLK equal to CLK_N) but keeps its state through it, so a clock held illegal for longer than a glitch is not remembered once the pair is legal again. An illegal data pair is stored as X only while CLK = 1.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 17:25 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 19:18 UTC (OPEN).
 
 ## Ports
 
@@ -52,8 +52,8 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
-| Total wiring capacitance | 15.65 | fF | `pex` check (mcml_dlat_1.wiring_fF) |
-| Hand estimate | 14.89 | fF | `mcml/wiring.py` on the layout |
+| Total wiring capacitance | 14.57 | fF | `pex` check (mcml_dlat_1.wiring_fF) |
+| Hand estimate | 14.48 | fF | `mcml/wiring.py` on the layout |
 
 ## Size
 

@@ -3,7 +3,7 @@
 
 Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, and in sleep pulls VRFN and VRFP to VSS and clamps IREF.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 17:25 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 19:18 UTC (OPEN).
 
 ## Ports
 
@@ -47,8 +47,8 @@ Each row is a spec row of the run, simulated with its deck. The netlist `layout`
 | load gate line level while active | V | recorded | 0.3147 | 0.1492 | layout |  | bias_vrfp | benches/sleepbias.sp |
 | supply current with 30 x1 gates while active, reference included | uA | recorded | 695.3 | 641.4 | layout |  | bias_active | benches/sleepbias.sp |
 | supply current in sleep after 200 us, reference included | uA | recorded | 0.01292 | 0.1614 | layout |  | bias_sleep | benches/sleepbias.sp |
-| SLEEP falling to VRFN within 1 % of its active level | ns | recorded | 48.04 | 41.12 | layout | tlong=20u tmax=1n | bias_wake | benches/sleepbias.sp |
-| SLEEP falling to VRFP within 1 % of its active level | ns | recorded | 37.04 | 46.12 | layout | tlong=20u tmax=1n | bias_vrfp_wake | benches/sleepbias.sp |
+| SLEEP falling to VRFN within 1 % of its active level | ns | recorded | 47.6 | 41.7 | layout | tlong=20u tmax=1n | bias_wake | benches/sleepbias.sp |
+| SLEEP falling to VRFP within 1 % of its active level | ns | recorded | 37.6 | 45.7 | layout | tlong=20u tmax=1n | bias_vrfp_wake | benches/sleepbias.sp |
 | VRFP held in sleep | V | recorded | 1.741e-06 | 2.645e-06 | layout |  | bias_vrfp_sleep | benches/sleepbias.sp |
 | distance of a gate output from VDD over the second half of a 200 us sleep | mV | at most 30 | 0.002141 | 0.04205 | layout |  | bias_out_sleep | benches/sleepbias.sp |
 
@@ -58,8 +58,8 @@ The `pex` check extracts the layout once (capacitance only). That one netlist is
 
 | Figure | Value | Unit | Source |
 |---|---|---|---|
-| Total wiring capacitance | 44.29 | fF | `pex` check (mcml_sleepbias.wiring_fF) |
-| Hand estimate | 38.22 | fF | `mcml/wiring.py` on the layout |
+| Total wiring capacitance | 42.54 | fF | `pex` check (mcml_sleepbias.wiring_fF) |
+| Hand estimate | 36.87 | fF | `mcml/wiring.py` on the layout |
 
 ## Size
 
