@@ -135,6 +135,10 @@ The generator searches in the build, and every search stops at a count:
 - `python3 -m mcml.layouts` prints, for each stage cell, its width, the least placement width, each
   count the search reached and the time it took, and the total time of all cells at the end.
 
+Every pin stub crosses two free Metal3 tracks (`pins.min_access`). `study/layout/README.md` measures
+what that costs: no site at the committed sizes, and with one access point the library test block
+does not route.
+
 Units of more than two fingers on separate gates alternate their gate contacts above and below the
 Activ. The bias cell (`mcml/layouts/sleepbias.py`) keeps its own order of units and its fallback
 plans, each unit at the first track that clears the same rules, and it uses the same router. The
