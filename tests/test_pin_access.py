@@ -13,10 +13,10 @@ import pin_access  # noqa: E402
 
 # BLOCK FIGURES
 def test_last_route_report_is_read():
-    assert pin_access.figures((CASES / "two_reports.log").read_text(), "two_reports.log") == ("307", "52")
+    assert pin_access.figures((CASES / "two_reports.txt").read_text(), "two_reports.txt") == ("307", "52")
 
 
-@pytest.mark.parametrize("case", ["no_vias.log", "garbled_vias.log"])
+@pytest.mark.parametrize("case", ["no_vias.txt", "garbled_vias.txt"])
 def test_log_without_a_readable_via_count_fails(case):
     with pytest.raises(SystemExit, match=f"{case} holds no wire length or via count"):
         pin_access.figures((CASES / case).read_text(), case)
