@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from mcml import devices as d
+from mcml import gds
 from mcml import template as slice_template
 
 METALS = ("Metal1", "Metal2", "Metal3")
@@ -34,16 +35,7 @@ def read_cell(path):
     """Pins (net -> list of (metal, DBox)) and obstructions (metal -> DBoxes) of one cell's GDS."""
     path = Path(path)
     name = path.stem
-    if not path.is_file():
-        raise LefError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path} does not read as GDS: {error}") from None
-    if not layout.has_cell(name):
-        raise LefError(f"{path} has no top cell named {name}")
-    cell = layout.cell(name)
+    layout, cell = gds.read_cell(path, name, LefError)
     dbu = layout.dbu
 
     pins, obstructions = {}, {}

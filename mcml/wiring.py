@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from mcml import devices as d
-from mcml import kit
+from mcml import gds, kit
 
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 STACK = "libs.tech/parasitics/itf/sg13g2_typ.itf"
@@ -153,17 +153,8 @@ def estimate(layout, cell, table=None):
 
 
 def estimate_file(path, name, table=None):
-    path = Path(path)
-    if not path.is_file():
-        raise WiringError(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WiringError(f"{path} does not read: {str(error).splitlines()[0]}") from None
-    if not layout.has_cell(name):
-        raise WiringError(f"{path} has no cell {name}")
-    return estimate(layout, layout.cell(name), table)
+    layout, cell = gds.read_cell(path, name, WiringError)
+    return estimate(layout, cell, table)
 
 
 def agrees(figure, hand):

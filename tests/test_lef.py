@@ -121,7 +121,7 @@ def test_garbled_gds_fails(tmp_path):
 
 def test_wrong_top_cell_fails(tmp_path):
     layouts.build("mcml_fill_1", T).write(str(tmp_path / "mcml_fill_2.gds"))
-    with pytest.raises(lef.LefError, match="no top cell"):
+    with pytest.raises(lef.LefError, match="mcml_fill_2.gds has no cell named mcml_fill_2$"):
         lef.write(tmp_path, tmp_path / "out", T)
 
 

@@ -120,7 +120,7 @@ def test_layout_without_the_cell_fails(tmp_path):
     layout, cell = fresh("other")
     d.rect(cell, "Metal2", 0.0, 0.0, 10.0, 0.2)
     layout.write(str(tmp_path / "other.gds"))
-    with pytest.raises(WiringError, match="has no cell wires"):
+    with pytest.raises(WiringError, match="has no cell named wires"):
         wiring.estimate_file(tmp_path / "other.gds", "wires", TABLE)
 
 
