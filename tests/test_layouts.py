@@ -253,7 +253,8 @@ def test_a_pin_stub_short_of_two_free_tracks_fails():
 def test_main_writes_one_gds_per_cell(tmp_path, capsys):
     assert main([str(tmp_path), "mcml_tap", "mcml_fill_1", "mcml_buf_1"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert re.match(r"mcml_buf_1: 5 sites, least placement 5, Activ bound 5; \d+ unit positions, .*; \d+\.\d s$", lines[2])
+    assert re.match(r"mcml_buf_1: 5 sites, first placement 5, least placement 5, Activ bound 5; \d+ unit positions "
+                    r"narrowing, \d+ placing, .*; \d+\.\d s$", lines[2])
     assert re.match(r"layouts: 3 cells in \d+\.\d s$", lines[-1])
     for name in ("mcml_tap", "mcml_fill_1"):
         layout = db.Layout()

@@ -7,7 +7,8 @@ from mcml.layouts.place import LAYERS, LayoutError, clashes, regions, right_edge
 from mcml.layouts.tap import ACTIV_INSET
 
 # SETTINGS
-POSITIONS = 6000                        # unit positions the placer checks for one cell
+POSITIONS = 20000                       # unit positions the placer checks for the placements it hands the router
+NARROWING = 6000                        # unit positions searched below the first placement's width; the narrowest found stands
 STEP = 4                                # grid steps between the first positions tried; the leftmost fit is then found on the grid
 HOME = 6                                # track on which a unit is drawn once for each offset, clear of the left edge
 
@@ -178,19 +179,21 @@ class Placer:
         """Every placement inside this many sites in search order, or for None the one that packs each
         unit leftmost."""
         width = None if sites is None else round(sites * self.t.site_width, 6)
-        yield from self._extend([], self._empty(), width)
+        yield from self._extend([], self._empty(), width, {})
 
-    def _extend(self, chosen, placed, width):
+    def _extend(self, chosen, placed, width, floors):
+        """floors: for units still to come, a position left of which they fit nowhere beside those placed.
+        Placing more units only moves a unit's leftmost fit right, so each search starts there."""
         index = len(chosen)
         if index == len(self.units):
             right = max(right_edge(self.layout, shapes.regions) for _, shapes in chosen)
             yield Placement(tuple(x for x, _ in chosen), right)
             return
-        start = 0.0
+        start = floors.get(index, 0.0)
         while True:
             found = self.leftmost(index, start, placed, width, self._base(index, chosen))
             if found is None:
-                if start == 0.0:
+                if start == floors.get(index, 0.0):
                     self.stuck = self.units[index][0]
                 return
             x, shapes = found
@@ -198,15 +201,18 @@ class Placer:
             after = chosen + [(x, shapes)]
             if width is None:
                 # Any width: past everything placed each unit fits, so the first placement is the only one.
-                yield from self._extend(after, merged, width)
+                yield from self._extend(after, merged, width, {})
                 return
             # Every unit still to come must fit somewhere beside those placed, or the branch is dead.
+            later_floors = {}
             for later in range(index + 1, len(self.units)):
-                if self.leftmost(later, 0.0, merged, width, self._base(later, after)) is None:
+                fit = self.leftmost(later, floors.get(later, 0.0), merged, width, self._base(later, after))
+                if fit is None:
                     self.stuck = self.units[later][0]
                     break
+                later_floors[later] = fit[0]
             else:
-                yield from self._extend(after, merged, width)
+                yield from self._extend(after, merged, width, later_floors)
             start = d.snap(x + self.t.m2_pitch)
 
     def least_sites(self):

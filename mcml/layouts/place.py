@@ -299,14 +299,16 @@ def mos_unit(t, parts, floor=0.0, pitch=None, drive=1):
     # HEIGHT
     keep = d.snap(t.rail_width / 2 + d.rule("M1_e"))
     loose = [strip for strip, net in zip(shape.regions, regions) if net != rail] + list(shape.heads)
+    # GatPoly keeps half its space from the edge too, for the row mirrored across the rail.
+    poly_inset = d.rule("Gat_b") / 2
     if pmos:
         y = d.snap_down(min(t.height - keep - max(box.top for box in loose),
-                            t.height - IMPLANT_INSET - shape.implant.top))
+                            t.height - IMPLANT_INSET - shape.implant.top, t.height - poly_inset - shape.poly.top))
         if y + shape.activ.bottom < t.nwell_bottom + d.rule("NW_c") - 1e-9:
             raise LayoutError(f"{names} do not fit in the NWell band")
     else:
         y = d.snap_up(max(keep - min(box.bottom for box in loose), ACTIV_INSET - shape.activ.bottom,
-                          floor - shape.extent.bottom))
+                          poly_inset - shape.poly.bottom, floor - shape.extent.bottom))
     anchor = next((index for index, net in enumerate(regions) if net != rail), None)
     offset = shape.heads[0].center().x if anchor is None else shape.regions[anchor].center().x
 

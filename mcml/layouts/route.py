@@ -19,7 +19,7 @@ PAD = " pad"                            # marks the rows beside a pad across its
 ATTEMPTS = 4                            # net orders tried for each set of pin tracks
 PIN_ROW_CHOICES = 8                     # pin row pairs tried, those most tracks cross clear of Via1 first
 PIN_SETS = 4                            # pin track sets tried for each choice of pin rows, nearest their nets first
-RIPS = 60                               # rip-ups allowed in one routing pass
+RIPS = 1000                             # rip-ups allowed in one routing pass
 WIDER = 2                               # sites tried past the placement's width when the nets do not route
 VIA_COST, METAL2_COST, METAL3_COST, RIP_COST, HISTORY_COST = 0.6, 1.2, 1.0, 8.0, 1.0
 
@@ -68,16 +68,18 @@ class Grid:
 
     def blocked(self, table, key, low, high, net, strict=False):
         """Whether a locked piece of another net is too close, and which routed nets are. Strict counts
-        the net's own metal too, and a pad across a row blocks every net on the rows beside it."""
+        the net's own metal too. A pad across a row keeps the rows beside it clear of every net, and
+        another net's such pad goes with that net when it is ripped up."""
         gap = d.rule("Mn_b")
         hard, soft = False, set()
         for first, last, other, locked in table.get(key, []):
             if (other == net and not strict) or high + gap <= first + 1e-9 or last + gap <= low + 1e-9:
                 continue
-            if locked or other == net or other.endswith(PAD):
+            owner = other[:-len(PAD)] if other.endswith(PAD) else other
+            if locked or owner == net:
                 hard = True
             else:
-                soft.add(other)
+                soft.add(owner)
         return hard, soft
 
     def lock(self, table, key, low, high, net):
@@ -126,10 +128,17 @@ def _route_net(grid, net, points, soft):
     else:
         tree = {("2", x, y) for x, y in points[:1]}
     targets = [("2", x, y) for x, y in points if ("2", x, y) not in tree]
+    victims, fought = set(), []
+    if not targets and net not in grid.fixed:
+        # A lone Via1, such as a gate left open, still needs its Metal2 at the minimum area.
+        crowded = _settle(grid, net, {x for x, _ in points}, soft)
+        if crowded is None:
+            return None
+        victims |= set(crowded)
+        fought.extend(crowded.values())
     rows = set(grid.rows) | ({grid.fixed[net]} if net in grid.fixed else set())
     levels = {t.track_y(row) for row in list(grid.rows) + list(grid.fixed.values())}
     stops = {x: sorted(levels | {y for px, y in points if px == x}) for x in grid.columns}
-    victims, fought = set(), []
     while targets:
         found = _search(grid, net, tree, set(targets), stops, rows, soft)
         if found is None:
@@ -138,8 +147,11 @@ def _route_net(grid, net, points, soft):
         victims |= hit
         fought.extend(trail)
         _commit(grid, net, path)
-        if not _settle(grid, net, {node[1] for node in path}):
+        crowded = _settle(grid, net, {node[1] for node in path}, soft)
+        if crowded is None:
             return None
+        victims |= set(crowded)
+        fought.extend(crowded.values())
         tree |= set(path)
         targets = [point for point in targets if point not in tree]
     return (victims, fought) if soft else victims
@@ -275,27 +287,36 @@ def _least_metal2(t):
     return d.snap_up(d.rule("Mn_d") / t.m2_width)
 
 
-def _settle(grid, net, columns):
-    """Stretch this net's short Metal2 pieces on the given tracks to the minimum area, where there is room."""
+def _settle(grid, net, columns, soft=False):
+    """Stretch this net's short Metal2 pieces on the given tracks to the minimum area, where there is room.
+    Soft makes room through routed nets, which it returns to be ripped up with the metal fought over; None
+    where locked metal leaves no room."""
     t = grid.t
     least, gap = _least_metal2(t), d.rule("Mn_b")
+    victims = {}
     for x in columns:
         mine = _merge([(low, high) for low, high, other, _ in grid.m2.get(x, []) if other == net])
-        others = [(low, high) for low, high, other, _ in grid.m2.get(x, []) if other != net]
+        pieces = [(low, high, other) for low, high, other, locked in grid.m2.get(x, [])
+                  if other != net and (locked or not soft or other.endswith(PAD))]
         for low, high in mine:
             short = least - (high - low)
             if short <= 1e-9:
                 continue
-            below = min([low - last - gap for first, last in others if last <= low + 1e-9] + [low - t.m2_end_inset])
-            above = min([first - high - gap for first, last in others if first >= high - 1e-9]
+            below = min([low - last - gap for first, last, _ in pieces if last <= low + 1e-9] + [low - t.m2_end_inset])
+            above = min([first - high - gap for first, last, _ in pieces if first >= high - 1e-9]
                         + [t.height - t.m2_end_inset - high])
             drop = max(0.0, min(short, below))
             if short - drop > above + 1e-9:
-                return False
+                return None
             low, high = d.snap_down(low - drop), d.snap_up(high + short - drop)
+            if soft:
+                for first, last, other, locked in grid.m2.get(x, []):
+                    if other != net and not locked and not other.endswith(PAD) \
+                            and first < high + gap - 1e-9 and low - gap < last - 1e-9:
+                        victims[other] = (grid.m2, x, low, high)
             grid.m2[x].append((low, high, net, False))
             grid.wires.append(("Metal2", net, x, low + HALF_PAD, high - HALF_PAD, False))
-    return True
+    return victims
 
 
 def _pin_row_choices(t, free_rows, accesses, width):

@@ -9,6 +9,7 @@ from mcml.layouts.place import Drawing, LayoutError, Part, mos_unit
 
 # SETTINGS
 PLACEMENTS = 4                          # placements the router tries at each width, in the placer's order
+SPREAD = 2                              # Metal2 tracks put between unit groups, one more at each try, where packed units do not route
 SEARCHES = {}                           # cell -> the count at which each bound of its search was met
 
 
@@ -28,6 +29,7 @@ class Stage:
     units: tuple
     pins: tuple                         # pin nets; X and X_N take neighbouring tracks
     drive: int = 1
+    spread: bool = False                # routes only with its unit groups apart, so the packed widths are not tried
 
 
 # DESCRIPTION
@@ -44,6 +46,8 @@ def check(stage):
     drive = stage.drive
     if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
         raise LayoutError(f"{name}: a drive of {drive!r} is not a positive whole number")
+    if not isinstance(stage.spread, bool):
+        raise LayoutError(f"{name}: spread = {stage.spread!r} is not true or false")
     names = [part.name for part in stage.parts]
     if len(set(names)) != len(names):
         raise LayoutError(f"{name}: two devices share a name")
@@ -104,42 +108,87 @@ def draw(layout, t, stage):
 
     # LEAST WIDTH
     # The first placement packs every unit leftmost. Below its width each site fewer is searched in
-    # full, down to the bound that the Activ of units side by side sets, so that the width is the least
-    # the placer can reach.
+    # full, down to the bound that the Activ of units side by side sets, or until NARROWING is spent;
+    # the narrowest placement found stands.
     first = next(placer.placements(None), None)
     if first is None:
         reasons = ", ".join(sorted(placer.reasons.get(placer.stuck, ())))
         raise LayoutError(f"{stage.name}: {placer.stuck} fits nowhere beside the units before it: {reasons}")
     least, bound = t.sites_for(first.right), placer.least_sites()
-    while least > bound and next(placer.placements(least - 1), None) is not None:
-        least -= 1
+    greedy, placing = least, placer.budget
+    narrowing = placer.budget = pack.Budget(stage.name, "unit positions", pack.NARROWING)
+    try:
+        while least > bound and next(placer.placements(least - 1), None) is not None:
+            least -= 1
+        stopped = ""
+    except pack.Spent:
+        stopped = f", search of {least - 1} stopped by NARROWING"
+    placer.budget = placing
 
     # ROUTES
+    # Packed placements first, at the least width and up to WIDER sites past it. Then the least placement
+    # with its groups (a unit on the rail or alone in the band, and every unit that stands on it) moved
+    # apart by one more track at each try, since dense cells run out of room for Via2 and vertical
+    # Metal2 between units before they run out of Metal3 rows.
     failure = "no placement"
-    for sites in range(least, least + route.WIDER + 1):
-        for number, placement in enumerate(placer.placements(sites), 1):
+    tries = [] if stage.spread else [(sites, 0) for sites in range(least, least + route.WIDER + 1)]
+    tries += [(least, gap) for gap in range(1, SPREAD + 1)]
+    groups = _groups(over)
+    for sites, gap in tries:
+        if gap:
+            first = next(placer.placements(least), None)
+            if first is None:
+                break
+            placements = [_apart(t, first, groups, gap)]
+        else:
+            placements = placer.placements(sites)
+        for number, placement in enumerate(placements, 1):
             if number > PLACEMENTS:
                 break
+            width = t.sites_for(placement.right) if gap else sites
             drawing = Drawing(layout, t, stage.name)
-            for (what, builder), x in zip(units, placement.xs):
-                drawing.place(builder, [x], what, merged=band)
-            implant = drawing.region(drawing.cell, "pSD") & db.Region(band.to_itype(layout.dbu))
-            if not implant.is_empty():
-                d.draw(drawing.cell, "pSD", implant.bbox().to_dtype(layout.dbu))
             try:
-                routed = route.route_cell(t, drawing.accesses, round(sites * t.site_width, 6), list(stage.pins))
+                for (what, builder), x in zip(units, placement.xs):
+                    drawing.place(builder, [x], what, merged=band)
             except LayoutError as error:
                 failure = str(error)
                 layout.delete_cell(drawing.cell.cell_index())
                 continue
-            cell = route.draw_cell(layout, t, stage.name, drawing, sites, routed)
-            counts = dict(routed.counts, POSITIONS=placer.budget.used, PLACEMENTS=number, WIDER=sites - least)
+            implant = drawing.region(drawing.cell, "pSD") & db.Region(band.to_itype(layout.dbu))
+            if not implant.is_empty():
+                d.draw(drawing.cell, "pSD", implant.bbox().to_dtype(layout.dbu))
+            try:
+                routed = route.route_cell(t, drawing.accesses, round(width * t.site_width, 6), list(stage.pins))
+            except LayoutError as error:
+                failure = str(error)
+                layout.delete_cell(drawing.cell.cell_index())
+                continue
+            cell = route.draw_cell(layout, t, stage.name, drawing, width, routed)
+            counts = dict(routed.counts, NARROWING=narrowing.used, POSITIONS=placer.budget.used, PLACEMENTS=number,
+                          WIDER=0 if gap else sites - least, SPREAD=gap)
             SEARCHES[stage.name] = counts
-            print(f"{stage.name}: {sites} sites, least placement {least}, Activ bound {bound}; "
-                  f"{placer.budget.used} unit positions, "
-                  f"placement {number}, pin rows {counts['PIN_ROW_CHOICES']}, pin set {counts['PIN_SETS']}, "
+            spread = f"groups {gap} tracks apart" if gap else f"placement {number}"
+            print(f"{stage.name}: {width} sites, first placement {greedy}, least placement {least}{stopped}, "
+                  f"Activ bound {bound}; {narrowing.used} unit positions narrowing, {placer.budget.used} placing, "
+                  f"{spread}, pin rows {counts['PIN_ROW_CHOICES']}, pin set {counts['PIN_SETS']}, "
                   f"net order {counts['ATTEMPTS']}, {counts['RIPS']} rip-ups, {routed.passes} routing passes; "
                   f"{time.monotonic() - began:.1f} s")
             return cell
-    raise LayoutError(f"{stage.name} does not route within {route.WIDER} sites past its least placement "
-                      f"of {least}: {failure}")
+    packed = "" if stage.spread else f"within {route.WIDER} sites past its least placement of {least} or "
+    raise LayoutError(f"{stage.name} does not route {packed}with its groups up to {SPREAD} tracks apart: {failure}")
+
+
+def _groups(over):
+    """For each unit, the first unit under it that stands on none."""
+    roots = []
+    for index, below in enumerate(over):
+        roots.append(roots[below[0]] if below else index)
+    return roots
+
+
+def _apart(t, placement, roots, gap):
+    """The placement with its groups moved apart, gap tracks between neighbours, in the order of their roots."""
+    order = sorted(set(roots), key=lambda root: (placement.xs[root], root))
+    shift = {root: rank * gap * t.m2_pitch for rank, root in enumerate(order)}
+    xs = tuple(d.snap(x + shift[root]) for x, root in zip(placement.xs, roots))
+    return pack.Placement(xs, round(placement.right + shift[order[-1]], 6))
