@@ -111,8 +111,10 @@ def test_every_pair_comes_from_one_driver():
 
 # Each case is the block's netlist with one connection changed, so that it follows the block.
 @pytest.mark.parametrize("old, new, fault", [
-    (".CLK(CLK), .CLK_N(CLK_N)", ".CLK(CLK_N), .CLK_N(CLK)", "latch CLK and CLK_N take libtest CLK_N and libtest CLK"),
-    (".D(s2), .D_N(s2_n)", ".D(s2), .D_N(s1_n)", "latch D and D_N take stage2 X and stage1 X_N"),
+    ("latch (.D(s2), .D_N(s2_n), .CLK(CLK), .CLK_N(CLK_N)", "latch (.D(s2), .D_N(s2_n), .CLK(CLK_N), .CLK_N(CLK)",
+     "latch CLK and CLK_N take libtest CLK_N and libtest CLK"),
+    ("latch (.D(s2), .D_N(s2_n)", "latch (.D(s2), .D_N(s1_n)", "latch D and D_N take stage2 X and stage1 X_N"),
+    ("flop (.D(s2), .D_N(s2_n)", "flop (.D(s1), .D_N(s2_n)", "flop D and D_N take stage1 X and stage2 X_N"),
     (".A(q), .A_N(q_n)", ".A(q), .A_N(s2_n)", "q_n drives nothing"),
 ])
 def test_pair_faults_are_found(tmp_path, old, new, fault):

@@ -19,6 +19,7 @@ CONTRACT = {
     "mcml_buf_2": "A A_N X X_N VRFP VRFN VDD VSS",
     "mcml_sleepbias": "IREF SLEEP VRFP VRFN VDD VSS",
     "mcml_dlat_1": "D D_N CLK CLK_N Q Q_N VRFP VRFN VDD VSS",
+    "mcml_dfr_1": "D D_N CLK CLK_N RESET_B Q Q_N VRFP VRFN VDD VSS",
 }
 MOS = re.compile(r"^(XM\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([\d.]+)u l=([\d.]+)u ng=(\d+) m=1$")
 RES = re.compile(r"^(XR\w+) (\S+) (\S+) (\S+) (rppd|rhigh) w=([\d.]+)u l=([\d.]+)u m=1 b=0$")
@@ -118,6 +119,42 @@ def test_latch_without_its_pair_role_fails(role):
     broken = replace(T, devices={name: device for name, device in T.devices.items() if name != role})
     with pytest.raises(SchematicError, match=role):
         schematics.netlist("mcml_dlat_1", broken)
+
+
+# FLIP-FLOP
+# Each latch as (true output, complement, data pair, clock device gates for sampling and holding)
+FLOP_LATCHES = {"M": ("M", "M_N", ("D", "D_N"), ("CLK_N", "CLK")), "S": ("Q", "Q_N", ("M", "M_N"), ("CLK", "CLK_N"))}
+
+
+def test_flop_latches_steer_their_own_tail_with_the_reset_pair():
+    found = mos(schematics.netlist("mcml_dfr_1", T))
+    for name, (q, q_n, data, clock) in FLOP_LATCHES.items():
+        sample, hold, common, tail = (f"{kind}{name}" for kind in "SHCT")
+        wanted = {
+            f"XML{name}": (q, "VRFP", "VDD", "VDD", "load"), f"XML{name}N": (q_n, "VRFP", "VDD", "VDD", "load"),
+            f"XMS{name}": (q_n, data[0], sample, "VSS", "pair_upper"),
+            f"XMS{name}N": (q, data[1], sample, "VSS", "pair_upper"),
+            f"XMH{name}": (q_n, q, hold, "VSS", "pair_upper"), f"XMH{name}N": (q, q_n, hold, "VSS", "pair_upper"),
+            f"XMK{name}": (sample, clock[0], common, "VSS", "pair_lower"),
+            f"XMK{name}N": (hold, clock[1], common, "VSS", "pair_lower"),
+            f"XMB{name}": (common, "RB", tail, "VSS", "reset_feed"),
+            f"XMR{name}": (q, "RST", tail, "VSS", "reset_pull"),
+            f"XMT{name}": (tail, "VRFN", "VSS", "VSS", "tail"),
+        }
+        for device, (drain, gate, source, body, role) in wanted.items():
+            size = T.device(role)
+            assert (found[device]["d"], found[device]["g"], found[device]["s"], found[device]["b"]) == (drain, gate, source, body), device
+            assert (found[device]["model"], float(found[device]["w"]), float(found[device]["l"])) == (size.model, size.w, size.l), device
+
+
+def test_flop_reset_drive_is_three_inverters_from_reset_b():
+    found = mos(schematics.netlist("mcml_dfr_1", T))
+    chain = [("RESET_B", "R1"), ("R1", "RB"), ("RB", "RST")]
+    for stage, (gate, out) in enumerate(chain, 1):
+        pull_up, pull_down = found[f"XMI{stage}P"], found[f"XMI{stage}N"]
+        assert (pull_up["g"], pull_up["d"], pull_up["s"], pull_up["model"]) == (gate, out, "VDD", "sg13_lv_pmos")
+        assert (pull_down["g"], pull_down["d"], pull_down["s"], pull_down["model"]) == (gate, out, "VSS", "sg13_lv_nmos")
+    assert len(found) == 6 + 2 * 11
 
 
 # BIAS CELL

@@ -91,7 +91,7 @@ def test_descriptions_carry_no_placement_numbers():
 BEFORE_UM = {"mcml_buf_1": 2.40, "mcml_buf_2": 4.32, "mcml_dlat_1": 5.28}
 
 
-@pytest.mark.parametrize("description", gates.STAGES, ids=lambda s: s.name)
+@pytest.mark.parametrize("description", [d for d in gates.STAGES if d.name in BEFORE_UM], ids=lambda s: s.name)
 def test_cells_are_no_wider_than_before(description):
     layout, cell = drawn(description)
     assert cell.dbbox().width() <= BEFORE_UM[description.name] + 1e-9
@@ -266,9 +266,21 @@ def test_via2_at_the_left_edge_limit(step, ok):
 
 
 # DRAWN CELLS
+FLOP = gates.flop()
+FLOP_DRAWN = {}
+
+
+def flop_drawn():
+    """The flip-flop as the session's one drawing of it (tests/conftest.py), with the counts of its search."""
+    if not FLOP_DRAWN:
+        layout = layouts.build(FLOP.name, T)
+        FLOP_DRAWN.update(layout=layout, cell=layout.cell(FLOP.name), counts=dict(stage.SEARCHES[FLOP.name]))
+    return FLOP_DRAWN["layout"], FLOP_DRAWN["cell"]
+
+
 @pytest.mark.parametrize("description", gates.STAGES, ids=lambda s: s.name)
 def test_every_description_draws_clean(description):
-    layout, cell = drawn(description)
+    layout, cell = flop_drawn() if description.name == FLOP.name else drawn(description)
     assert layouts.faults(layout, cell, T) == []
     pins = db.Region(cell.shapes(layout.layer(d.LAYERS["Metal2"][0], d.PIN_PURPOSE)))
     assert pins.count() == len(description.pins)
@@ -332,11 +344,12 @@ def test_pad_across_the_row_takes_even_rows_off_the_bias_lines():
 
 
 def test_pad_across_the_row_blocks_the_rows_beside_it_for_every_net():
+    # Other nets may take the rows beside it only by ripping up the net that owns the pad.
     grid = edge_grid()
     x = T.m2_x(0)
     route._commit(grid, "A", [("2", x, T.track_y(6)), ("3", x, 6)])
     for row in (5, 7):
-        assert grid.blocked(grid.m3, row, x, x + 0.5, "B") == (True, set())
+        assert grid.blocked(grid.m3, row, x, x + 0.5, "B") == (False, {"A"})
         assert grid.blocked(grid.m3, row, x, x + 0.5, "A") == (True, set())
     assert grid.blocked(grid.m3, 6, x + 0.1 + d.rule("Mn_b"), x + 0.5, "B") == (False, set())
     grid.unroute("A")
@@ -488,3 +501,83 @@ def test_router_widens_the_cell_by_at_most_wider_sites(monkeypatch, wider, ok):
 def test_garbled_position_bound_fails(monkeypatch):
     monkeypatch.setattr(pack, "POSITIONS", "many")
     refused(BUFFER, "^mcml_buf_1: a bound of 'many' unit positions is not a whole number$")
+
+
+# SPREAD GROUPS
+@pytest.mark.parametrize("xs, over, shifted", [
+    ((1.0, 1.2, 3.0, 3.1, 1.5), [[], [0], [], [2], [0]], (1.0, 1.2, 3.48, 3.58, 1.5)),
+    ((3.0, 1.0, 1.1), [[], [], [1]], (3.48, 1.0, 1.1)),
+])
+def test_groups_move_apart_in_the_order_of_their_roots(xs, over, shifted):
+    placement = pack.Placement(xs, 5.0)
+    moved = stage._apart(T, placement, stage._groups(over), 1)
+    assert moved.xs == pytest.approx(shifted)
+    assert moved.right == pytest.approx(5.0 + T.m2_pitch)
+
+
+def test_units_standing_on_others_join_their_root_group():
+    assert stage._groups([[], [0], [1], [], [3, 0]]) == [0, 0, 0, 3, 3]
+
+
+def test_flop_routes_with_its_groups_one_track_apart():
+    layout, cell = flop_drawn()
+    counts = FLOP_DRAWN["counts"]
+    assert counts["SPREAD"] == 1 and counts["RIPS"] <= route.RIPS
+    assert round(cell.dbbox().width() / T.site_width) == 39
+
+
+def test_flop_refuses_without_spreading(monkeypatch):
+    monkeypatch.setattr(stage, "SPREAD", 0)
+    monkeypatch.setattr(pack, "NARROWING", 0)
+    refused(FLOP, "^mcml_dfr_1 does not route with its groups up to 0 tracks apart: no placement$")
+
+
+def test_garbled_spread_flag_fails():
+    refused(dataclasses.replace(BUFFER, spread="yes"), "^mcml_buf_1: spread = 'yes' is not true or false$")
+
+
+# NARROWING
+@pytest.mark.parametrize("limit, stopped", [(0, True), (pack.NARROWING, False)])
+def test_narrowing_that_spends_its_bound_keeps_the_narrowest_found(monkeypatch, capsys, limit, stopped):
+    # An Activ bound far below the buffer's width makes the placer search narrower widths.
+    monkeypatch.setattr(pack.Placer, "least_sites", lambda self: 1)
+    monkeypatch.setattr(pack, "NARROWING", limit)
+    layout, cell = drawn(BUFFER)
+    assert round(cell.dbbox().width() / T.site_width) == round(BEFORE_UM["mcml_buf_1"] / T.site_width)
+    assert ("stopped by NARROWING" in capsys.readouterr().out) is stopped
+    assert stage.SEARCHES["mcml_buf_1"]["NARROWING"] <= limit
+
+
+# METAL2 AREA
+def test_lone_via1_is_stretched_to_the_minimum_area():
+    x, y = T.m2_x(5), 3.0
+    grid = route.Grid(T, [x], [5, 7], {}, 10.0)
+    grid.lock(grid.m2, x, y - route.HALF_PAD, y + route.HALF_PAD, "A")
+    assert route.route(grid, [("A", [(x, y)])]) == []
+    pieces = route._merge([(low, high) for low, high, net, _ in grid.m2[x] if net == "A"])
+    assert pieces[0][1] - pieces[0][0] >= route._least_metal2(T) - 1e-9
+
+
+@pytest.mark.parametrize("locked", [False, True])
+def test_short_piece_makes_room_through_routed_nets_only(locked):
+    x, y = T.m2_x(5), 3.0
+    grid = route.Grid(T, [x], [5, 7], {}, 10.0)
+    grid.lock(grid.m2, x, y - route.HALF_PAD, y + route.HALF_PAD, "A")
+    gap = d.rule("Mn_b")
+    grid.m2[x].append((y + route.HALF_PAD + gap, y + 2.0, "B", locked))
+    grid.m2[x].append((y - 2.0, y - route.HALF_PAD - gap, "C", locked))
+    assert route._settle(grid, "A", {x}) is None
+    found = route._settle(grid, "A", {x}, soft=True)
+    assert found is None if locked else set(found) in ({"B"}, {"C"}, {"B", "C"})
+
+
+# GATPOLY AT THE EDGES
+@pytest.mark.parametrize("part", [Part("R", "reset_pull", "Q", "RST", "T", "VSS"),
+                                  Part("P", "switch_p", "X", "A", "VDD", "VDD")], ids=["nmos", "pmos"])
+def test_gatpoly_keeps_half_its_space_from_the_edges(part):
+    layout = new_layout(T)
+    cell = layout.create_cell("probe")
+    place.mos_unit(T, [part])(cell, T.m2_x(4))
+    poly = place.region(layout, cell, "GatPoly").bbox().to_dtype(layout.dbu)
+    assert poly.bottom >= d.rule("Gat_b") / 2 - 1e-9
+    assert poly.top <= T.height - d.rule("Gat_b") / 2 + 1e-9

@@ -317,6 +317,14 @@ def test_every_pair_of_columns_is_on_neighbouring_tracks():
         assert t.columns[f"{name}_N"] == t.columns[name] + 1, name
 
 
+def test_rail_driven_controls_take_one_column_each():
+    # RESET_B and SCE run up the slices as CMOS signals and each cell makes its own complement; SLEEP
+    # reaches only the bias cell.
+    columns = template.load().columns
+    assert {"RESET_B", "SCE"} <= set(columns)
+    assert not {"RESET_B_N", "SCE_N", "RST", "RST_N", "SE", "SE_N", "SLEEP"} & set(columns)
+
+
 def test_columns_sharing_a_track_fail(tmp_path):
     t = template.load()
     with pytest.raises(TemplateError, match="columns CLK and CLK_N share track"):

@@ -5,7 +5,7 @@ OUT_DIR ?= $(ROOT)/build/libtest
 THREADS ?= 2
 PYTHON ?= python3
 
-CELLS := mcml_tap mcml_fill_1 mcml_fill_2 mcml_fill_4 mcml_buf_1 mcml_buf_2 mcml_dlat_1 mcml_sleepbias
+CELLS := mcml_tap mcml_fill_1 mcml_fill_2 mcml_fill_4 mcml_buf_1 mcml_buf_2 mcml_dlat_1 mcml_dfr_1 mcml_sleepbias
 LEFS := $(LEF_DIR)/mcml_site.lef $(CELLS:%=$(LEF_DIR)/%.lef)
 GDSS := $(CELLS:%=$(GDS_DIR)/%.gds)
 

@@ -26,7 +26,7 @@ if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
 set tech_lef $::env(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 if {![file exists $tech_lef]} { error "missing $tech_lef, check FLOW_HOME" }
 read_lef $tech_lef
-foreach cell [list $template(site) mcml_tap mcml_fill_1 mcml_fill_2 mcml_fill_4 mcml_buf_1 mcml_buf_2 mcml_dlat_1 mcml_sleepbias] {
+foreach cell [list $template(site) mcml_tap mcml_fill_1 mcml_fill_2 mcml_fill_4 mcml_buf_1 mcml_buf_2 mcml_dlat_1 mcml_dfr_1 mcml_sleepbias] {
   set lef $lef_dir/$cell.lef
   if {![file exists $lef]} { error "missing $lef" }
   read_lef $lef

@@ -1,13 +1,16 @@
-// Routed library block of the bias cell and a buffer chain through a latch, to which the flow adds taps and fills.
-module libtest (IREF, SLEEP, CLK, CLK_N, IN, IN_N, OUT, OUT_N);
+// Routed library block of the bias cell, a buffer chain through a latch and a flip-flop beside it, to which the flow adds taps and fills.
+module libtest (IREF, SLEEP, RESET_B, CLK, CLK_N, IN, IN_N, OUT, OUT_N, FLOP, FLOP_N);
   inout IREF;
   input SLEEP;
+  input RESET_B;
   input CLK;
   input CLK_N;
   input IN;
   input IN_N;
   output OUT;
   output OUT_N;
+  output FLOP;
+  output FLOP_N;
 
   wire VRFP;
   wire VRFN;
@@ -21,6 +24,10 @@ module libtest (IREF, SLEEP, CLK, CLK_N, IN, IN_N, OUT, OUT_N);
 
   // LATCH
   mcml_dlat_1 latch (.D(s2), .D_N(s2_n), .CLK(CLK), .CLK_N(CLK_N), .Q(q), .Q_N(q_n), .VRFP(VRFP), .VRFN(VRFN));
+
+  // FLIP-FLOP
+  mcml_dfr_1 flop (.D(s2), .D_N(s2_n), .CLK(CLK), .CLK_N(CLK_N), .RESET_B(RESET_B), .Q(FLOP), .Q_N(FLOP_N),
+                   .VRFP(VRFP), .VRFN(VRFN));
 
   // OUTPUT BUFFERS
   mcml_buf_1 stage3 (.A(q), .A_N(q_n), .X(s3), .X_N(s3_n), .VRFP(VRFP), .VRFN(VRFN));

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 CELLS = ["mcml_tap", "mcml_fill_1", "mcml_fill_2", "mcml_fill_4", "mcml_buf_1", "mcml_buf_2", "mcml_dlat_1",
-         "mcml_sleepbias"]
+         "mcml_dfr_1", "mcml_sleepbias"]
 
 
 def platform():

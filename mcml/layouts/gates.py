@@ -51,7 +51,64 @@ def latch():
     )
 
 
-STAGES = [buffer(1), buffer(2), latch()]
+# FLIP-FLOP
+# Master and slave share one tail unit, so that their tails share the middle VSS strip, and each clock
+# pair stands on it. The reset inverters come next with the feed switches, which touch no rail, standing
+# on them, then the pull switches and the two latches' sampling and hold pairs. Each PMOS unit stands
+# over its NMOS partners in the NWell band.
+def flop():
+    parts = [
+        Part("I1P", "switch_p", "R1", "RESET_B", "VDD", "VDD"),
+        Part("I1N", "switch_n", "R1", "RESET_B", "VSS", "VSS"),
+        Part("I2P", "switch_p", "RB", "R1", "VDD", "VDD"),
+        Part("I2N", "switch_n", "RB", "R1", "VSS", "VSS"),
+        Part("I3P", "switch_p", "RST", "RB", "VDD", "VDD"),
+        Part("I3N", "switch_n", "RST", "RB", "VSS", "VSS"),
+    ]
+    for name, data, clock, out in (("M", ("D", "D_N"), ("CLK_N", "CLK"), ("M", "M_N")),
+                                   ("S", ("M", "M_N"), ("CLK", "CLK_N"), ("Q", "Q_N"))):
+        q, q_n = out
+        parts += [
+            Part(f"L{name}", "load", q, "VRFP", "VDD", "VDD"),
+            Part(f"L{name}N", "load", q_n, "VRFP", "VDD", "VDD"),
+            Part(f"S{name}", "pair_upper", q_n, data[0], f"S{name}", "VSS"),
+            Part(f"S{name}N", "pair_upper", q, data[1], f"S{name}", "VSS"),
+            Part(f"H{name}", "pair_upper", q_n, q, f"H{name}", "VSS"),
+            Part(f"H{name}N", "pair_upper", q, q_n, f"H{name}", "VSS"),
+            Part(f"K{name}", "pair_lower", f"S{name}", clock[0], f"C{name}", "VSS"),
+            Part(f"K{name}N", "pair_lower", f"H{name}", clock[1], f"C{name}", "VSS"),
+            Part(f"B{name}", "reset_feed", f"C{name}", "RB", f"T{name}", "VSS"),
+            Part(f"R{name}", "reset_pull", q, "RST", f"T{name}", "VSS"),
+            Part(f"T{name}", "tail", f"T{name}", "VRFN", "VSS", "VSS"),
+        ]
+    tails, inverters = ("TM", "TS"), (("I1N", "I2N"), ("I3N",))
+    master, slave = ("SMN", "SM", "HM", "HMN"), ("SSN", "SS", "HS", "HSN")
+    return Stage(
+        name="mcml_dfr_1",
+        parts=tuple(parts),
+        units=(
+            Unit(tails),
+            Unit(("KM", "KMN"), over=(tails,)),
+            Unit(("KS", "KSN"), over=(tails,)),
+            Unit(inverters[0]),
+            Unit(inverters[1]),
+            Unit(("BM",), over=inverters),
+            Unit(("BS",), over=inverters),
+            Unit(("RM",)),
+            Unit(("RS",)),
+            Unit(master),
+            Unit(slave),
+            Unit(("I1P", "I2P"), over=(inverters[0],)),
+            Unit(("I3P",), over=(inverters[1],)),
+            Unit(("LMN", "LM"), over=(master,)),
+            Unit(("LSN", "LS"), over=(slave,)),
+        ),
+        pins=("CLK", "CLK_N", "D", "D_N", "RESET_B", "Q", "Q_N"),
+        spread=True,
+    )
+
+
+STAGES = [buffer(1), buffer(2), latch(), flop()]
 
 
 def cells(template):

@@ -1,6 +1,7 @@
 from mcml import template as template_module
 from mcml import write_views
 from mcml.schematics.bias import sleepbias
+from mcml.schematics.flop import dfr
 from mcml.schematics.latch import latch
 from mcml.schematics.netlist import Netlist, SchematicError
 
@@ -15,6 +16,7 @@ PORTS = {
     "mcml_buf_2": ["A", "A_N", "X", "X_N"] + SUPPLIES,
     "mcml_sleepbias": ["IREF", "SLEEP"] + SUPPLIES,
     "mcml_dlat_1": ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N"] + SUPPLIES,
+    "mcml_dfr_1": ["D", "D_N", "CLK", "CLK_N", "RESET_B", "Q", "Q_N"] + SUPPLIES,
 }
 CELLS = list(PORTS)
 __all__ = ["CELLS", "PORTS", "SchematicError", "netlist", "write"]
@@ -42,6 +44,7 @@ BUILDERS = {
     "mcml_buf_2": (buffer, 2),
     "mcml_sleepbias": (sleepbias, 1),
     "mcml_dlat_1": (latch, 1),
+    "mcml_dfr_1": (dfr, 1),
 }
 
 

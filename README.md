@@ -14,13 +14,15 @@ is in the shared architecture notes and our review table is `doc/design_review.r
 |---|---|---|---|
 | `mcml_buf_1`, `mcml_buf_2` | `mcml_buf`, drive = 1 or 2 | X = A, differential | A A_N X X_N VRFP VRFN VDD VSS |
 | `mcml_dlat_1` | `mcml_dlat_1` | latch, Q follows D while CLK = 1 and holds while CLK = 0 | D D_N CLK CLK_N Q Q_N VRFP VRFN VDD VSS |
+| `mcml_dfr_1` | `mcml_dfr_1` | rising-edge flip-flop, RESET_B = 0 clears Q | D D_N CLK CLK_N RESET_B Q Q_N VRFP VRFN VDD VSS |
 | `mcml_sleepbias` | `mcml_sleepbias` | VRFP and the sleep-gated tail line VRFN | IREF SLEEP VRFP VRFN VDD VSS |
 | `mcml_tap` | `mcml_tap` | NWell and substrate ties, VRFN and VRFP straps | VRFP VRFN VDD VSS |
 | `mcml_fill_1`, `_2`, `_4` | `mcml_fill_1`, `mcml_fill_2`, `mcml_fill_4` | rails, NWell band and bias lines | VRFP VRFN VDD VSS |
 
 A cell drawn in several drives is one PCell with a `drive` parameter, and the cell it places takes the
 name of the GDS and LEF cell (`mcml_buf` with drive = 2 places `mcml_buf_2`). IREF, VRFP and VRFN are
-analog pins, INOUT with USE ANALOG in the LEF and `inout` in the Verilog models. SLEEP is a CMOS input.
+analog pins, INOUT with USE ANALOG in the LEF and `inout` in the Verilog models. SLEEP and RESET_B are
+CMOS inputs.
 
 Cells still to come are listed in `signoff/pending`.
 
