@@ -258,9 +258,9 @@ draws the columns is still to come. Rows 18, 20 and 21 have no part yet.
 Review of the first three cells and of the area plan
 ----------------------------------------------------
 
-This is finding 25 of the shared review of the first three cells. Findings 22 to 24, 26 and 27 come
-with the parts that answer them (``mcml_dfr_1``, the noise margin under mismatch and the
-characteriser).
+This is finding 25 of the shared review of the first three cells. Findings 24, 26, 31 and 32 are in the
+next section with ``mcml_dfr_1``; findings 22, 23 and 27 come with the parts that answer them (the
+noise margin under mismatch and the characteriser).
 
 .. list-table::
    :header-rows: 1
@@ -289,6 +289,100 @@ characteriser).
        fewer, each search bound at the count its cell used and one fewer, the patched latch with each
        bound halved, a unit that fits nowhere, garbled descriptions. Signoff ``drc``, ``lvs``, ``pex``,
        ``routed``, ``abutment`` and ``faults`` of the signoff run of 2026-12-20 19:18 UTC.
+
+The flip-flop and its reset
+---------------------------
+
+These are findings 24, 26, 31 and 32 of the shared review of the first three cells, answered by
+``mcml_dfr_1``, and two findings of our own from building it. Figures marked "schematic probe" came
+from decks run by hand at slow on the schematic (RESET_B released 1 ns before and after a CLK rise,
+D opposing, the clock from an x1 buffer); the others name the signoff run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 24
+     - high
+     - A separate tailed reset pair summed onto Q must carry more than the latch's own current, and
+       adds two tails to each flip-flop.
+     - Each latch's tail current passes a rail-driven pair: the feed switch (``reset_feed``, gate RB)
+       between the clock pair's common node and the tail, and the pull switch (``reset_pull``, gate
+       RST) from the latch's true output to the tail. No tail is added.
+     - ``spec:dfr_tail_margin`` and ``spec:dfr_upper_margin`` (at least 50 mV at slow with the feed
+       switch in the path, clock and D from x1 buffers: 99 and 106 mV on the extracted cell in the
+       signoff run of 2026-12-20 23:06 UTC), ``spec:dfr_reset`` and ``spec:dfr_reset_low`` (Q against
+       the Verilog model, and never past mid-swing while RESET_B is low), ``logic`` and ``lvs`` of
+       ``mcml_dfr_1``, ``tests/test_schematics.py`` (the flop's devices).
+   * - 26
+     - high
+     - With the complement of RST from one inverter in the bottom row both reset devices are off at
+       release and every tail of the macro is cut.
+     - The cell has the one CMOS pin RESET_B and makes RB and RST itself with three inverters, so no
+       column carries a complement and each cell's release stands on its own.
+     - ``spec:dfr_reset`` with a second flip-flop whose RESET_B comes from the kit's
+       ``sg13g2_inv_1`` loaded with 50 fF, ``tests/test_template.py`` (row 32).
+   * - 31
+     - medium
+     - A plain inverter for RST gave no make-before-break; the hold differential dipped to 0.151 V
+       and 0.067 V at slow in the review's probe.
+     - Two inverters give RB a sharp edge from any RESET_B edge, and a third makes RST from RB. The
+       review's weak pull-down for that third stage made the dip deeper, not shallower: with a 0.3/1.0
+       pull-down and a 1.0 um pull switch the least hold differential was 0.094 V (release after the
+       rise) and 0.119 V (before), against 0.173 V and 0.218 V with a plain stage and a 3.0 um pull
+       switch (schematic probe, sharp edge). The third stage is therefore a plain inverter of the
+       ``switch_n`` and ``switch_p`` sizes; the dip comes from F.13.
+     - ``spec:dfr_release_hold`` (open, ``signoff/pending``), the mismatch run of
+       ``study/reset/release.py``.
+   * - 32
+     - low
+     - ``tech/slice.toml`` ``[columns]`` listed RST, RST_N, SE, SE_N and SLEEP columns.
+     - One RESET_B and one SCE column; SLEEP reaches only the bias cell.
+     - ``tests/test_template.py::test_rail_driven_controls_take_one_column_each``.
+   * - F.13
+     - high
+     - While RESET_B is low the feed switch is off, and the clock pair's common node and the nodes
+       under the upper pairs float up through the upper devices to about 0.94 V at slow, against
+       0.43 V in operation. At release the tail current first discharges them, so the holding latch's
+       load lifts its low output. With a 1.0 um pull switch the holding differential fell to 0.094 V
+       at slow, and with the kit inverter's slow edge Q was still inside the
+       window 0.8 ns after the release (schematic probe, sampled before the next clock edge).
+     - The pull switch is 3.0 um, so that it keeps Q down while the feed switch discharges the
+       node, and RST follows RB through a plain inverter. This raised the least hold differential to
+       0.174 V (sharp edge) and 0.122 V (slow edge) at slow on the schematic. It is still under our own
+       bound of 0.21 V, the window's differential. On the extracted cell (signoff run of 2026-12-20
+       23:06 UTC) the least was 0.129 V at typ, and at slow 0.148 V with the sharp edge and 0.07 mV with
+       the kit inverter's edge, where 3 of 19 samples of Q sat inside the window though none on the
+       wrong side. That least comes at the release 1 ns before a CLK rise: the master starts to follow D
+       about 0.5 ns after RESET_B crosses mid-supply and has only just passed mid-swing when the clock
+       crosses, so at slow the cell needs more than 1 ns from release to a clock edge. The routed cell's
+       wiring on the common nodes, which the schematic probes lack, makes it worse.
+     - ``spec:dfr_release_hold`` and ``spec:dfr_reset``, both open in ``signoff/pending``; the next sizes
+       (plan step 2a), shorter common-node wiring, or a keeper that holds the common node near its
+       level while reset is held are the remedies still to try.
+   * - F.14
+     - medium
+     - The stage generator could not draw the flip-flop. The placer's forward check scanned every later
+       unit from the left edge at each step and spent its positions before a first placement; the full
+       search below 33 sites had no end; the first arrangements needed 15 nets across one cut of 13
+       Metal3 rows; a pad across a row and a Metal2 piece stretched to the minimum area blocked other
+       nets even while ripping up; and the packed placements ran out of rip-ups.
+     - Each unit's search starts where it last fitted (placing more units only moves a fit right);
+       ``NARROWING`` bounds the search below the first width and the narrowest placement found
+       stands; PMOS units may stand over their NMOS partners; pads and stretched pieces belong to
+       their net and go when it is ripped up; a description may ask for its unit groups to be moved
+       apart, one Metal2 track more at each try up to ``SPREAD``; ``RIPS`` is 1000. A lone Via1 (an
+       open gate) is stretched to the minimum area, and GatPoly keeps half its space from the top and
+       bottom edges for the mirrored row. ``mcml_buf_1``, ``mcml_buf_2``, ``mcml_dlat_1`` and
+       ``mcml_sleepbias`` draw the same GDS as before.
+     - ``tests/test_stage_layout.py`` (groups moved apart, the flop at one track and refused at none,
+       narrowing stopped at its bound, pads ripped with their net, room made through routed nets only,
+       a lone Via1, GatPoly at the edges), ``drc``, ``lvs``, ``abutment``, ``routed`` and ``faults``.
 
 Findings of our own
 -------------------

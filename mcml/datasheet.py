@@ -22,6 +22,12 @@ FUNCTIONS = {
                   "drives X on Q and Q_N while the clock pair is illegal (CLK equal to CLK_N) but keeps its "
                   "state through it, so a clock held illegal for longer than a glitch is not remembered once "
                   "the pair is legal again. An illegal data pair is stored as X only while CLK = 1."),
+    "mcml_dfr": ("Differential MCML rising-edge flip-flop of two latches, with an asynchronous reset. RESET_B = 0 "
+                 "clears Q whatever the CML pairs do, from an unknown state too. Each latch's tail current passes a "
+                 "rail-driven pair: a feed switch (gate RB) into the clock pair, and a pull switch (gate RST) from Q, "
+                 "so reset steers the latch's own current onto Q. Three inverters of the cell make RB and RST from "
+                 "RESET_B. The Verilog model gives X on Q and Q_N while RESET_B is X or Z, or while the clock pair "
+                 "is illegal, and stores X from an illegal D pair sampled at a clock rise."),
     "mcml_sleepbias": ("Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, "
                        "and in sleep pulls VRFN and VRFP to VSS and clamps IREF."),
     "mcml_tap": "NWell and substrate ties with full-height Metal2 straps for VRFN and VRFP.",
@@ -42,6 +48,7 @@ PORTS = {
     "Q_N": "CML",
     "IREF": "reference current, {iref} uA into the cell",
     "SLEEP": "CMOS, high in sleep",
+    "RESET_B": "CMOS, low clears Q",
     "VRFP": "load gate line, joined by abutment",
     "VRFN": "tail gate line, joined by abutment",
     "VDD": "Metal1 rail",
@@ -485,6 +492,69 @@ def measured_rows(cell, rows, run, corners):
     return lines
 
 
+# AREA BESIDE THE KIT
+GOAL = re.compile(r"^\s*(\w+)\.area_um2\s*/\s*(\d+(?:\.\d*)?)\s*$")
+
+
+def area_goals(config, report, cell, source="report.json"):
+    """(goal, kit cell, kit area, ratio) for each [[goal]] that divides this cell's area by a kit cell's."""
+    rows = []
+    for goal in config.get("goal", []):
+        match = GOAL.match(str(goal.get("value", "")))
+        if not match or match.group(1) != cell:
+            continue
+        name = goal["figure"]
+        if "_over_" not in name:
+            raise DatasheetError(f"goal {name} names no kit cell after _over_")
+        ratio = figure(report, name, source)
+        if ratio is None:
+            raise DatasheetError(f"{source} has no figure {name}")
+        rows.append((name, f"sg13g2_{name.split('_over_', 1)[1]}", float(match.group(2)), ratio))
+    return rows
+
+
+# RESET UNDER MISMATCH
+RELEASE = ROOT / "study" / "reset" / "release_mismatch.csv"
+RELEASE_COLUMNS = ("sample", "mismatches", "wrong_sign", "hold_min_sharp_v", "hold_min_slow_v", "hold_min_v",
+                   "reset_rises")
+
+
+def release_section(path=RELEASE):
+    """The reset bench at slow over the mismatch seeds of study/reset/release.py."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run python3 study/reset/release.py")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != RELEASE_COLUMNS:
+            raise DatasheetError(f"{path} has columns {reader.fieldnames}, not {list(RELEASE_COLUMNS)}")
+        rows = []
+        for number, row in enumerate(reader, 2):
+            try:
+                values = {key: float(value) for key, value in row.items()}
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{number}: {row} is not a row of numbers") from None
+            if not all(math.isfinite(value) for value in values.values()):
+                raise DatasheetError(f"{path}:{number}: {row} is not a row of numbers")
+            rows.append(values)
+    if not rows:
+        raise DatasheetError(f"{path} has no sample")
+    least = min(rows, key=lambda row: row["hold_min_v"])
+    lines = ["## Reset under mismatch", "",
+             f"The reset bench (`benches/dfr_reset.sp`) at slow on the extracted cell over {len(rows)} mismatch "
+             f"samples of `signoff sim`, from `{shown(path)}` (written by `study/reset/release.py`).", "",
+             "| Figure | Least | Most |", "|---|---|---|"]
+    for key, label in (("mismatches", "Samples of Q off the model or inside the window"),
+                       ("wrong_sign", "Samples of Q on the wrong side of mid-swing"),
+                       ("hold_min_sharp_v", "Least hold differential at release, sharp RESET_B (V)"),
+                       ("hold_min_slow_v", "Least hold differential at release, kit inverter into 50 fF (V)"),
+                       ("reset_rises", "Rises of Q past mid-swing while RESET_B is low")):
+        values = [row[key] for row in rows]
+        lines.append(f"| {label} | {min(values):.4g} | {max(values):.4g} |")
+    lines += ["", f"The least hold differential, {least['hold_min_v']:.3g} V, came in sample {least['sample']:.0f}."]
+    return lines
+
+
 # SECOND METHODS
 def outline_area(cell, lef, area, run):
     """The LEF outline's area; the lvs figure must lie within the outline's rounding of it."""
@@ -551,6 +621,12 @@ def datasheet(cell, schematic, lef, run):
     lines += ["", "## Size", "", "| Width (um) | Height (um) | Area (um2) | Source |", "|---|---|---|---|"]
     lines.append(f"| {width:g} | {height:g} | {area:.4g} | LEF outline |")
     lines.append(f"| | | {figures['area_um2']:.4g} | `lvs` check ({cell}.area_um2) |")
+    goals = area_goals(run.config, run.report, cell, run.report_file)
+    if goals:
+        lines += ["", "| Kit cell | Kit area (um2) | This cell over the kit cell | Source |", "|---|---|---|---|"]
+        lines += [f"| {kit} | {area:g} | {ratio:.3g} | goal `{name}` |" for name, kit, area, ratio in goals]
+    if family(cell) == "mcml_dfr":
+        lines += [""] + release_section()
 
     lines += ["", "## Devices", "", "| Device | Model | W (um) | L (um) | NG | D G S B |", "|---|---|---|---|---|---|"]
     for device in devices:

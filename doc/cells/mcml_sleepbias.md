@@ -3,7 +3,7 @@
 
 Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, and in sleep pulls VRFN and VRFP to VSS and clamps IREF.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 19:18 UTC (OPEN).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 23:06 UTC (FAIL).
 
 ## Ports
 
