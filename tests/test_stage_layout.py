@@ -460,6 +460,7 @@ def at_counts(monkeypatch, counts):
     for bound, module, _ in BOUNDS:
         monkeypatch.setattr(module, bound, counts[bound])
     monkeypatch.setattr(route, "WIDER", counts["WIDER"])
+    monkeypatch.setattr(stage, "SPREAD", counts["SPREAD"])
 
 
 @pytest.mark.parametrize("bound, module, name", BOUNDS, ids=[bound for bound, *_ in BOUNDS])
@@ -489,13 +490,33 @@ def test_router_widens_the_cell_by_at_most_wider_sites(monkeypatch, wider, ok):
 
     monkeypatch.setattr(route, "route_cell", refuse_least)
     monkeypatch.setattr(route, "WIDER", wider)
+    monkeypatch.setattr(stage, "SPREAD", 0)
     if ok:
         layout, cell = drawn(BUFFER)
         assert layouts.faults(layout, cell, T) == []
         assert round(cell.dbbox().width() / T.site_width) == least + 1
         assert stage.SEARCHES["mcml_buf_1"]["WIDER"] == 1
     else:
-        refused(BUFFER, f"^mcml_buf_1 does not route within 0 sites past its least placement of {least}: ")
+        refused(BUFFER, f"^mcml_buf_1 does not route within 0 sites past its least placement of {least} or with "
+                        f"its groups up to 0 tracks apart: ")
+
+
+def test_packed_cell_that_does_not_route_is_spread(monkeypatch):
+    # A router that refuses every packed width stands in for a cell too dense to route packed.
+    least = round(BEFORE_UM["mcml_buf_1"] / T.site_width)
+    real = route.route_cell
+
+    def refuse_packed(t, accesses, width, pins):
+        if round(width / t.site_width) <= least:
+            raise LayoutError("the nets do not route (probe)")
+        return real(t, accesses, width, pins)
+
+    monkeypatch.setattr(route, "route_cell", refuse_packed)
+    monkeypatch.setattr(route, "WIDER", 0)
+    monkeypatch.setattr(route, "RIPS", 60)              # the passes that fail at six sites end sooner
+    layout, cell = drawn(BUFFER)
+    assert layouts.faults(layout, cell, T) == []
+    assert stage.SEARCHES["mcml_buf_1"]["SPREAD"] >= 1
 
 
 def test_garbled_position_bound_fails(monkeypatch):
