@@ -297,7 +297,7 @@ def _settle(grid, net, columns, soft=False):
     for x in columns:
         mine = _merge([(low, high) for low, high, other, _ in grid.m2.get(x, []) if other == net])
         pieces = [(low, high, other) for low, high, other, locked in grid.m2.get(x, [])
-                  if other != net and (locked or not soft or other.endswith(PAD))]
+                  if other != net and (locked or not soft)]
         for low, high in mine:
             short = least - (high - low)
             if short <= 1e-9:
@@ -311,8 +311,7 @@ def _settle(grid, net, columns, soft=False):
             low, high = d.snap_down(low - drop), d.snap_up(high + short - drop)
             if soft:
                 for first, last, other, locked in grid.m2.get(x, []):
-                    if other != net and not locked and not other.endswith(PAD) \
-                            and first < high + gap - 1e-9 and low - gap < last - 1e-9:
+                    if other != net and not locked and first < high + gap - 1e-9 and low - gap < last - 1e-9:
                         victims[other] = (grid.m2, x, low, high)
             grid.m2[x].append((low, high, net, False))
             grid.wires.append(("Metal2", net, x, low + HALF_PAD, high - HALF_PAD, False))
