@@ -578,3 +578,50 @@ def test_sleepbias_sheet_needs_the_spread(tmp_path):
     given.spread_file = tmp_path / "none.csv"
     with pytest.raises(DatasheetError, match="none.csv is missing"):
         datasheet.reference_section(given)
+
+
+# AREA BESIDE THE KIT
+GOALS = {"goal": [{"figure": "dfr_over_dfrbp_1", "value": "mcml_dfr_1.area_um2 / 52.6176"},
+                  {"figure": "area_per_bit_um2", "value": "mcml_count10.area_um2 / 4"}]}
+
+
+def test_area_goal_names_the_kit_cell_and_its_area():
+    report = {"figures": {"dfr_over_dfrbp_1": 2.6897}}
+    assert datasheet.area_goals(GOALS, report, "mcml_dfr_1") == [("dfr_over_dfrbp_1", "sg13g2_dfrbp_1", 52.6176, 2.6897)]
+    assert datasheet.area_goals(GOALS, report, "mcml_dlat_1") == []
+
+
+def test_area_goal_missing_from_the_report_fails():
+    with pytest.raises(DatasheetError, match="has no figure dfr_over_dfrbp_1"):
+        datasheet.area_goals(GOALS, {"figures": {}}, "mcml_dfr_1")
+
+
+# RESET UNDER MISMATCH
+HEADER = "sample,mismatches,wrong_sign,hold_min_sharp_v,hold_min_slow_v,hold_min_v,reset_rises"
+
+
+@pytest.mark.parametrize("rows, least, sample", [
+    (["1,2,0,0.15,0.02,0.02,0", "2,3,0,0.12,0.01,0.01,0"], "0.01", "2"),
+    (["1,3,0,0.12,0.01,0.01,0", "2,2,0,0.15,0.02,0.02,0"], "0.01", "1"),
+])
+def test_release_section_reports_the_least_in_either_order(tmp_path, rows, least, sample):
+    path = tmp_path / "release.csv"
+    path.write_text("\n".join([HEADER] + rows) + "\n")
+    text = "\n".join(datasheet.release_section(path))
+    assert f"The least hold differential, {least} V, came in sample {sample}." in text
+    assert "| Samples of Q off the model or inside the window | 2 | 3 |" in text
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "is missing"),
+    (HEADER + "\n", "has no sample"),
+    (HEADER + "\n1,2,0,0.15,nan,0.02,0\n", "is not a row of numbers"),
+    (HEADER + "\n1,2,0,0.15\n", "is not a row of numbers"),
+    ("sample,mismatches\n1,2\n", "has columns"),
+])
+def test_garbled_release_table_fails(tmp_path, text, says):
+    path = tmp_path / "release.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(DatasheetError, match=says):
+        datasheet.release_section(path)
