@@ -8,6 +8,7 @@ from mcml import layouts
 from mcml import template
 from mcml.layouts.__main__ import main
 from mcml.layouts.frame import frame, new_layout
+from conftest import BUILD
 
 T = template.load()
 
@@ -250,7 +251,9 @@ def test_a_pin_stub_short_of_two_free_tracks_fails():
 
 
 # GENERATOR LIMITS AND THE COMMAND
-def test_main_writes_one_gds_per_cell(tmp_path, capsys):
+def test_main_writes_one_gds_per_cell(tmp_path, capsys, monkeypatch):
+    # Drawn afresh, not from the session's kept drawings, so that the search line is printed.
+    monkeypatch.setattr(layouts, "build", BUILD)
     assert main([str(tmp_path), "mcml_tap", "mcml_fill_1", "mcml_buf_1"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert re.match(r"mcml_buf_1: 5 sites, first placement 5, least placement 5, Activ bound 5; \d+ unit positions "
