@@ -513,6 +513,11 @@ Findings of our own
        first, and the patched latch routes on the first pair.
      - ``tests/test_stage_layout.py`` applies the patch to a copy and draws the latch clean, and
        ``faults``.
+   * - F.15
+     - medium
+     - No document said how long RESET_B stays low after SLEEP falls (issue 29).
+     - The ``mcml_sleepbias`` datasheet gives the rule beside its wake rows.
+     - ``tests/test_datasheet.py``; the wrapper's N comes with step 9 (finding 4).
 
 Review of the first cells' tests and set-up
 -------------------------------------------

@@ -34,6 +34,14 @@ FUNCTIONS = {
     "mcml_fill": "Fill with rails, NWell band and the two bias lines.",
 }
 
+# RESET RELEASE AFTER SLEEP
+WAKE_RULE = ("RESET_B of every flip-flop on VRFN and VRFP must stay low after SLEEP falls until both lines have "
+             "settled at the corner and load of use. The wake times above hold for 30 x1 gates at these two "
+             "corners only. They are longer with more gates on the lines, at -40 C, and with fast devices at "
+             "1.32 V and 125 C. Released 60 ns after SLEEP fell, a ring of five mcml_dfr_1 on the extracted "
+             "cells miscounted at ff, 1.32 V, 125 C and at ss, 1.08 V, -40 C, and at slow a ring output was "
+             "sampled inside the output window (ring run of issue 29).")
+
 # Direction and use come from the cell's LEF, which tests/test_verilog.py holds equal to the Verilog model.
 PORTS = {
     "A": "CML, pair with A_N",
@@ -601,6 +609,8 @@ def datasheet(cell, schematic, lef, run):
             lines += [""] + level_rows(cell, levels, pins, corners)
         if rows:
             lines += [""] + measured_rows(cell, rows, run, corners)
+        if rows and family(cell) == "mcml_sleepbias":
+            lines += ["", WAKE_RULE]
 
     parasitics = cell_entry(run.config, cell).get("parasitics", run.config.get("library", {}).get("parasitics", "c"))
     kind = "capacitance and resistance" if parasitics == "rc" else "capacitance only"

@@ -1,5 +1,6 @@
 import json
 import shutil
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -578,6 +579,18 @@ def test_sleepbias_sheet_needs_the_spread(tmp_path):
     given.spread_file = tmp_path / "none.csv"
     with pytest.raises(DatasheetError, match="none.csv is missing"):
         datasheet.reference_section(given)
+
+
+# RESET RELEASE AFTER SLEEP
+def test_release_rule_follows_the_wake_rows_of_the_bias_sheet_only():
+    for path in sorted(Path("doc/cells").glob("*.md")):
+        text = path.read_text()
+        if path.stem != "mcml_sleepbias":
+            assert datasheet.WAKE_RULE not in text
+            continue
+        table, rule = section(text, "Measured at each corner").rstrip("\n").rsplit("\n\n", 1)
+        assert "| bias_wake |" in table and "| bias_vrfp_wake |" in table
+        assert rule == datasheet.WAKE_RULE
 
 
 # AREA BESIDE THE KIT

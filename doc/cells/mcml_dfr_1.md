@@ -3,7 +3,7 @@
 
 Differential MCML rising-edge flip-flop of two latches, with an asynchronous reset. RESET_B = 0 clears Q whatever the CML pairs do, from an unknown state too. Each latch's tail current passes a rail-driven pair: a feed switch (gate RB) into the clock pair, and a pull switch (gate RST) from Q, so reset steers the latch's own current onto Q. Three inverters of the cell make RB and RST from RESET_B. The Verilog model gives X on Q and Q_N while RESET_B is X or Z, or while the clock pair is illegal, and stores X from an illegal D pair sampled at a clock rise.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 23:06 UTC (FAIL).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-21 09:26 UTC (OPEN).
 
 ## Ports
 

@@ -3,7 +3,7 @@
 
 Differential MCML D latch, Q follows D while CLK = 1 and holds while CLK = 0. The clock pair steers the tail between the data pair and a cross-coupled hold pair. Its Verilog model drives X on Q and Q_N while the clock pair is illegal (CLK equal to CLK_N) but keeps its state through it, so a clock held illegal for longer than a glitch is not remembered once the pair is legal again. An illegal data pair is stored as X only while CLK = 1.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 23:06 UTC (FAIL).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-21 09:26 UTC (OPEN).
 
 ## Ports
 

@@ -3,7 +3,7 @@
 
 Fill with rails, NWell band and the two bias lines.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 23:06 UTC (FAIL).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-21 09:26 UTC (OPEN).
 
 ## Ports
 

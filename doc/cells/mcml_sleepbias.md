@@ -3,7 +3,7 @@
 
 Bias cell of a macro. It makes VRFP for the loads and the tail-bias line VRFN, and in sleep pulls VRFN and VRFP to VSS and clamps IREF.
 
-Figures are those of `signoff run signoff/mcml.toml` of 2026-12-20 23:06 UTC (FAIL).
+Figures are those of `signoff run signoff/mcml.toml` of 2026-12-21 09:26 UTC (OPEN).
 
 ## Ports
 
@@ -51,6 +51,8 @@ Each row is a spec row of the run, simulated with its deck. The netlist `layout`
 | SLEEP falling to VRFP within 1 % of its active level | ns | recorded | 37.6 | 45.7 | layout | tlong=20u tmax=1n | bias_vrfp_wake | benches/sleepbias.sp |
 | VRFP held in sleep | V | recorded | 1.741e-06 | 2.645e-06 | layout |  | bias_vrfp_sleep | benches/sleepbias.sp |
 | distance of a gate output from VDD over the second half of a 200 us sleep | mV | at most 30 | 0.002141 | 0.04205 | layout |  | bias_out_sleep | benches/sleepbias.sp |
+
+RESET_B of every flip-flop on VRFN and VRFP must stay low after SLEEP falls until both lines have settled at the corner and load of use. The wake times above hold for 30 x1 gates at these two corners only. They are longer with more gates on the lines, at -40 C, and with fast devices at 1.32 V and 125 C. Released 60 ns after SLEEP fell, a ring of five mcml_dfr_1 on the extracted cells miscounted at ff, 1.32 V, 125 C and at ss, 1.08 V, -40 C, and at slow a ring output was sampled inside the output window (ring run of issue 29).
 
 ## Wiring
 
